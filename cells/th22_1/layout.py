@@ -1,0 +1,87 @@
+from sarail.layout.cell import CellCanvas, PadPlan
+
+
+def draw(topology):
+    cell = CellCanvas(topology)
+    rules = cell.rules
+    t = cell.tracks
+
+    hold = cell.column("Z")
+    set_b, hold_b = cell.column("B", 0), cell.column("B", 1)
+    set_a, hold_a = cell.column("A", 0), cell.column("A", 1)
+    out_1, out_2 = cell.column("X_Z", 0), cell.column("X_Z", 1)
+    index = {id(column): i for i, column in enumerate(cell.columns)}
+
+    # Track 2 carries the Z gate, the A bridge and the inverter's poly contact, track 1 the B line
+    # and the bridge between the inverter's fingers.
+    plan = PadPlan(bridges=[(index[id(set_a)], index[id(hold_a)]), (index[id(out_1)], index[id(out_2)])])
+    plan.add(index[id(hold)], cell.contact_feature("track2"))
+    plan.add(index[id(set_b)], cell.contact_feature("track1"))
+    plan.add(index[id(set_a)], cell.bridge_feature("track2", set_a))
+    plan.add(index[id(hold_a)], cell.bridge_feature("track2", hold_a))
+    plan.add(index[id(hold_b)], cell.contact_feature("track1"))
+    plan.add(index[id(out_1)], cell.contact_feature("track2"))
+    plan.add(index[id(out_1)], cell.bridge_feature("track1", out_1))
+    plan.add(index[id(out_1)], cell.strap_feature())
+    plan.add(index[id(out_2)], cell.bridge_feature("track1", out_2))
+    cell.place(plan)
+    cell.draw_frame()
+    cell.draw_strips()
+
+    # SUPPLY CONTACTS
+    for node in cell.nodes_of("n", "VGND"):
+        cell.rail_tie("n", node)
+    for node in cell.nodes_of("p", "VPWR"):
+        cell.rail_tie("p", node)
+
+    # HOLD NODES
+    cell.jumper("n", "n_hold")
+    cell.jumper("p", "p_hold")
+
+    # INPUT B
+    cell.poly_contact(set_b.x, "track1")
+    cell.poly_contact(hold_b.x, "track1")
+    cell.li1_track("track1", set_b.x, hold_b.x)
+    cell.pin("B", (set_b.x + hold_b.x) / 2, sum(t.track1) / 2)
+
+    # INPUT A
+    cell.poly_bridge(set_a, hold_a, "track2")
+    a_x = (set_a.x + hold_a.x) / 2
+    cell.poly_contact(a_x, "track2")
+    cell.pin("A", a_x, sum(t.track2) / 2)
+
+    # STORAGE NODE
+    cell.poly_bridge(out_1, out_2, "track1")
+    cell.poly_contact(out_1.x, "track2")
+    cell.poly_fill(out_1.x, "track1", "track2")
+    cell.li1_vertical(out_1.x, t.n_jumper[0], t.p_jumper[1])
+    storage = cell.node("n", "X_Z")
+    cell.li1_vertical(storage.x, t.n_pad[0], t.n_jumper[1])
+    cell.li1_track("n_jumper", storage.x, out_1.x)
+    storage_p = cell.node("p", "X_Z")
+    cell.li1_vertical(storage_p.x, t.p_jumper[0], t.p_pad[1])
+    cell.li1_track("p_jumper", storage_p.x, out_1.x)
+    cell.label("X_Z", cell_layers().li1_label, out_1.x, sum(t.track1) / 2)
+
+    # OUTPUT Z
+    cell.poly_contact(hold.x, "track2")
+    cell.mcon(hold.x, t.track2[0], wide="x")
+    band_top = t.p_mcon - rules["m1.4"] - rules["m1.2"]
+    band_bottom = band_top - rules["m1.1"]
+    m1_half = rules["ct.1_a"] / 2 + rules["m1.5"]
+    output_n = cell.node("n", "Z")
+    output_p = cell.node("p", "Z")
+    cell.met1(hold.x - m1_half, t.track2[0] - rules["m1.4"], hold.x + m1_half, band_top)
+    cell.met1(hold.x - m1_half, band_bottom, output_n.x + m1_half, band_top)
+    cell.mcon(output_n.x, t.n_mcon, wide="x")
+    cell.mcon(output_p.x, t.p_mcon, wide="x")
+    cell.met1(output_n.x - m1_half, t.n_mcon - rules["m1.4"], output_n.x + m1_half, t.p_mcon + rules["ct.1_a"] + rules["m1.4"])
+    cell.pin("Z", output_n.x, sum(t.n_pad) / 2)
+
+    return cell.finish()
+
+
+def cell_layers():
+    from sarail.layout.layers import Layers
+
+    return Layers

@@ -1,0 +1,125 @@
+Design review findings
+======================
+
+We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
+
+The states are those of the landing of issue 2, which brings the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 are in the architecture. The fixes of C1 to C3 are not in the architecture yet, so this table carries them, and the note Round counter also carries those of C2 and C3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30 7
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - R1
+     - The partial-NULL stress drew current out of a storage node that is already low, so a TH22 without its Z-gated hold-1 nfet still held and the planted fault could not fail.
+     - high
+     - Stress acts against the held value for a fixed time (the architecture, section 6). This landing labels X_Z in the top cell of ``sarail__th22_1`` and plants the fault in its topology, so the CDL and the layout agree.
+     - Will be covered by the partial-NULL spec row on ``sarail__th22_1`` at tt, ss and ff, then the TH22 fault run. Both belong to characterisation (issue 3).
+     - open
+   * - R2
+     - With the extra ``sarail_dbl`` site, the platform's PDN script set each met1 followpin from its row's orientation and put VPWR on rails that must be VGND. Kit taps and double-height cells then short the supplies.
+     - high
+     - The block draws its own met1 rails as stripes at the row pitch (the architecture, section 8).
+     - Will be covered by the rail listing of the placed block and the routed LVS of ``signoff run``. Belongs to the block (issue 4 and later).
+     - open
+   * - R3
+     - The dual-rail observability rule fails a lone THAND0_1 under any grouping, because at one code two inputs are high and Z stays low.
+     - high
+     - The dual-rail rule applies to cells with complete dual-rail outputs and to paired benches. A lone gate needs every input in some prime implicant of its set function.
+     - Will be covered by the model test on THAND0_1, which must pass, and a mutant that leaves D unused, which must fail. Belongs to the observability model test with THAND0_1.
+     - open
+   * - R4
+     - One shared hold state cannot serve the four outputs of INCB_MERGED_1, because the same input set is reached from two histories that hold different output pairs.
+     - high
+     - Each output rail keeps its own storage node. Only the all-rails-low detection and the hold path it gates are shared, with one isolating device per node.
+     - Will be covered by two-history hysteresis sequences on the model and on the extracted cell in ngspice. Belongs to INCB_MERGED_1.
+     - open
+   * - R5
+     - With every channel at minimum length the keeper beats a four-high hvt reset stack, so semi-static gates never return to NULL.
+     - high
+     - Keepers may have long channels. The set and reset networks must overpower the keeper at ff -40 C and the keeper must hold at ss 125 C (the architecture, section 4). C1 adds the corners this misses.
+     - Will be covered by the DATA-to-NULL transient of INCB_SEMI_1 at tt, ss and ff and by its hold-margin bench. Belongs to INCB_SEMI_1.
+     - open
+   * - R6
+     - A keeper below its stated margin still clears the common hold-margin row, so the keeper fault cannot fail the row it names.
+     - high
+     - INCB_SEMI_1 gets its own row at ss_125C_1v60 whose minimum is the margin stated in its topology, and the fault aims at that row.
+     - Will be covered by the hold-margin bench on the clean and the patched cell, then the keeper fault run. Belongs to INCB_SEMI_1.
+     - open
+   * - R7
+     - Characterisation counted from the work takes about 56 CPU minutes for three corners, so CI on a 2-core machine runs past its limit.
+     - high
+     - Legal side states only, one transient for the pin-last rise and fall, and fault builds that remake only the patched cell. The ff Liberty stays in CI only while the measured 2-core total is under 50 minutes.
+     - ``.ci/run`` prints the minutes of each stage from this landing. The run under ``taskset -c 0,1`` and the ff decision belong to issue 4.
+     - open
+   * - R8
+     - ``nfet_01v8`` has no model for the narrow fingers the cells use, and Magic extracts them as ``special_nfet_01v8``, which netgen does not equate with it. Every narrow finger fails simulation or LVS.
+     - medium
+     - The model follows the finger width as in the kit's own cells (the architecture, section 2), and the loader rejects a model that does not match. Fixed in this landing.
+     - Loader tests at W = 0.36, 0.41 and 0.42 um under both nfet names, and ``special_nfet_01v8`` at L = 1 um, in ``tests/test_topology.py``. ``tests/test_extracted_op.py`` runs ``signoff extract signoff/sarail.toml sarail__th22_1`` and an ngspice operating point on its netlist at tt, ss and ff, with both held values.
+     - closed
+   * - R9
+     - Ideal input ramps hide the charge into the bit's unequal input pins, about half the energy of a whole TH22 cycle, so the spread can rank the topologies wrongly.
+     - medium
+     - Each input rail is driven by an extracted ``sarail__th22_1`` on a separately measured supply, and that supply's charge is added.
+     - Will be covered by the spread taken with ramps and with TH22 drivers, whose difference must match a hand calculation of C times VDD within a factor of 1.5. Belongs to the study benches.
+     - open
+   * - R10
+     - If the incrementer followed the DATA-reset rank, a semi-static gate could wake asserted at ss 125 C under a slow supply ramp and give an illegal code. UDPs that start at 0 would hide it.
+     - medium
+     - The incrementer follows a NULL-reset rank, UDPs without reset start at x, and a power-up bench checks the ring.
+     - Will be covered by the power-up bench at ss 125 C with each storage node set by ``.ic``, and by the Icarus successor test with x starts. Belongs to the counter block.
+     - open
+   * - R11
+     - In INCB_MERGED_1 the shared hold keeps K1 asserted in a state where a TH22 model releases it, so the logic check fails.
+     - medium
+     - The merged cell declares K1's release as all four input rails low, so its UDP and statetable say what its transistors do.
+     - Will be covered by that vector on the model, in Icarus and in ``signoff run --only logic``. Belongs to INCB_MERGED_1.
+     - open
+   * - R12
+     - ngspice's default gmin of 1e-12 made a TH22's leakage 2.6 to 7 times too high.
+     - medium
+     - gmin = 1e-15 in ``[spice] options`` of ``signoff/sarail.toml``, read by the characteriser. This landing sets it.
+     - Will be covered by a TH22 operating point at both gmin values against the Liberty leakage of that state. Belongs to characterisation (issue 3).
+     - open
+   * - R13
+     - The half adder's cycle at code 00 moves no pin, so its delay per cycle is a failed measure.
+     - low
+     - A single-rail gate's figure for a code is the mean over the four transitions into it, and its delay the slowest output move among them.
+     - Will be covered by the study bench on ``sky130_fd_sc_hd__ha_1`` giving a figure for every code. Belongs to the study benches.
+     - open
+   * - R14
+     - A 20 ps maximum step misread a fast output slew at ff -40 C by more than the arc tolerance.
+     - low
+     - The step limit follows the grid and is at most 10 ps at the fastest points.
+     - Will be covered by the fastest grid point simulated at two step limits. Belongs to the characteriser (issue 3).
+     - open
+   * - R15
+     - A measure that fails inside a ``.control`` loop leaves an empty field instead of an error.
+     - low
+     - An empty field in the results file is a failure.
+     - Will be covered by a results fixture with an empty field, which the parser must reject. Belongs to the characteriser (issue 3).
+     - open
+   * - C1
+     - INCB_SEMI_1's writability is set at ff -40 C, its easy corner, and no spec row measures it. Lowering the supply from the 1.95 V of ff costs the four series hvt pfets that release S1 proportionally more overdrive than the nfet keeper, so a die with fast nfets and slow pfets at low supply can let the keeper win and S1 never returns to NULL. ``make sweep`` gates nothing and has no mixed corners.
+     - high
+     - A gated spec row requires a ratio of at least 1.5 between every set or reset path and the keeper it overpowers, at 1.60 V at ss, fs and sf, each at -40 C and 125 C.
+     - Will be covered by that row when INCB_SEMI_1 is built. Listed in ``signoff/pending``.
+     - open
+   * - C2
+     - The TH22_2 that joins KI to the ring has no reset. If Q came from the DATA-reset rank R1, during reset the consumer would request NULL while the empty R2 requests DATA, so the join would keep its power-up value. If that value is low when RST falls, R1 clears while R2 is still capturing and the only DATA token is lost.
+     - high
+     - Q is driven from R2, the NULL rank right after the DATA rank, so its next rank and the consumer both request DATA during reset and set the join. KI must be high during reset, and the power-up bench drives KI from a consumer that answers Q instead of holding it high.
+     - Will be covered by the power-up bench of the counter block. Listed in ``signoff/pending``.
+     - open
+   * - C3
+     - The port table of the architecture (section 8) gives KI and KO no polarity, and their names suggest opposite ones.
+     - medium
+     - KI high requests DATA and KI low requests NULL. KO is the inverted completion of the Q rank, low when Q holds complete DATA and high when Q is complete NULL. The rule is written in Round counter.
+     - Will be covered by the counter's bench when the counter is built.
+     - open

@@ -1,0 +1,392 @@
+import math
+from dataclasses import dataclass, field
+
+import gdsfactory as gf
+
+from sarail.layout.layers import Layers, activate
+from sarail.layout.template import ROW, Tracks, snap, snap_up
+from sarail.tech import load_rules
+
+
+@dataclass
+class Column:
+    gate: str
+    n_device: str | None
+    p_device: str | None
+    length: float
+    x: float = 0.0
+
+
+@dataclass
+class Node:
+    side: str
+    net: str
+    index: int
+    x: float = 0.0
+    contacted: bool = True
+
+
+@dataclass
+class Feature:
+    """Something drawn on a poly column in the channel: a poly contact, a bridge end or an li1 strap."""
+
+    track: str | None
+    poly_half: float | None
+    li1_half: float | None
+
+
+@dataclass
+class PadPlan:
+    """Features per column index, used to space the columns."""
+
+    features: dict = field(default_factory=dict)
+    bridges: list = field(default_factory=list)
+
+    def add(self, index, feature):
+        self.features.setdefault(index, []).append(feature)
+
+
+class CellCanvas:
+    def __init__(self, topology, row=ROW):
+        activate()
+        self.topology = topology
+        self.row = row
+        self.rules = load_rules()
+        # Drop an earlier drawing of the same cell, since gdsfactory keeps one cell per name a process.
+        if gf.kcl.has_cell(topology.cell):
+            gf.kcl.delete_cell(gf.kcl[topology.cell].cell_index())
+        self.component = gf.Component(topology.cell)
+        self.strips = {strip.side: strip for strip in topology.strips}
+        devices = {device.name: device for device in topology.devices}
+        self.devices = devices
+        self.n_width = self._strip_width("n")
+        self.p_width = self._strip_width("p")
+        self.tracks = Tracks(self.n_width, self.p_width, self.rules, row)
+        self.columns = self._align_columns()
+        self.nodes = {"n": [], "p": []}
+        self.width = None
+
+    # GEOMETRY
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.component.add_polygon([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer=layer)
+
+    def label(self, text, layer, x, y):
+        self.component.add_label(text, position=(snap(x), snap(y)), layer=layer)
+
+    def pin(self, text, x, y, metal="li1"):
+        half = self.rules["licon.3"] / 2
+        if metal == "li1":
+            self.box(Layers.li1_pin, x - half, y - half, x + half, y + half)
+            self.label(text, Layers.li1_label, x, y)
+        else:
+            self.box(Layers.met1_pin, x - half, y - half, x + half, y + half)
+            self.label(text, Layers.met1_label, x, y)
+
+    # STRIPS AND COLUMNS
+    def _strip_width(self, side):
+        strip = self.strips.get(side)
+        if strip is None:
+            raise ValueError(f"{self.topology.cell}: no {side} strip")
+        widths = {self.devices[name].w for name, _ in strip.gates}
+        if len(widths) != 1:
+            raise ValueError(f"{self.topology.cell}: the {side} strip mixes finger widths {sorted(widths)}")
+        return widths.pop()
+
+    def _align_columns(self):
+        n_gates = self.strips["n"].gates
+        p_gates = self.strips["p"].gates
+        # Align the strips by their gate nets so that a strip with a device missing keeps its
+        # remaining devices under the matching poly columns.
+        rows, cols = len(n_gates), len(p_gates)
+        table = [[0] * (cols + 1) for _ in range(rows + 1)]
+        for i in range(rows - 1, -1, -1):
+            for j in range(cols - 1, -1, -1):
+                if n_gates[i][1] == p_gates[j][1]:
+                    table[i][j] = table[i + 1][j + 1] + 1
+                else:
+                    table[i][j] = max(table[i + 1][j], table[i][j + 1])
+        columns, i, j = [], 0, 0
+        while i < rows or j < cols:
+            if i < rows and j < cols and n_gates[i][1] == p_gates[j][1]:
+                columns.append(Column(n_gates[i][1], n_gates[i][0], p_gates[j][0], self._length(n_gates[i][0], p_gates[j][0])))
+                i, j = i + 1, j + 1
+            elif j < cols and (i >= rows or table[i][j + 1] >= table[i + 1][j]):
+                columns.append(Column(p_gates[j][1], None, p_gates[j][0], self._length(None, p_gates[j][0])))
+                j += 1
+            else:
+                columns.append(Column(n_gates[i][1], n_gates[i][0], None, self._length(n_gates[i][0], None)))
+                i += 1
+        return columns
+
+    def _length(self, n_device, p_device):
+        lengths = {self.devices[name].l for name in (n_device, p_device) if name}
+        if len(lengths) != 1:
+            raise ValueError(f"{self.topology.cell}: shared poly column with lengths {sorted(lengths)}")
+        return lengths.pop()
+
+    def column(self, gate, occurrence=0):
+        found = [column for column in self.columns if column.gate == gate]
+        return found[occurrence]
+
+    def node_nets(self, side):
+        """The diffusion nets of one side, placed between and around that side's columns."""
+        strip = self.strips[side]
+        return list(strip.nodes)
+
+    def contacted(self, side, index):
+        nets = self.node_nets(side)
+        net = nets[index]
+        if index in (0, len(nets) - 1):
+            return True
+        ports = set(self.topology.ports)
+        gates = {device.gate for device in self.topology.devices}
+        other_side = "p" if side == "n" else "n"
+        elsewhere = nets.count(net) > 1 or net in ports or net in gates or net in self.node_nets(other_side)
+        return elsewhere
+
+    def place(self, plan):
+        """Set the x of every column and diffusion node from the rules and the pad plan."""
+        rules = self.rules
+        licon = rules["licon.3"]
+        contact_gap = 2 * rules["licon.11"] + licon
+        plain_gap = max(rules["poly.2"], rules["poly.7"])
+        end = rules["licon.11"] + licon + rules["licon.5c"]
+
+        left = rules["difftap.3"] / 2 + end
+        x = left + self.columns[0].length / 2
+        self.columns[0].x = snap(x)
+        for index in range(1, len(self.columns)):
+            before, after = self.columns[index - 1], self.columns[index]
+            contacted = self._between_contacted(index)
+            gap = contact_gap if contacted else plain_gap
+            needed = before.length / 2 + gap + after.length / 2
+            bridged = any(index - 1 in bridge and index in bridge for bridge in plan.bridges)
+            if not bridged:
+                needed = max(needed, self._feature_spacing(plan.features.get(index - 1, []), plan.features.get(index, []), before, after))
+            x += needed
+            after.x = snap(x)
+        last = self.columns[-1]
+        right = last.x + last.length / 2 + end + rules["difftap.3"] / 2
+        sites = math.ceil(round(right / self.row.site, 6))
+        self.width = snap(sites * self.row.site)
+        self._place_nodes()
+
+    def _feature_spacing(self, left, right, before, after):
+        """Least centre distance of two neighbouring columns from what each carries in the channel.
+
+        Poly pads on tracks 1 and 2 are closer in height than the poly spacing, so every pair of
+        poly features is spaced as if it stood on one track.
+        """
+        rules = self.rules
+        poly_space, li_space = rules["poly.2"], rules["li.3"]
+        needed = 0.0
+        for feature in left:
+            if feature.poly_half is not None:
+                needed = max(needed, feature.poly_half + poly_space + after.length / 2)
+        for feature in right:
+            if feature.poly_half is not None:
+                needed = max(needed, before.length / 2 + poly_space + feature.poly_half)
+        for a in left:
+            for b in right:
+                if a.poly_half is not None and b.poly_half is not None:
+                    needed = max(needed, a.poly_half + poly_space + b.poly_half)
+                if a.li1_half is not None and b.li1_half is not None:
+                    if a.track is None or b.track is None or a.track == b.track:
+                        needed = max(needed, a.li1_half + li_space + b.li1_half)
+        return needed
+
+    def contact_feature(self, track):
+        rules = self.rules
+        licon = rules["licon.3"]
+        return Feature(track, licon / 2 + rules["licon.8"], licon / 2 + rules["li.5"])
+
+    def bridge_feature(self, track, column):
+        return Feature(track, column.length / 2, None)
+
+    def strap_feature(self):
+        return Feature(None, None, self.rules["li.1"] / 2)
+
+    def _between_contacted(self, index):
+        for side in ("n", "p"):
+            for node in self._side_nodes(side):
+                if node["left"] == index - 1 and node["right"] == index and node["contacted"]:
+                    return True
+        return False
+
+    def _side_nodes(self, side):
+        key = "n_device" if side == "n" else "p_device"
+        present = [i for i, column in enumerate(self.columns) if getattr(column, key)]
+        nets = self.node_nets(side)
+        if len(nets) != len(present) + 1:
+            raise ValueError(f"{self.topology.cell}: {side} strip nodes do not match its gates")
+        result = []
+        for k, net in enumerate(nets):
+            left = present[k - 1] if k > 0 else None
+            right = present[k] if k < len(present) else None
+            result.append({"net": net, "left": left, "right": right, "contacted": self.contacted(side, k), "index": k})
+        return result
+
+    def _place_nodes(self):
+        rules = self.rules
+        licon = rules["licon.3"]
+        for side in ("n", "p"):
+            nodes = []
+            for entry in self._side_nodes(side):
+                left, right = entry["left"], entry["right"]
+                if left is None:
+                    column = self.columns[right]
+                    x = column.x - column.length / 2 - rules["licon.11"] - licon / 2
+                elif right is None:
+                    column = self.columns[left]
+                    x = column.x + column.length / 2 + rules["licon.11"] + licon / 2
+                else:
+                    x = (self.columns[left].x + self.columns[right].x) / 2
+                nodes.append(Node(side, entry["net"], entry["index"], snap(x), entry["contacted"]))
+            self.nodes[side] = nodes
+
+    def node(self, side, net, occurrence=0):
+        found = [node for node in self.nodes[side] if node.net == net]
+        return found[occurrence] if occurrence < len(found) else None
+
+    def nodes_of(self, side, net):
+        return [node for node in self.nodes[side] if node.net == net]
+
+    # DRAWING
+    def draw_frame(self):
+        rules, row, width = self.rules, self.row, self.width
+        h = row.height
+        half_rail = row.rail_width / 2
+        li_half = rules["li.1"] / 2
+        self.box(Layers.boundary, 0, 0, width, h)
+        self.box(Layers.areaid_sc, 0, 0, width, h)
+        self.box(Layers.nwell, -row.well_overhang, row.nwell_bottom, width + row.well_overhang, h + row.well_overhang)
+        self.box(Layers.nsdm, 0, -row.well_overhang, width, row.nsdm_top)
+        self.box(Layers.psdm, 0, row.psdm_bottom, width, h + row.well_overhang)
+        self.box(Layers.hvtp, 0, row.hvtp_bottom, width, h)
+        for y, name in ((0.0, "VGND"), (h, "VPWR")):
+            self.box(Layers.met1, 0, y - half_rail, width, y + half_rail)
+            self.box(Layers.li1, 0, y - li_half, width, y + li_half)
+            mcon = rules["ct.1_a"]
+            x = row.rail_contact_pitch / 2
+            while x + mcon / 2 <= width:
+                self.box(Layers.mcon, x - mcon / 2, y - mcon / 2, x + mcon / 2, y + mcon / 2)
+                x += row.rail_contact_pitch
+            pin_x = row.rail_contact_pitch / 2
+            self.box(Layers.met1_pin, pin_x - mcon / 2, y - mcon / 2, pin_x + mcon / 2, y + mcon / 2)
+            self.label(name, Layers.met1_label, pin_x, y)
+        # WELL AND SUBSTRATE LABELS
+        mcon = rules["ct.1_a"]
+        pin_x = row.rail_contact_pitch / 2
+        self.box(Layers.nwell_pin, pin_x - mcon / 2, h - mcon / 2, pin_x + mcon / 2, h + mcon / 2)
+        self.label("VPB", Layers.nwell_label, pin_x, h)
+        self.box(Layers.pwell_pin, pin_x - mcon / 2, -mcon / 2, pin_x + mcon / 2, mcon / 2)
+        self.label("VNB", Layers.pwell_label, pin_x, 0)
+        # NITRIDE POLY CUT OVER THE POLY CONTACTS
+        grow = rules["npc.grow"]
+        self.box(Layers.npc, 0, self.tracks.track1[0] - grow, width, self.tracks.track2[1] + grow)
+
+    def draw_strips(self):
+        rules = self.rules
+        licon = rules["licon.3"]
+        end = rules["licon.11"] + licon + rules["licon.5c"]
+        t = self.tracks
+        for side, (y0, y1), key in (("n", t.n_diff, "n_device"), ("p", t.p_diff, "p_device")):
+            present = [column for column in self.columns if getattr(column, key)]
+            runs, run = [], [present[0]]
+            for column in present[1:]:
+                if self.columns.index(column) == self.columns.index(run[-1]) + 1:
+                    run.append(column)
+                else:
+                    runs.append(run)
+                    run = [column]
+            runs.append(run)
+            if len(runs) > 1:
+                raise ValueError(f"{self.topology.cell}: the {side} strip has a gap in its columns")
+            first, last = present[0], present[-1]
+            self.box(Layers.diff, first.x - first.length / 2 - end, y0, last.x + last.length / 2 + end, y1)
+            for node in self.nodes[side]:
+                if node.contacted:
+                    licon_y = t.n_licon if side == "n" else t.p_licon
+                    self.box(Layers.licon, node.x - licon / 2, licon_y, node.x + licon / 2, licon_y + licon)
+                    pad = t.n_pad if side == "n" else t.p_pad
+                    self.box(Layers.li1, node.x - licon / 2, pad[0], node.x + licon / 2, pad[1])
+        extension = rules["poly.8"]
+        for column in self.columns:
+            bottom = t.n_diff[0] - extension if column.n_device else t.track1[0] - rules["licon.8a"]
+            top = t.p_diff[1] + extension if column.p_device else t.track2[1] + rules["licon.8a"]
+            self.box(Layers.poly, column.x - column.length / 2, bottom, column.x + column.length / 2, top)
+
+    def rail_tie(self, side, node):
+        """Connect a diffusion contact to its rail in li1."""
+        t = self.tracks
+        half = self.rules["licon.3"] / 2
+        if side == "n":
+            self.box(Layers.li1, node.x - half, 0, node.x + half, t.n_pad[1])
+        else:
+            self.box(Layers.li1, node.x - half, t.p_pad[0], node.x + half, self.row.height)
+
+    def poly_contact(self, x, track, column_length=None):
+        """A poly contact centred on x in one of the two poly tracks, with its poly and li1 pads."""
+        rules = self.rules
+        licon = rules["licon.3"]
+        y0, y1 = self.tracks.track(track)
+        self.box(Layers.licon, x - licon / 2, y0, x + licon / 2, y1)
+        pad = licon / 2 + rules["licon.8"]
+        self.box(Layers.poly, x - pad, y0 - rules["licon.8a"], x + pad, y1 + rules["licon.8a"])
+        li_pad = licon / 2 + rules["li.5"]
+        self.box(Layers.li1, x - li_pad, y0, x + li_pad, y1)
+
+    def poly_bridge(self, first, last, track):
+        """Join two neighbouring poly columns across the channel at a track height."""
+        rules = self.rules
+        y0, y1 = self.tracks.track(track)
+        self.box(Layers.poly, first.x - first.length / 2, y0 - rules["licon.8a"], last.x + last.length / 2, y1 + rules["licon.8a"])
+
+    def poly_fill(self, x, lower, upper):
+        """Close the notch between poly pads of one column on two tracks, which poly.2 flags."""
+        rules = self.rules
+        pad = rules["licon.3"] / 2 + rules["licon.8"]
+        bottom = self.tracks.track(lower)[1] + rules["licon.8a"]
+        top = self.tracks.track(upper)[0] - rules["licon.8a"]
+        if top > bottom:
+            self.box(Layers.poly, x - pad, bottom, x + pad, top)
+
+    def li1_track(self, track, x0, x1):
+        y0, y1 = self.tracks.track(track)
+        self.box(Layers.li1, x0, y0, x1, y1)
+
+    def li1_vertical(self, x, y0, y1):
+        half = self.rules["li.1"] / 2
+        self.box(Layers.li1, x - half, y0, x + half, y1)
+
+    def mcon(self, x, y0, wide="x"):
+        """An mcon at (x, y0 upwards) with its met1 pad: the long enclosure along `wide`."""
+        rules = self.rules
+        size = rules["ct.1_a"]
+        self.box(Layers.mcon, x - size / 2, y0, x + size / 2, y0 + size)
+        short, long = rules["m1.4"], rules["m1.5"]
+        if wide == "x":
+            self.box(Layers.met1, x - size / 2 - long, y0 - short, x + size / 2 + long, y0 + size + short)
+        else:
+            self.box(Layers.met1, x - size / 2 - short, y0 - long, x + size / 2 + short, y0 + size + long)
+
+    def met1(self, x0, y0, x1, y1):
+        self.box(Layers.met1, x0, y0, x1, y1)
+
+    def jumper(self, side, net):
+        """Join the diffusion contacts of one net on one side with met1 at contact height."""
+        nodes = self.nodes_of(side, net)
+        if len(nodes) < 2:
+            return
+        rules = self.rules
+        size = rules["ct.1_a"]
+        y0 = self.tracks.n_mcon if side == "n" else self.tracks.p_mcon
+        for node in nodes:
+            self.mcon(node.x, y0, wide="x")
+        self.met1(nodes[0].x, y0 - rules["m1.4"], nodes[-1].x, y0 + size + rules["m1.4"])
+
+    def finish(self):
+        self.component.flatten()
+        return self.component

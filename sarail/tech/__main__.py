@@ -1,0 +1,3 @@
+from sarail.tech.generate import main
+
+raise SystemExit(main())

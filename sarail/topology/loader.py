@@ -1,0 +1,504 @@
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from sarail.topology.model import Expression, ExpressionError, is_data, is_null, legal_inputs
+
+
+class TopologyError(Exception):
+    pass
+
+
+DIRECTIONS = ("input", "output", "power", "ground", "nwell", "pwell")
+SUPPLY_DIRECTIONS = ("power", "ground", "nwell", "pwell")
+CELL_PREFIX = "sarail__"
+TOLERANCE = 1e-9
+
+# Each model gives its side, then in um the least finger W, the W bound it must stay under, the least L and the greatest L.
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": ("n", 0.42, None, 0.15, None),
+    "sky130_fd_pr__special_nfet_01v8": ("n", 0.36, 0.42, 0.15, 0.18),
+    "sky130_fd_pr__pfet_01v8_hvt": ("p", 0.42, None, 0.15, None),
+    "sky130_fd_pr__pfet_01v8": ("p", 0.42, None, 0.15, None),
+}
+LEAST_NFET_WIDTH = min(limits[1] for limits in MODELS.values() if limits[0] == "n")
+WELL_OF_SIDE = {"n": "pwell", "p": "nwell"}
+
+ROOT_KEYS = {"cell", "groups", "ports", "outputs", "device", "strip"}
+OUTPUT_KEYS = {"set", "release", "storage", "reset"}
+DEVICE_KEYS = {"name", "model", "drain", "gate", "source", "bulk", "w", "l", "fingers"}
+STRIP_KEYS = {"side", "devices"}
+
+
+# LOADED OBJECTS
+
+@dataclass(frozen=True)
+class Reset:
+    pin: str
+    value: int
+
+
+@dataclass(frozen=True)
+class Output:
+    name: str
+    set: Expression
+    release: Expression
+    storage: str
+    reset: Reset | None = None
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    fingers: int = 1
+
+    @property
+    def side(self):
+        return MODELS[self.model][0]
+
+
+@dataclass(frozen=True)
+class Strip:
+    side: str
+    devices: list
+    gates: list
+    nodes: list
+
+
+@dataclass(frozen=True)
+class Topology:
+    path: Path
+    cell: str
+    ports: dict
+    groups: list
+    outputs: dict
+    devices: list
+    strips: list
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(f"{self.cell} has no device {name}")
+
+    def pins(self, direction):
+        return [name for name, kind in self.ports.items() if kind == direction]
+
+    def port(self, direction):
+        return self.pins(direction)[0]
+
+
+# LINES OF THE SOURCE TEXT
+
+_HEADER = re.compile(r"^\s*(\[\[?)([^\[\]]+)\]\]?\s*(#.*)?$")
+_KEY = re.compile(r"""^\s*("[^"]*"|'[^']*'|[A-Za-z0-9_-]+)\s*[=.]""")
+
+
+def _depth_change(text):
+    depth = 0
+    quote = None
+    for character in text:
+        if quote:
+            if character == quote:
+                quote = None
+        elif character in "\"'":
+            quote = character
+        elif character == "#":
+            break
+        elif character in "[{":
+            depth += 1
+        elif character in "]}":
+            depth -= 1
+    return depth
+
+
+class SourceLines:
+    """Line numbers of tables and keys, since tomllib gives none."""
+
+    def __init__(self, text):
+        self.lines = text.splitlines()
+        self.entries = {("", None): {"start": 1, "end": len(self.lines), "keys": {}}}
+        counts = {}
+        entry = self.entries[("", None)]
+        depth = 0
+        for number, line in enumerate(self.lines, start=1):
+            if depth > 0:
+                depth += _depth_change(line)
+                continue
+            header = _HEADER.match(line)
+            if header:
+                name = re.sub(r"[\"'\s]", "", header.group(2))
+                index = None
+                if header.group(1) == "[[":
+                    index = counts.get(name, 0)
+                    counts[name] = index + 1
+                entry["end"] = number - 1
+                entry = {"start": number, "end": len(self.lines), "keys": {}}
+                self.entries[(name, index)] = entry
+                continue
+            key = _KEY.match(line)
+            if key:
+                entry["keys"].setdefault(key.group(1).strip("\"'"), number)
+                depth = _depth_change(line.split("=", 1)[1]) if "=" in line else 0
+
+    def line(self, table="", index=None, key=None, needle=None):
+        entry = self.entries.get((table, index))
+        if entry is None:
+            if "." in table:
+                parent, child = table.rsplit(".", 1)
+                return self.line(parent, None, child)
+            return 1
+        if needle is not None:
+            for number in range(entry["start"], entry["end"] + 1):
+                if needle in self.lines[number - 1]:
+                    return number
+        if key is not None and key in entry["keys"]:
+            return entry["keys"][key]
+        return entry["start"]
+
+
+# LOADER
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise TopologyError(f"{path}: no such file") from None
+    except UnicodeDecodeError as error:
+        raise TopologyError(f"{path}: not UTF-8 text ({error.reason})") from None
+    except OSError as error:
+        raise TopologyError(f"{path}: {error.strerror}") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        message = str(error)
+        found = re.search(r"at line (\d+)", message)
+        line = int(found.group(1)) if found else max(1, len(text.splitlines()))
+        raise TopologyError(f"{path}:{line}: TOML syntax error, {message}") from None
+    return _Reader(path, text, data).read()
+
+
+class _Reader:
+    def __init__(self, path, text, data):
+        self.path = path
+        self.data = data
+        self.source = SourceLines(text)
+
+    def fail(self, line, message):
+        raise TopologyError(f"{self.path}:{line}: {message}")
+
+    def take(self, table, key, kind, where, required=True, default=None):
+        if key not in table:
+            if required:
+                self.fail(self.source.line(*where, key="name"), f"missing key {key!r}")
+            return default
+        value = table[key]
+        line = self.source.line(*where, key=key)
+        if kind == "number":
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                self.fail(line, f"{key} must be a number, got {value!r}")
+            return float(value)
+        if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
+            self.fail(line, f"{key} must be a whole number, got {value!r}")
+        if kind is str and not isinstance(value, str):
+            self.fail(line, f"{key} must be a string, got {value!r}")
+        if kind is list and not isinstance(value, list):
+            self.fail(line, f"{key} must be an array, got {value!r}")
+        if kind is dict and not isinstance(value, dict):
+            self.fail(line, f"{key} must be a table, got {value!r}")
+        return value
+
+    def refuse_unknown_keys(self, table, allowed, where):
+        for key in table:
+            if key not in allowed:
+                self.fail(self.source.line(*where, key=key), f"unknown key {key!r}")
+
+    def read(self):
+        root = ("", None)
+        self.refuse_unknown_keys(self.data, ROOT_KEYS, root)
+        cell = self.take(self.data, "cell", str, root)
+        if not cell.startswith(CELL_PREFIX):
+            self.fail(self.source.line(key="cell"), f"cell name {cell!r} lacks the library prefix {CELL_PREFIX}")
+        ports = self.read_ports()
+        groups = self.read_groups(ports)
+        devices = self.read_devices(ports)
+        outputs = self.read_outputs(ports)
+        topology = Topology(self.path, cell, ports, groups, outputs, devices, [])
+        self.check_nets(topology)
+        self.check_completeness(topology)
+        topology.strips.extend(self.read_strips(topology))
+        return topology
+
+    # PORTS AND GROUPS
+
+    def read_ports(self):
+        table = self.take(self.data, "ports", dict, ("", None))
+        ports = {}
+        for name, direction in table.items():
+            line = self.source.line("ports", key=name)
+            if direction not in DIRECTIONS:
+                self.fail(line, f"port {name} has direction {direction!r}, not one of {', '.join(DIRECTIONS)}")
+            ports[name] = direction
+        for direction in ("input", "output", *SUPPLY_DIRECTIONS):
+            found = [name for name, kind in ports.items() if kind == direction]
+            if not found:
+                self.fail(self.source.line("ports"), f"no {direction} port")
+            if direction in SUPPLY_DIRECTIONS and len(found) > 1:
+                self.fail(self.source.line("ports", key=found[1]), f"more than one {direction} port ({' '.join(found)})")
+        return ports
+
+    def read_groups(self, ports):
+        value = self.take(self.data, "groups", list, ("", None))
+        line = self.source.line(key="groups")
+        groups = []
+        seen = set()
+        for group in value:
+            if not isinstance(group, list) or len(group) not in (1, 2) or not all(isinstance(rail, str) for rail in group):
+                self.fail(line, f"group {group!r} must be a list of one or two pin names")
+            for rail in group:
+                if ports.get(rail) != "input":
+                    self.fail(line, f"group pin {rail} is not an input port")
+                if rail in seen:
+                    self.fail(line, f"pin {rail} is in two groups")
+                seen.add(rail)
+            groups.append(tuple(group))
+        if not groups:
+            self.fail(line, "no input group")
+        return groups
+
+    # DEVICES
+
+    def read_devices(self, ports):
+        entries = self.take(self.data, "device", list, ("", None))
+        devices = []
+        names = set()
+        for index, table in enumerate(entries):
+            where = ("device", index)
+            if not isinstance(table, dict):
+                self.fail(self.source.line(key="device"), "device entries must be tables")
+            self.refuse_unknown_keys(table, DEVICE_KEYS, where)
+            values = {key: self.take(table, key, str, where) for key in ("name", "model", "drain", "gate", "source", "bulk")}
+            values["w"] = self.take(table, "w", "number", where)
+            values["l"] = self.take(table, "l", "number", where)
+            values["fingers"] = self.take(table, "fingers", int, where, required=False, default=1)
+            device = Device(**values)
+            line = self.source.line(*where, key="name")
+            if device.name in names:
+                self.fail(line, f"device name {device.name} used twice")
+            names.add(device.name)
+            self.check_model(device, line)
+            if device.fingers < 1:
+                self.fail(line, f"{device.name}: fingers must be at least 1, got {device.fingers}")
+            well = WELL_OF_SIDE[device.side]
+            if ports.get(device.bulk) != well:
+                self.fail(line, f"{device.name}: bulk {device.bulk} is not the {well} port")
+            devices.append(device)
+        if not devices:
+            self.fail(self.source.line(key="device"), "no device")
+        return devices
+
+    def check_model(self, device, line):
+        if device.model not in MODELS:
+            self.fail(line, f"{device.name}: unknown model {device.model!r}, known models are {', '.join(MODELS)}")
+        side, least_w, bound_w, least_l, greatest_l = MODELS[device.model]
+        w, l = device.w, device.l
+        if side == "n" and w < LEAST_NFET_WIDTH - TOLERANCE:
+            self.fail(line, f"{device.name}: no nfet model has fingers under {LEAST_NFET_WIDTH:g} um wide, got W = {w:g} um")
+        if w < least_w - TOLERANCE:
+            hint = f" (use sky130_fd_pr__special_nfet_01v8 below {least_w:g} um)" if side == "n" else ""
+            self.fail(line, f"{device.name}: {device.model} needs W >= {least_w:g} um per finger, got {w:g} um{hint}")
+        if bound_w is not None and w > bound_w - TOLERANCE:
+            self.fail(line, f"{device.name}: {device.model} needs W < {bound_w:g} um per finger, got {w:g} um (use sky130_fd_pr__nfet_01v8)")
+        if l < least_l - TOLERANCE:
+            self.fail(line, f"{device.name}: {device.model} needs L >= {least_l:g} um, got {l:g} um")
+        if greatest_l is not None and l > greatest_l + TOLERANCE:
+            self.fail(line, f"{device.name}: {device.model} needs L <= {greatest_l:g} um, got {l:g} um")
+
+    # OUTPUTS
+
+    def read_outputs(self, ports):
+        table = self.take(self.data, "outputs", dict, ("", None))
+        inputs = [name for name, kind in ports.items() if kind == "input"]
+        outputs = {}
+        storages = set()
+        for name in ports:
+            if ports[name] == "output" and name not in table:
+                self.fail(self.source.line("ports", key=name), f"output {name} has no [outputs.{name}] entry")
+        for name, entry in table.items():
+            where = (f"outputs.{name}", None)
+            if ports.get(name) != "output":
+                self.fail(self.source.line(*where), f"[outputs.{name}] names no output port")
+            if not isinstance(entry, dict):
+                self.fail(self.source.line(*where), f"outputs.{name} must be a table")
+            self.refuse_unknown_keys(entry, OUTPUT_KEYS, where)
+            expressions = {key: self.read_expression(entry, key, where, inputs) for key in ("set", "release")}
+            storage = self.take(entry, "storage", str, where)
+            line = self.source.line(*where, key="storage")
+            if storage in ports:
+                self.fail(line, f"storage node {storage} is a port")
+            if storage in storages:
+                self.fail(line, f"storage node {storage} is used by two outputs")
+            storages.add(storage)
+            reset = None
+            if "reset" in entry:
+                reset = self.read_reset(entry, where, inputs)
+            outputs[name] = Output(name, expressions["set"], expressions["release"], storage, reset)
+        return outputs
+
+    def read_expression(self, entry, key, where, inputs):
+        text = self.take(entry, key, str, where)
+        line = self.source.line(*where, key=key)
+        try:
+            expression = Expression.parse(text)
+        except ExpressionError as error:
+            self.fail(line, f"{key} expression {text!r} does not parse, {error}")
+        unknown = [pin for pin in expression.pins if pin not in inputs]
+        if unknown:
+            self.fail(line, f"{key} expression {text!r} names {', '.join(unknown)}, which is not an input pin")
+        return expression
+
+    def read_reset(self, entry, where, inputs):
+        value = self.take(entry, "reset", dict, where)
+        line = self.source.line(*where, key="reset")
+        if set(value) != {"pin", "value"}:
+            self.fail(line, "reset must be { pin = \"NAME\", value = 0 or 1 }")
+        if value["pin"] not in inputs:
+            self.fail(line, f"reset pin {value['pin']!r} is not an input pin")
+        if type(value["value"]) is not int or value["value"] not in (0, 1):
+            self.fail(line, f"reset value must be 0 or 1, got {value['value']!r}")
+        return Reset(value["pin"], value["value"])
+
+    # NETS
+
+    def check_nets(self, topology):
+        terminals = {}
+        for index, device in enumerate(topology.devices):
+            for role in ("drain", "gate", "source", "bulk"):
+                terminals.setdefault(getattr(device, role), []).append((index, device.name, role))
+        for name in topology.ports:
+            if name not in terminals:
+                self.fail(self.source.line("ports", key=name), f"port {name} is touched by no device")
+        for output in topology.outputs.values():
+            driven = [role for _, _, role in terminals.get(output.storage, []) if role in ("drain", "source")]
+            if not driven:
+                line = self.source.line(f"outputs.{output.name}", key="storage")
+                self.fail(line, f"storage node {output.storage} is driven by no drain or source")
+        for net, touches in terminals.items():
+            if net in topology.ports:
+                continue
+            index, device, role = touches[0]
+            line = self.source.line("device", index, key="name")
+            if len(touches) < 2:
+                self.fail(line, f"net {net} floats, it touches only the {role} of {device}")
+            if all(role == "gate" for _, _, role in touches):
+                gates = ", ".join(name for _, name, _ in touches)
+                self.fail(line, f"net {net} floats, it reaches only gates ({gates}) and no drain or source drives it")
+
+    # INPUT COMPLETENESS
+
+    def check_completeness(self, topology):
+        for output in topology.outputs.values():
+            table = f"outputs.{output.name}"
+            for inputs in legal_inputs(topology):
+                state = " ".join(f"{pin}={value}" for pin, value in inputs.items())
+                set_true = output.set.evaluate(inputs)
+                release_true = output.release.evaluate(inputs)
+                if set_true and release_true:
+                    self.fail(self.source.line(table, key="release"), f"set and release of {output.name} are both true at {state}")
+                if set_true:
+                    waiting = [" ".join(group) for group in topology.groups if not is_data(group, inputs)]
+                    if waiting:
+                        self.fail(
+                            self.source.line(table, key="set"),
+                            f"set of {output.name} is not input-complete, it is true at {state} with group {', '.join(waiting)} not DATA",
+                        )
+                if release_true:
+                    waiting = [" ".join(group) for group in topology.groups if not is_null(group, inputs)]
+                    if waiting:
+                        self.fail(
+                            self.source.line(table, key="release"),
+                            f"release of {output.name} is not input-complete, it is true at {state} with group {', '.join(waiting)} not NULL",
+                        )
+
+    # STRIPS
+
+    def read_strips(self, topology):
+        entries = self.take(self.data, "strip", list, ("", None))
+        devices = {device.name: device for device in topology.devices}
+        placed = {}
+        strips = []
+        for index, table in enumerate(entries):
+            where = ("strip", index)
+            if not isinstance(table, dict):
+                self.fail(self.source.line(key="strip"), "strip entries must be tables")
+            self.refuse_unknown_keys(table, STRIP_KEYS, where)
+            side = self.take(table, "side", str, where)
+            names = self.take(table, "devices", list, where)
+            if side not in WELL_OF_SIDE:
+                self.fail(self.source.line(*where, key="side"), f"strip side must be \"n\" or \"p\", got {side!r}")
+            if not names or not all(isinstance(name, str) for name in names):
+                self.fail(self.source.line(*where, key="devices"), "strip devices must be a list of device names")
+            for name in names:
+                line = self.source.line(*where, key="devices", needle=f'"{name}"')
+                if name not in devices:
+                    self.fail(line, f"strip device {name!r} is not a device")
+                if devices[name].side != side:
+                    self.fail(line, f"{name} is a {devices[name].side}fet in the {side} strip")
+                if name in placed:
+                    self.fail(line, f"{name} is placed twice, also in strip {placed[name] + 1}")
+                placed[name] = index
+            gates, nodes = self.chain([devices[name] for name in names], where)
+            strips.append(Strip(side, list(names), gates, nodes))
+        for index, device in enumerate(topology.devices):
+            if device.name not in placed:
+                self.fail(self.source.line("device", index, key="name"), f"{device.name} is in no strip")
+        self.check_columns(strips)
+        return strips
+
+    def chain(self, devices, where):
+        first = devices[0]
+        attempts = [self.chain_from(devices, left) for left in dict.fromkeys((first.source, first.drain))]
+        for gates, nodes, failed in attempts:
+            if failed is None:
+                return gates, nodes
+        failed = max(failed for _, _, failed in attempts)
+        line = self.source.line(*where, key="devices", needle=f'"{devices[failed].name}"')
+        self.fail(line, f"strip neighbours {devices[failed - 1].name} and {devices[failed].name} share no diffusion net")
+
+    @staticmethod
+    def chain_from(devices, first_left):
+        gates = []
+        nodes = [first_left]
+        for position, device in enumerate(devices):
+            left = nodes[-1]
+            if left not in (device.source, device.drain):
+                return gates, nodes, position
+            right = device.drain if left == device.source else device.source
+            for finger in range(device.fingers):
+                gates.append((device.name, device.gate))
+                nodes.append(right if finger % 2 == 0 else left)
+        return gates, nodes, None
+
+    def check_columns(self, strips):
+        n_strips = [(index, strip) for index, strip in enumerate(strips) if strip.side == "n"]
+        p_strips = [(index, strip) for index, strip in enumerate(strips) if strip.side == "p"]
+        for (n_index, n_strip), (_, p_strip) in zip(n_strips, p_strips):
+            if len(n_strip.gates) != len(p_strip.gates):
+                continue
+            for column, (n_gate, p_gate) in enumerate(zip(n_strip.gates, p_strip.gates), start=1):
+                if n_gate[1] != p_gate[1]:
+                    line = self.source.line("strip", n_index, key="devices", needle=f'"{n_gate[0]}"')
+                    self.fail(
+                        line,
+                        f"gate column {column} carries {n_gate[1]} on {n_gate[0]} but {p_gate[1]} on {p_gate[0]}, "
+                        "and the n and p strips share their poly columns",
+                    )

@@ -1,0 +1,487 @@
+import dataclasses
+import difflib
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from sarail.topology import (
+    Expression,
+    ExpressionError,
+    Reset,
+    TopologyError,
+    cdl_text,
+    check_network,
+    is_data,
+    is_null,
+    legal_inputs,
+    load,
+    next_state,
+    prime_implicants,
+    write_cdl,
+)
+from sarail.topology.__main__ import main
+
+ROOT = Path(__file__).resolve().parents[1]
+EXAMPLE = ROOT / "cells" / "th22_1" / "topology.toml"
+EXAMPLE_CDL = ROOT / "cells" / "th22_1" / "sarail__th22_1.cdl"
+CASES = ROOT / "tests" / "cases" / "topology"
+
+
+# HELPERS
+
+def edit(text, old, new, device=None):
+    start, end = 0, len(text)
+    if device is not None:
+        start = text.index(f'name = "{device}"')
+        end = text.find("\n\n", start)
+        end = len(text) if end < 0 else end
+    block = text[start:end]
+    assert block.count(old) == 1, f"{old!r} is not once in {device or 'the example'}"
+    return text[:start] + block.replace(old, new) + text[end:]
+
+
+def variant(tmp_path, *changes):
+    text = EXAMPLE.read_text()
+    for change in changes:
+        text = edit(text, *change)
+    path = tmp_path / "topology.toml"
+    path.write_text(text)
+    return path
+
+
+def line_of(path, needle, occurrence=1):
+    found = [number for number, line in enumerate(path.read_text().splitlines(), start=1) if needle in line]
+    return found[occurrence - 1]
+
+
+def assert_refused(path, line, fragment, tmp_path):
+    with pytest.raises(TopologyError) as caught:
+        load(path)
+    message = str(caught.value)
+    assert message.startswith(f"{path}:{line}: "), message
+    assert fragment in message, message
+    cdl = tmp_path / "out" / "refused.cdl"
+    assert main([str(path), "--cdl", str(cdl)]) == 1
+    assert not cdl.parent.exists()
+
+
+@pytest.fixture(scope="module")
+def example():
+    return load(EXAMPLE)
+
+
+# LOADER
+
+def test_example_loads(example):
+    assert example.cell == "sarail__th22_1"
+    assert list(example.ports) == ["A", "B", "Z", "VGND", "VNB", "VPB", "VPWR"]
+    assert example.groups == [("A",), ("B",)]
+    assert example.outputs["Z"].storage == "X_Z"
+    assert example.outputs["Z"].reset is None
+    assert len(example.devices) == 12
+    assert example.device("MN_OUT").fingers == 2
+    assert example.device("MN_SET_A").w == 0.36
+
+
+def test_example_strips(example):
+    n_strip, p_strip = example.strips
+    assert n_strip.side == "n" and p_strip.side == "p"
+    assert [net for _, net in n_strip.gates] == ["Z", "B", "A", "A", "B", "X_Z", "X_Z"]
+    assert n_strip.gates[-2:] == [("MN_OUT", "X_Z"), ("MN_OUT", "X_Z")]
+    assert n_strip.nodes == ["n_hold", "X_Z", "n_set", "VGND", "n_hold", "VGND", "Z", "VGND"]
+    assert p_strip.nodes == ["p_hold", "X_Z", "p_release", "VPWR", "p_hold", "VPWR", "Z", "VPWR"]
+
+
+def test_first_device_turned_to_match_second(tmp_path):
+    path = variant(
+        tmp_path,
+        ('"MN_HOLD1_Z", "MN_SET_B", "MN_SET_A", "MN_HOLD1_A", "MN_HOLD1_B"',
+         '"MN_HOLD1_A", "MN_SET_A", "MN_SET_B", "MN_HOLD1_Z", "MN_HOLD1_B"'),
+        ('"MP_HOLD0_Z", "MP_RELEASE_B", "MP_RELEASE_A", "MP_HOLD0_A", "MP_HOLD0_B"',
+         '"MP_HOLD0_A", "MP_RELEASE_A", "MP_RELEASE_B", "MP_HOLD0_Z", "MP_HOLD0_B"'),
+    )
+    n_strip = load(path).strips[0]
+    # MN_HOLD1_A has its drain n_hold on the left, opposite to its source-first default.
+    assert n_strip.nodes == ["n_hold", "VGND", "n_set", "X_Z", "n_hold", "VGND", "Z", "VGND"]
+
+
+def test_reversed_strips_give_reversed_nodes(tmp_path, example):
+    text = EXAMPLE.read_text()
+    for strip in example.strips:
+        listed = ", ".join(f'"{name}"' for name in strip.devices)
+        reversed_list = ", ".join(f'"{name}"' for name in reversed(strip.devices))
+        text = text.replace(listed, reversed_list)
+    path = tmp_path / "topology.toml"
+    path.write_text(text)
+    for original, turned in zip(example.strips, load(path).strips):
+        assert turned.gates == original.gates[::-1]
+        assert turned.nodes == original.nodes[::-1]
+
+
+LIMIT_CASES = [
+    ("special_nfet_width_0.41", None),
+    ("special_nfet_width_0.42", "special_nfet_01v8 needs W < 0.42 um"),
+    ("nfet_width_0.36", "nfet_01v8 needs W >= 0.42 um"),
+    ("nfet_width_0.41", "nfet_01v8 needs W >= 0.42 um"),
+    ("nfet_width_0.42", None),
+    ("special_nfet_length_0.18", None),
+    ("special_nfet_length_0.19", "needs L <= 0.18 um"),
+    ("special_nfet_length_1", "needs L <= 0.18 um"),
+    ("pfet_width_0.41", "pfet_01v8_hvt needs W >= 0.42 um"),
+    ("pfet_width_0.42", None),
+    ("nokit_model", "unknown model 'nokit_fd_pr__special_nfet_01v8'"),
+]
+
+
+def changed_device_line(path):
+    example_lines = EXAMPLE.read_text().splitlines()
+    case_lines = path.read_text().splitlines()
+    matcher = difflib.SequenceMatcher(a=example_lines, b=case_lines, autojunk=False)
+    changed = [
+        number
+        for tag, _, _, first, last in matcher.get_opcodes()
+        if tag != "equal"
+        for number in range(first, last)
+    ]
+    assert len(example_lines) == len(case_lines) and 1 <= len(changed) <= 2, path.name
+    names = [number for number in range(changed[0] + 1) if case_lines[number].startswith("name = ")]
+    name_line = names[-1]
+    assert all(name_line < number < name_line + 9 for number in changed), f"{path.name} changes more than one device"
+    return name_line + 1
+
+
+@pytest.mark.parametrize("case, refusal", LIMIT_CASES, ids=[case for case, _ in LIMIT_CASES])
+def test_model_and_finger_limits(case, refusal, tmp_path):
+    path = CASES / f"{case}.toml"
+    line = changed_device_line(path)
+    if refusal is None:
+        load(path)
+    else:
+        assert_refused(path, line, refusal, tmp_path)
+
+
+def test_nfet_under_least_width_refused(tmp_path):
+    path = variant(tmp_path, ("w = 0.36", "w = 0.35", "MN_SET_A"))
+    assert_refused(path, line_of(path, 'name = "MN_SET_A"'), "no nfet model has fingers under 0.36 um", tmp_path)
+
+
+def test_length_under_least_refused(tmp_path):
+    path = variant(tmp_path, ("l = 0.15", "l = 0.14", "MP_OUT"))
+    assert_refused(path, line_of(path, 'name = "MP_OUT"'), "needs L >= 0.15 um", tmp_path)
+
+
+REFUSALS = {
+    "drain net on one terminal": (
+        [('drain = "n_hold"', 'drain = "n_spare"', "MN_HOLD1_B")],
+        'name = "MN_HOLD1_B"', "net n_spare floats, it touches only the drain of MN_HOLD1_B",
+    ),
+    "gate net without driver": (
+        [('gate = "B"', 'gate = "n_float"', "MN_HOLD1_B"), ('gate = "B"', 'gate = "n_float"', "MP_HOLD0_B")],
+        'name = "MN_HOLD1_B"', "net n_float floats, it reaches only gates (MN_HOLD1_B, MP_HOLD0_B)",
+    ),
+    "port touched by no device": (
+        [('B = "input"\n', 'B = "input"\nC = "input"\n')],
+        'C = "input"', "port C is touched by no device",
+    ),
+    "nfet bulk on the nwell": (
+        [('bulk = "VNB"', 'bulk = "VPB"', "MN_SET_B")],
+        'name = "MN_SET_B"', "MN_SET_B: bulk VPB is not the pwell port",
+    ),
+    "set not input-complete": (
+        [('set = "A & B"', 'set = "A"')],
+        'set = "A"', "set of Z is not input-complete, it is true at A=1 B=0 with group B not DATA",
+    ),
+    "release not input-complete": (
+        [('release = "!A & !B"', 'release = "!A"')],
+        'release = "!A"', "release of Z is not input-complete, it is true at A=0 B=1 with group B not NULL",
+    ),
+    "set and release both true": (
+        [('release = "!A & !B"', 'release = "!A & !B | A & B"')],
+        "release = ", "set and release of Z are both true at A=1 B=1",
+    ),
+    "unknown pin in set": (
+        [('set = "A & B"', 'set = "A & C"')],
+        "set = ", "names C, which is not an input pin",
+    ),
+    "set does not parse": (
+        [('set = "A & B"', 'set = "A & (B"')],
+        "set = ", "does not parse, column 7: expected ')', found the end",
+    ),
+    "strip neighbours share no net": (
+        [('"MN_HOLD1_Z", "MN_SET_B", "MN_SET_A"', '"MN_HOLD1_Z", "MN_SET_A", "MN_SET_B"')],
+        '"MN_HOLD1_Z", "MN_SET_A"', "strip neighbours MN_HOLD1_Z and MN_SET_A share no diffusion net",
+    ),
+    "strip chain ends further with the source on the left": (
+        [('"MN_HOLD1_Z", "MN_SET_B", "MN_SET_A", "MN_HOLD1_A"', '"MN_SET_A", "MN_SET_B", "MN_HOLD1_A", "MN_HOLD1_Z"')],
+        'devices = ["MN_SET_A"', "strip neighbours MN_SET_B and MN_HOLD1_A share no diffusion net",
+    ),
+    "strip chain ends further with the drain on the left": (
+        [('"MN_HOLD1_Z", "MN_SET_B", "MN_SET_A"', '"MN_SET_B", "MN_SET_A", "MN_HOLD1_Z"')],
+        'devices = ["MN_SET_B"', "strip neighbours MN_SET_A and MN_HOLD1_Z share no diffusion net",
+    ),
+    "device in no strip": (
+        [('"MN_HOLD1_B", "MN_OUT"]', '"MN_HOLD1_B"]')],
+        'name = "MN_OUT"', "MN_OUT is in no strip",
+    ),
+    "device in two strips": (
+        [('"MP_OUT"]\n', '"MP_OUT"]\n\n[[strip]]\nside = "n"\ndevices = ["MN_OUT"]\n')],
+        'devices = ["MN_OUT"]', "MN_OUT is placed twice, also in strip 1",
+    ),
+    "pfet in an n strip": (
+        [('side = "p"', 'side = "n"')],
+        'devices = ["MP_HOLD0_Z"', "MP_HOLD0_Z is a pfet in the n strip",
+    ),
+    "gate columns differ": (
+        [('gate = "A"', 'gate = "B"', "MN_HOLD1_A"), ('gate = "B"', 'gate = "A"', "MN_HOLD1_B")],
+        'devices = ["MN_HOLD1_Z"', "gate column 4 carries B on MN_HOLD1_A but A on MP_HOLD0_A",
+    ),
+    "missing key": (
+        [('gate = "A"\n', "", "MN_SET_A")],
+        'name = "MN_SET_A"', "missing key 'gate'",
+    ),
+    "width as text": (
+        [("w = 0.36", 'w = "0.36"', "MN_SET_A")],
+        'w = "0.36"', "w must be a number, got '0.36'",
+    ),
+    "misspelt key": (
+        [("fingers = 2", "finger = 2", "MN_OUT")],
+        "finger = 2", "unknown key 'finger'",
+    ),
+    "device name twice": (
+        [('name = "MN_HOLD1_B"', 'name = "MN_HOLD1_A"')],
+        ('name = "MN_HOLD1_A"', 2), "device name MN_HOLD1_A used twice",
+    ),
+    "group pin not an input": (
+        [('groups = [["A"], ["B"]]', 'groups = [["A"], ["Z"]]')],
+        "groups = ", "group pin Z is not an input port",
+    ),
+    "pin in two groups": (
+        [('groups = [["A"], ["B"]]', 'groups = [["A", "B"], ["B"]]')],
+        "groups = ", "pin B is in two groups",
+    ),
+    "reset on an unknown pin": (
+        [('storage = "X_Z"', 'storage = "X_Z"\nreset = { pin = "RST", value = 0 }')],
+        "reset = ", "reset pin 'RST' is not an input pin",
+    ),
+    "reset value out of range": (
+        [('storage = "X_Z"', 'storage = "X_Z"\nreset = { pin = "A", value = 2 }')],
+        "reset = ", "reset value must be 0 or 1, got 2",
+    ),
+    "storage node driven by nothing": (
+        [('storage = "X_Z"', 'storage = "X_Q"')],
+        'storage = "X_Q"', "storage node X_Q is driven by no drain or source",
+    ),
+    "cell without the library prefix": (
+        [('cell = "sarail__th22_1"', 'cell = "th22_1"')],
+        'cell = "th22_1"', "lacks the library prefix sarail__",
+    ),
+    "port direction unknown": (
+        [('VNB = "pwell"', 'VNB = "substrate"')],
+        'VNB = "substrate"', "port VNB has direction 'substrate'",
+    ),
+    "second ground port": (
+        [('VNB = "pwell"', 'VNB = "ground"')],
+        'VNB = "ground"', "more than one ground port (VGND VNB)",
+    ),
+    "storage node on a port": (
+        [('storage = "X_Z"', 'storage = "Z"')],
+        'storage = "Z"', "storage node Z is a port",
+    ),
+}
+
+
+@pytest.mark.parametrize("case", REFUSALS)
+def test_refusal(case, tmp_path):
+    changes, needle, fragment = REFUSALS[case]
+    path = variant(tmp_path, *changes)
+    needle, occurrence = needle if isinstance(needle, tuple) else (needle, 1)
+    assert_refused(path, line_of(path, needle, occurrence), fragment, tmp_path)
+
+
+def test_reset_entry_is_read(tmp_path):
+    path = variant(tmp_path, ('storage = "X_Z"', 'storage = "X_Z"\nreset = { pin = "A", value = 0 }'))
+    assert load(path).outputs["Z"].reset == Reset("A", 0)
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(TopologyError, match=f"^{path}: no such file"):
+        load(path)
+    assert main([str(path), "--cdl", str(tmp_path / "absent.cdl")]) == 1
+    assert not (tmp_path / "absent.cdl").exists()
+
+
+def test_garbled_toml(tmp_path):
+    path = variant(tmp_path, ("w = 0.36", "w = 0.36 um", "MN_SET_B"))
+    assert_refused(path, line_of(path, "w = 0.36 um"), "TOML syntax error", tmp_path)
+
+
+# FUNCTION MODEL
+
+def test_th22_sequence(example):
+    state = {"Z": 0}
+    sequence = [
+        ((0, 0), 0),
+        ((1, 0), 0),
+        ((1, 1), 1),
+        ((0, 1), 1),
+        ((0, 0), 0),
+        ((0, 1), 0),
+        ((1, 1), 1),
+        ((1, 0), 1),
+        ((0, 0), 0),
+    ]
+    for (a, b), expected in sequence:
+        state = next_state(example, {"A": a, "B": b}, state)
+        assert state == {"Z": expected}, (a, b)
+
+
+@pytest.mark.parametrize("partial", [{"A": 0, "B": 1}, {"A": 1, "B": 0}])
+def test_th22_hysteresis(example, partial):
+    asserted = next_state(example, {"A": 1, "B": 1}, {"Z": 0})
+    assert next_state(example, partial, asserted) == {"Z": 1}
+    released = next_state(example, {"A": 0, "B": 0}, {"Z": 1})
+    assert next_state(example, partial, released) == {"Z": 0}
+
+
+def test_next_state_needs_every_input(example):
+    with pytest.raises(ValueError, match="no value for input B"):
+        next_state(example, {"A": 1}, {"Z": 0})
+
+
+def test_reset_wins(example):
+    output = dataclasses.replace(example.outputs["Z"], reset=Reset("RST", 0))
+    topology = dataclasses.replace(example, ports={**example.ports, "RST": "input"}, outputs={"Z": output})
+    assert next_state(topology, {"A": 1, "B": 1, "RST": 1}, {"Z": 1}) == {"Z": 0}
+    assert next_state(topology, {"A": 1, "B": 1, "RST": 0}, {"Z": 0}) == {"Z": 1}
+    problems = check_network(topology)
+    assert problems and all("RST=1" in problem for problem in problems)
+
+
+def test_legal_inputs_and_groups(example):
+    assert len(list(legal_inputs(example))) == 4
+    dual = dataclasses.replace(example, groups=[("A", "B")])
+    states = list(legal_inputs(dual))
+    assert {"A": 1, "B": 1} not in states and len(states) == 3
+    assert is_data(("A", "B"), {"A": 0, "B": 1}) and not is_data(("A", "B"), {"A": 0, "B": 0})
+    assert is_null(("A", "B"), {"A": 0, "B": 0}) and not is_null(("A", "B"), {"A": 1, "B": 0})
+    assert is_data(("A",), {"A": 1}) and is_null(("A",), {"A": 0})
+
+
+def test_expressions():
+    expression = Expression.parse("A | B & !(C | D)")
+    assert expression.pins == ("A", "B", "C", "D")
+    assert expression.evaluate({"A": 0, "B": 1, "C": 0, "D": 0})
+    assert not expression.evaluate({"A": 0, "B": 1, "C": 0, "D": 1})
+    for text, column in [("A &", 4), ("A $ B", 3), ("(A", 3), ("A B", 3), ("", 1)]:
+        with pytest.raises(ExpressionError) as caught:
+            Expression.parse(text)
+        assert caught.value.column == column, text
+
+
+def test_prime_implicants(example):
+    assert prime_implicants(example.outputs["Z"].set, ["A", "B"]) == [{"A": 1, "B": 1}]
+    assert prime_implicants(example.outputs["Z"].release, ["A", "B"]) == [{"A": 0, "B": 0}]
+    thand0 = Expression.parse("A & B | B & C | A & D")
+    assert prime_implicants(thand0, "ABCD") == [{"A": 1, "B": 1}, {"A": 1, "D": 1}, {"B": 1, "C": 1}]
+    assert prime_implicants(Expression.parse("A & B | A & !B"), "AB") == [{"A": 1}]
+    with pytest.raises(ValueError, match="names C"):
+        prime_implicants(Expression.parse("A & C"), "AB")
+
+
+# SWITCH-LEVEL NETWORK
+
+def test_example_network_matches_function(example):
+    assert check_network(example) == []
+
+
+def test_hold_device_removed_floats_storage(tmp_path):
+    text = EXAMPLE.read_text()
+    start = text.index('[[device]]\nname = "MN_HOLD1_Z"')
+    text = text[:start] + text[text.index("[[device]]", start + 1):]
+    text = edit(text, '"MN_HOLD1_Z", ', "")
+    path = tmp_path / "topology.toml"
+    path.write_text(text)
+    problems = check_network(load(path))
+    assert "Z: at A=1 B=0 with Z=1 held, storage X_Z floats, expected pulled low only" in problems
+    assert all("Z=1 held" in problem and "floats" in problem for problem in problems)
+
+
+def test_swap_that_changes_function_is_caught(tmp_path):
+    # Swap A and B between the series set device and a parallel hold device on both sides, so that
+    # the gate columns still line up and the loader accepts the fault.
+    path = variant(
+        tmp_path,
+        ('gate = "A"', 'gate = "B"', "MN_SET_A"),
+        ('gate = "B"', 'gate = "A"', "MN_HOLD1_B"),
+        ('gate = "A"', 'gate = "B"', "MP_RELEASE_A"),
+        ('gate = "B"', 'gate = "A"', "MP_HOLD0_B"),
+    )
+    problems = check_network(load(path))
+    assert "Z: at A=0 B=1 with Z=0 held, storage X_Z is pulled low and high, expected pulled high only" in problems
+
+
+def test_swap_inside_series_stack_keeps_function(tmp_path):
+    path = variant(
+        tmp_path,
+        ('gate = "A"', 'gate = "B"', "MN_SET_A"),
+        ('gate = "B"', 'gate = "A"', "MN_SET_B"),
+        ('gate = "A"', 'gate = "B"', "MP_RELEASE_A"),
+        ('gate = "B"', 'gate = "A"', "MP_RELEASE_B"),
+    )
+    assert check_network(load(path)) == []
+
+
+def test_internal_gate_net_is_reported(tmp_path):
+    path = variant(
+        tmp_path,
+        ('gate = "B"', 'gate = "n_set"', "MN_HOLD1_B"),
+        ('gate = "B"', 'gate = "n_set"', "MP_HOLD0_B"),
+    )
+    problems = check_network(load(path))
+    assert len(problems) == 2 and all("gate net n_set is not an input" in problem for problem in problems)
+
+
+def test_command_checks_network(tmp_path):
+    path = variant(tmp_path, ('gate = "A"', 'gate = "B"', "MN_SET_A"), ('gate = "A"', 'gate = "B"', "MP_RELEASE_A"))
+    cdl = tmp_path / "fault.cdl"
+    assert main([str(path), "--cdl", str(cdl)]) == 0
+    cdl.unlink()
+    assert main([str(path), "--cdl", str(cdl), "--check-network"]) == 1
+    assert not cdl.exists()
+
+
+# CDL
+
+def test_cdl_of_example(example):
+    lines = cdl_text(example).splitlines()
+    assert lines[0] == "* sarail__th22_1 schematic, written by python -m sarail.topology from cells/th22_1/topology.toml"
+    assert lines[1] == ".SUBCKT sarail__th22_1 A B VGND VNB VPB VPWR Z"
+    assert lines[2] == "*.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I Z:O"
+    devices = [line for line in lines if line.startswith("M")]
+    assert len(devices) == 12
+    assert "MMN_SET_A n_set A VGND VNB special_nfet_01v8 w=0.36 l=0.15 m=1" in devices
+    assert "MMN_OUT Z X_Z VGND VNB special_nfet_01v8 w=0.36 l=0.15 m=2" in devices
+    assert "MMP_OUT Z X_Z VPWR VPB pfet_01v8_hvt w=0.64 l=0.15 m=2" in devices
+    assert lines[-1] == ".ENDS"
+
+
+def test_committed_cdl_is_current(tmp_path):
+    target = tmp_path / "sarail__th22_1.cdl"
+    result = subprocess.run(
+        [sys.executable, "-m", "sarail.topology", str(EXAMPLE), "--cdl", str(target), "--check-network"],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    assert target.read_text() == EXAMPLE_CDL.read_text()
+
+
+def test_failed_write_leaves_no_file(example, tmp_path):
+    target = tmp_path / "taken.cdl"
+    target.mkdir()
+    with pytest.raises(OSError):
+        write_cdl(example, target)
+    assert [path.name for path in tmp_path.iterdir()] == ["taken.cdl"]
+    assert target.is_dir() and not any(target.iterdir())
