@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from sarail.layout.__main__ import draw_cell, main as layout_main
+from sarail.layout.access import AccessError, access_points, check_access, read_pins
 from sarail.layout.cell import CellCanvas
 from sarail.layout.lef import LefError, port_lines, write_lef
 from sarail.layout.template import ROW, Tracks
@@ -40,23 +41,26 @@ def without_device(tmp_path, name):
 
 # TRACKS
 def test_tracks_of_the_example():
-    tracks = Tracks(0.36, 0.64)
+    tracks = Tracks(0.36, 0.63)
     rules = load_rules()
-    assert tracks.track1[0] - tracks.n_jumper[1] == pytest.approx(rules["li.3"])
+    for track in (tracks.track1, tracks.track2):
+        steps = (sum(track) / 2 - ROW.met1_track_offset) / ROW.met1_track_pitch
+        assert steps == pytest.approx(round(steps))
+    assert tracks.track1[0] - tracks.n_jumper[1] >= rules["li.3"] - 1e-9
     assert tracks.p_diff[0] - tracks.track2[1] == pytest.approx(max(rules["licon.14"], rules["licon.9"]))
     assert tracks.p_diff[1] <= ROW.height - rules["difftap.3"] / 2
 
 
 def test_tracks_refuse_a_diffusion_too_narrow_for_its_contact():
     with pytest.raises(ValueError, match="n diffusion too narrow"):
-        Tracks(0.24, 0.64)
+        Tracks(0.24, 0.63)
 
 
 def test_tracks_refuse_a_p_diffusion_into_the_row_above():
     rules = load_rules()
-    room = ROW.height - rules["difftap.3"] / 2 - Tracks(0.36, 0.64).p_diff[0]
+    room = ROW.height - rules["poly.2"] / 2 - rules["poly.8"] - Tracks(0.36, 0.63).p_diff[0]
     Tracks(0.36, round(room, 3))
-    with pytest.raises(ValueError, match="row above"):
+    with pytest.raises(ValueError, match="end caps too close to the row above"):
         Tracks(0.36, round(room + 0.005, 3))
 
 
@@ -111,3 +115,40 @@ def test_lef_port_order_follows_the_topology():
     names = [line.split()[0] for line in port_lines(topology).splitlines()]
     assert names == ["A", "B", "Z", "VGND", "VNB", "VPB", "VPWR"]
     assert "VGND inout ground abutment" in port_lines(topology)
+
+
+# PIN ACCESS
+CASES = ROOT / "tests" / "cases" / "lef"
+
+
+@pytest.mark.parametrize("lef", sorted((ROOT / "lef").glob("sarail__*.lef")), ids=lambda path: path.stem)
+def test_committed_pins_meet_the_met1_grid(lef):
+    assert check_access(lef) == []
+
+
+def test_pin_that_just_fits_an_mcon_on_the_grid_is_reached():
+    assert check_access(CASES / "pin_exact_fit.lef") == []
+    assert access_points(read_pins(CASES / "pin_exact_fit.lef")["A"]) == [("li1", 0.51, 1.53)]
+
+
+def test_pin_five_nm_off_the_grid_is_not_reached():
+    problems = check_access(CASES / "pin_five_nm_off.lef")
+    assert len(problems) == 1 and "pin A has no point on the met1 routing grid" in problems[0]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_any_rectangle_of_a_pin_may_give_access(order):
+    pin = read_pins(CASES / "pin_exact_fit.lef")["A"]
+    missing = ("li1", 0.430, 1.445, 0.600, 1.615, 99)
+    pin.rects = [missing, pin.rects[0]] if order else [pin.rects[0], missing]
+    assert access_points(pin) == [("li1", 0.51, 1.53)]
+
+
+def test_garbled_rect_names_file_and_line():
+    with pytest.raises(AccessError, match=re.escape(f"{CASES / 'pin_garbled_rect.lef'}:10: RECT does not parse")):
+        read_pins(CASES / "pin_garbled_rect.lef")
+
+
+def test_missing_lef_is_named(tmp_path):
+    with pytest.raises(AccessError, match=re.escape(str(tmp_path / "none.lef"))):
+        read_pins(tmp_path / "none.lef")

@@ -193,7 +193,7 @@ def test_magic_rule_with_two_values_is_refused_in_either_order(kit_copy, tmp_pat
 @pytest.mark.parametrize("near", ["  not_sram_nsdm.not(areaid_ce)", "  nsdm.not(areaid_ce)"])
 def test_deck_rule_with_two_values_is_refused_in_either_order(kit_copy, tmp_path, near):
     pdk_root, files = kit_copy
-    line = garble(files[KLAYOUT], "spacing in periphery : 0.38um", "spacing in periphery : 0.39um", near)
+    line = garble(files[KLAYOUT], "space(0.38, euclidian).output(\"nsdm.1\", \"nsdm.1 : min. nsdm spacing in periphery : 0.38um", "space(0.39, euclidian).output(\"nsdm.1\", \"nsdm.1 : min. nsdm spacing in periphery : 0.39um", near)
     with pytest.raises(TechError, match=rf"nsdm\.1 has different values: .*:{line}"):
         generate(pdk_root, "sky130A", tmp_path / "out")
 
@@ -232,7 +232,8 @@ def test_deck_reader_skips_comments_and_checks_units():
     assert value(Rule("poly.2", KLAYOUT, "poly.2")) == 0.21
     assert value(Rule("nsdm.1", KLAYOUT, "nsdm.1")) == 0.38
     assert value(Rule("li.6", KLAYOUT, "li.6", area=True)) == 0.0561
-    assert value(Rule("m1.1", KLAYOUT, "m1.1")) == 0.14
+    with pytest.raises(TechError, match=re.escape(f"{path}:11: KLayout deck rule m1.1 is 0.1404, off the 1 nm grid")):
+        value(Rule("m1.1", KLAYOUT, "m1.1"))
     with pytest.raises(TechError, match=re.escape(f"{path}:9: KLayout deck rule li.6 should be a length")):
         value(Rule("li.6", KLAYOUT, "li.6"))
     with pytest.raises(TechError, match=re.escape(f"{path}:10: no value")):
@@ -274,15 +275,23 @@ def test_magic_reader_joins_continued_statements(magic_case):
         value(Rule("nsdm.grow", CIFOUTPUT, "NSDM baseNSDM"))
 
 
-@pytest.mark.parametrize("value, accepted", [(0.0005, True), (0.0004999, False)])
-def test_rule_that_rounds_to_zero_is_refused(value, accepted):
+@pytest.mark.parametrize("value, message", [(0.001, None), (0.0014, "off the 1 nm grid"), (0.0, "not positive")])
+def test_rule_off_the_nanometre_grid_or_zero_is_refused(value, message):
     row = Rule("m1.4", KLAYOUT, "791_m1.4")
     findings = [Finding(value, False, "deck.drc:7")]
-    if accepted:
+    if message is None:
         assert resolve(row, findings, "deck.drc") == 0.001
     else:
-        with pytest.raises(TechError, match="deck.drc:7: KLayout deck rule 791_m1.4 is not positive"):
+        with pytest.raises(TechError, match=f"deck.drc:7: KLayout deck rule 791_m1.4 .*{message}"):
             resolve(row, findings, "deck.drc")
+
+
+def test_deck_message_that_disagrees_with_its_check_is_refused(kit_copy, tmp_path):
+    pdk_root, files = kit_copy
+    line = garble(files[KLAYOUT], "poly.width(0.15, euclidian)", "poly.width(0.14, euclidian)", "")
+    with pytest.raises(TechError, match=re.escape(f"{files[KLAYOUT]}:{line}: the check of poly.1a uses [0.14]")):
+        generate(pdk_root, "sky130A", tmp_path / "out")
+    assert not (tmp_path / "out").exists()
 
 
 def test_rule_values_are_written_to_the_nanometre():

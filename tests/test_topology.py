@@ -464,7 +464,7 @@ def test_cdl_of_example(example):
     assert len(devices) == 12
     assert "MMN_SET_A n_set A VGND VNB special_nfet_01v8 w=0.36 l=0.15 m=1" in devices
     assert "MMN_OUT Z X_Z VGND VNB special_nfet_01v8 w=0.36 l=0.15 m=2" in devices
-    assert "MMP_OUT Z X_Z VPWR VPB pfet_01v8_hvt w=0.64 l=0.15 m=2" in devices
+    assert "MMP_OUT Z X_Z VPWR VPB pfet_01v8_hvt w=0.63 l=0.15 m=2" in devices
     assert lines[-1] == ".ENDS"
 
 
@@ -485,3 +485,14 @@ def test_failed_write_leaves_no_file(example, tmp_path):
         write_cdl(example, target)
     assert [path.name for path in tmp_path.iterdir()] == ["taken.cdl"]
     assert target.is_dir() and not any(target.iterdir())
+
+
+def test_error_line_after_a_multi_line_string(tmp_path):
+    text = EXAMPLE.read_text()
+    text = text.replace('set = "A & B"', 'set = """\nA &\n[[device]]\nB"""')
+    text = text.replace('name = "MN_HOLD1_B"\nmodel = "sky130_fd_pr__special_nfet_01v8"', 'name = "MN_HOLD1_B"\nmodel = "sky130_fd_pr__nfet_01v8"')
+    path = tmp_path / "topology.toml"
+    path.write_text(text)
+    line = text.splitlines().index('name = "MN_HOLD1_B"') + 1
+    with pytest.raises(TopologyError, match=rf"topology.toml:{line}: MN_HOLD1_B"):
+        load(path)

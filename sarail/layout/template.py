@@ -27,6 +27,8 @@ class Row:
     psdm_bottom: float = 1.355
     hvtp_bottom: float = 1.25
     rail_contact_pitch: float = 0.46
+    met1_track_offset: float = 0.17
+    met1_track_pitch: float = 0.34
 
 
 ROW = Row()
@@ -43,7 +45,6 @@ class Tracks:
         rules = rules or load_rules()
         self.rules = rules
         licon = rules["licon.3"]
-        pitch = rules["li.1"] + rules["li.3"]
         rail_li = rules["li.1"] / 2
 
         self.n_licon = snap(rail_li + rules["li.3"] + rules["li.5"])
@@ -51,8 +52,10 @@ class Tracks:
         self.n_diff = (snap(self.n_licon - rules["licon.5a"]), snap(self.n_licon - rules["licon.5a"] + n_width))
 
         self.n_jumper = (snap(self.n_pad[1] + rules["li.3"]), snap(self.n_pad[1] + rules["li.3"] + rules["li.1"]))
-        self.track1 = (snap(self.n_jumper[0] + pitch), snap(self.n_jumper[1] + pitch))
-        self.track2 = (snap(self.track1[0] + pitch), snap(self.track1[1] + pitch))
+        # Centre tracks 1 and 2 on met1 tracks of the block's routing grid, so a via can land on a pin there.
+        lowest = max(self.n_jumper[1] + rules["li.3"], self.n_diff[1] + rules["licon.14"])
+        self.track1 = self._on_met1_track(lowest, rules, row)
+        self.track2 = self._on_met1_track(self.track1[1] + rules["li.3"], rules, row)
 
         p_licon_top = snap(row.height - rail_li - rules["li.3"] - rules["li.5"])
         self.p_licon = snap(p_licon_top - licon)
@@ -69,6 +72,13 @@ class Tracks:
         self.p_mcon = p_mcon
         self.check(row)
 
+    @staticmethod
+    def _on_met1_track(lowest, rules, row):
+        half = rules["li.1"] / 2
+        steps = math.ceil(round((lowest + half - row.met1_track_offset) / row.met1_track_pitch, 6))
+        centre = row.met1_track_offset + steps * row.met1_track_pitch
+        return (snap(centre - half), snap(centre + half))
+
     def check(self, row):
         rules = self.rules
         licon = rules["licon.3"]
@@ -83,6 +93,10 @@ class Tracks:
             problems.append("p diffusion top below its contact")
         if self.p_diff[1] > row.height - rules["difftap.3"] / 2:
             problems.append("p diffusion too close to the row above")
+        if self.p_diff[1] + rules["poly.8"] > row.height - rules["poly.2"] / 2:
+            problems.append("p gate end caps too close to the row above")
+        if self.n_diff[0] - rules["poly.8"] < rules["poly.2"] / 2:
+            problems.append("n gate end caps too close to the row below")
         if self.p_jumper[0] < self.track2[1] + rules["li.3"]:
             problems.append("p jumper track overlaps track 2")
         if self.n_diff[0] < rules["difftap.3"] / 2:

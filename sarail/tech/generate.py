@@ -178,6 +178,7 @@ def read_layers(path):
 # KLAYOUT DECK
 
 OUTPUT_CALL = re.compile(r"""\.output\(\s*(["'])(?P<name>.*?)\1\s*,\s*(["'])(?P<message>.*?)\3\s*\)""")
+CODE_NUMBER = re.compile(r"(?<![\w.])(\d+\.\d+)(?![\w.])")
 MESSAGE_VALUE = re.compile(r":\s*(?P<value>\d*\.?\d+)\s*(?P<unit>um²|um\^2|um)\s*$")
 
 
@@ -187,18 +188,23 @@ def read_klayout_outputs(path):
         if line.lstrip().startswith("#"):
             continue
         for call in OUTPUT_CALL.finditer(line):
-            outputs.setdefault(call["name"], []).append((number, call["message"]))
+            outputs.setdefault(call["name"], []).append((number, call["message"], line[: call.start()]))
     return outputs
 
 
 def klayout_findings(path, outputs, rule):
     findings = []
-    for number, message in outputs.get(rule.name, []):
+    for number, message, code in outputs.get(rule.name, []):
         if rule.piece not in message:
             continue
         value = MESSAGE_VALUE.search(message)
         if not value:
             raise TechError(f"{path}:{number}: no value in um at the end of the message of {rule.name}: {message!r}")
+        # Where the check on the same line holds numbers, the message must repeat one of them. Some checks take
+        # their value from a line above, and those are read from the message alone.
+        numbers = [float(number_text) for number_text in CODE_NUMBER.findall(code)]
+        if numbers and not any(abs(number_value - float(value["value"])) < 1e-9 for number_value in numbers):
+            raise TechError(f"{path}:{number}: the check of {rule.name} uses {numbers} but its message says {value['value']}")
         findings.append(Finding(float(value["value"]), value["unit"] != "um", f"{path}:{number}"))
     return findings
 
@@ -351,6 +357,9 @@ def resolve(rule, findings, path):
         places = ", ".join(f"{round(finding.value, digits)} at {finding.where}" for finding in findings)
         raise TechError(f"{rule.source} rule {rule.name} has different values: {places}")
     value = values.pop()
+    off_grid = [finding for finding in findings if abs(finding.value * 10**digits - round(finding.value * 10**digits)) > 1e-6]
+    if off_grid:
+        raise TechError(f"{off_grid[0].where}: {rule.source} rule {rule.name} is {off_grid[0].value}, off the 1 nm grid")
     if value <= 0:
         raise TechError(f"{findings[0].where}: {rule.source} rule {rule.name} is not positive when rounded to the nm")
     return value

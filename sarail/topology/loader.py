@@ -129,10 +129,19 @@ class SourceLines:
         counts = {}
         entry = self.entries[("", None)]
         depth = 0
+        quote = None
         for number, line in enumerate(self.lines, start=1):
+            if quote is not None:
+                if line.count(quote) % 2:
+                    quote = None
+                continue
             if depth > 0:
                 depth += _depth_change(line)
                 continue
+            for mark in ('"""', "'''"):
+                if line.count(mark) % 2:
+                    quote = mark
+                    break
             header = _HEADER.match(line)
             if header:
                 name = re.sub(r"[\"'\s]", "", header.group(2))

@@ -74,7 +74,7 @@ drain = "p_release"
 gate = "A"
 source = "VPWR"
 bulk = "VPB"
-w = 0.64
+w = 0.63
 l = 0.15
 
 [[device]]
@@ -84,7 +84,7 @@ drain = "X_Z"
 gate = "B"
 source = "p_release"
 bulk = "VPB"
-w = 0.64
+w = 0.63
 l = 0.15
 
 [[device]]
@@ -94,7 +94,7 @@ drain = "X_Z"
 gate = "Z"
 source = "p_hold"
 bulk = "VPB"
-w = 0.64
+w = 0.63
 l = 0.15
 
 [[device]]
@@ -104,7 +104,7 @@ drain = "p_hold"
 gate = "A"
 source = "VPWR"
 bulk = "VPB"
-w = 0.64
+w = 0.63
 l = 0.15
 
 [[device]]
@@ -114,7 +114,7 @@ drain = "p_hold"
 gate = "B"
 source = "VPWR"
 bulk = "VPB"
-w = 0.64
+w = 0.63
 l = 0.15
 
 # OUTPUT INVERTER
@@ -136,7 +136,7 @@ drain = "Z"
 gate = "X_Z"
 source = "VPWR"
 bulk = "VPB"
-w = 0.64
+w = 0.63
 l = 0.15
 fingers = 2
 
