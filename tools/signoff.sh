@@ -1,9 +1,9 @@
-# Run signoff whole and pass only on a last line of SIGNOFF PASS or SIGNOFF OPEN.
 config=$1
 log=build/signoff.txt
 mkdir -p build
 signoff run "$config" 2>&1 | tee "$log"
 status=${PIPESTATUS[0]}
+# Pass only on a last line of SIGNOFF PASS or SIGNOFF OPEN, whatever the exit code says.
 verdict=$(tail -n 1 "$log")
 case "$verdict" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;

@@ -65,7 +65,8 @@ def write_lef(gds, topology, target, ports_order=None):
         if f"MACRO {topology.cell}" not in text or "END LIBRARY" not in text:
             raise LefError(f"{gds}: magic's LEF for {topology.cell} is incomplete")
         staged = target.with_name(target.name + ".partial")
-        staged.write_text(text)
+        header = f"# {topology.cell} abstract, written by Magic's lef write through python -m sarail.layout.lef; do not edit.\n"
+        staged.write_text(header + text)
         os.replace(staged, target)
     return target
 
