@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from sarail.layout.__main__ import draw_cell, main as layout_main
-from sarail.layout.access import AccessError, access_points, check_access, read_pins
+from sarail.layout.access import AccessError, Pin, access_points, check_access, read_pins
 from sarail.layout.cell import CellCanvas
 from sarail.layout.lef import LefError, port_lines, write_lef
 from sarail.layout.template import ROW, Tracks
@@ -62,6 +62,14 @@ def test_tracks_refuse_a_p_diffusion_into_the_row_above():
     Tracks(0.36, round(room, 3))
     with pytest.raises(ValueError, match="end caps too close to the row above"):
         Tracks(0.36, round(room + 0.005, 3))
+
+
+def test_tracks_refuse_n_end_caps_into_the_row_below():
+    rules = dict(load_rules())
+    Tracks(0.36, 0.63, rules)
+    rules["poly.8"] = Tracks(0.36, 0.63).n_diff[0] - rules["poly.2"] / 2 + 0.005
+    with pytest.raises(ValueError, match="n gate end caps too close to the row below"):
+        Tracks(0.36, 0.63, rules)
 
 
 # PLACEMENT
@@ -152,3 +160,25 @@ def test_garbled_rect_names_file_and_line():
 def test_missing_lef_is_named(tmp_path):
     with pytest.raises(AccessError, match=re.escape(str(tmp_path / "none.lef"))):
         read_pins(tmp_path / "none.lef")
+
+
+@pytest.mark.parametrize("shift, reached", [(0.0, True), (0.005, False)])
+def test_met1_pin_needs_room_for_a_minimum_wire_on_the_grid(shift, reached):
+    half = load_rules()["m1.1"] / 2
+    pin = Pin("Z", rects=[("met1", 0.51 - half + shift, 1.0, 0.51 + half + shift, 2.0, 1)])
+    assert bool(access_points(pin)) is reached
+
+
+def test_lef_without_a_macro_fails(tmp_path):
+    path = tmp_path / "empty.lef"
+    path.write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    with pytest.raises(AccessError, match="expected one MACRO, found 0"):
+        read_pins(path)
+
+
+def test_pin_without_end_fails(tmp_path):
+    path = tmp_path / "open.lef"
+    text = (CASES / "pin_exact_fit.lef").read_text().replace("  END A\n", "")
+    path.write_text(text)
+    with pytest.raises(AccessError, match="PIN A has no END"):
+        read_pins(path)

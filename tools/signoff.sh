@@ -3,7 +3,7 @@ log=build/signoff.txt
 mkdir -p build
 signoff run "$config" 2>&1 | tee "$log"
 status=${PIPESTATUS[0]}
-# Pass only on a last line of SIGNOFF PASS or SIGNOFF OPEN, whatever the exit code says.
+# Fail unless the last line is SIGNOFF PASS or SIGNOFF OPEN, and also on a non-zero exit.
 verdict=$(tail -n 1 "$log")
 case "$verdict" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;

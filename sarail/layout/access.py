@@ -33,6 +33,8 @@ def read_pins(path):
         if keyword == "MACRO":
             macros += 1
         elif keyword == "PIN" and len(words) == 2:
+            if pin is not None:
+                raise AccessError(f"{path}:{number}: PIN {pin.name} has no END before PIN {words[1]}")
             pin = Pin(words[1])
             pins[pin.name] = pin
             layer = None
