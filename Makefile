@@ -7,9 +7,11 @@ STAGE := bash tools/stage.sh
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all views check test built-views signoff clean
+.PHONY: all views models datasheets char-timing cell-views check test built-views built-models signoff clean
 
-all: views
+TYPICAL := tt_025C_1v80
+
+all: views models
 
 # PYTHON ENVIRONMENT
 $(VENV)/installed: pyproject.toml constraints.txt
@@ -21,9 +23,23 @@ $(VENV)/installed: pyproject.toml constraints.txt
 # COMMITTED VIEWS
 views: $(VENV)/installed
 	$(PY) -m sarail.tech
-	for cell in $(CELLS); do $(PY) -m sarail.topology cells/$$cell/topology.toml --cdl cells/$$cell/sarail__$$cell.cdl || exit 1; done
+	for cell in $(CELLS); do $(PY) -m sarail.topology cells/$$cell/topology.toml --cdl cells/$$cell/sarail__$$cell.cdl --vectors tests/cases/sarail__$$cell.vectors || exit 1; done
 	$(PY) -m sarail.layout $(CELLS) --out $(BUILD)/gds
 	$(PY) -m sarail.layout.lef $(CELLS) --gds $(BUILD)/gds --out lef
+
+# LIBERTY AND VERILOG
+models: $(VENV)/installed
+	$(PY) -m sarail.characterise $(CELLS) --out lib --work $(BUILD)/char
+	for cell in $(CELLS); do $(PY) -m sarail.views.verilog cells/$$cell/topology.toml --liberty lib/sarail__$(TYPICAL).lib --out verilog/sarail__$$cell.v || exit 1; done
+
+# DATASHEETS, AFTER A WHOLE SIGN-OFF RUN
+datasheets: $(VENV)/installed
+	$(PY) -m sarail.views.datasheet $(CELLS) --take $(BUILD)/signoff/sarail/report.json
+
+# ONE SESSION PER CORNER AGAINST ONE NGSPICE PROCESS PER GRID POINT
+char-timing: $(VENV)/installed
+	$(PY) -m sarail.characterise $(CELLS) --jobs 2 --out $(BUILD)/char-timing/lib --work $(BUILD)/char-timing/session
+	$(PY) -m sarail.characterise $(CELLS) --jobs 2 --per-point --work $(BUILD)/char-timing/points
 
 # VIEWS REBUILT BESIDE THE COMMITTED ONES
 built-views: $(VENV)/installed
@@ -33,6 +49,18 @@ built-views: $(VENV)/installed
 	$(PY) -m sarail.layout $(CELLS) --out $(BUILD)/gds
 	$(PY) -m sarail.layout.lef $(CELLS) --gds $(BUILD)/gds --out $(BUILD)/lef
 
+# ONE CELL'S CDL, GDS AND LEF
+# Fault builds call this in signoff's copy of the project, so it has no prerequisite that could start a pip install there.
+cell-views:
+	$(PY) -m sarail.topology cells/$(CELL)/topology.toml --cdl cells/$(CELL)/sarail__$(CELL).cdl
+	$(PY) -m sarail.layout $(CELL) --out $(BUILD)/gds
+	$(PY) -m sarail.layout.lef $(CELL) --gds $(BUILD)/gds --out lef
+
+built-models: $(VENV)/installed
+	$(PY) -m sarail.characterise $(CELLS) --out $(BUILD)/lib --work $(BUILD)/char
+	mkdir -p $(BUILD)/verilog
+	for cell in $(CELLS); do $(PY) -m sarail.views.verilog cells/$$cell/topology.toml --liberty $(BUILD)/lib/sarail__$(TYPICAL).lib --out $(BUILD)/verilog/sarail__$$cell.v || exit 1; done
+
 test: $(VENV)/installed
 	$(PY) -m pytest -q -p no:cacheprovider
 
@@ -41,6 +69,7 @@ signoff:
 
 check: $(VENV)/installed
 	$(STAGE) views $(MAKE) --no-print-directory built-views
+	$(STAGE) characterisation $(MAKE) --no-print-directory built-models
 	$(STAGE) pytest $(MAKE) --no-print-directory test
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 

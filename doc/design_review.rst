@@ -3,7 +3,7 @@ Design review findings
 
 We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
 
-The states are those of the landing of issue 2, which brings the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 are in the architecture. The fixes of C1 to C3 are not in the architecture yet, so this table carries them, and the note Round counter also carries those of C2 and C3.
+The states are those of the landing of issue 3, which brings the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 are in the architecture. The fixes of C1 to C3 are not in the architecture yet, so this table carries them, and the note Round counter also carries those of C2 and C3.
 
 .. list-table::
    :header-rows: 1
@@ -19,8 +19,8 @@ The states are those of the landing of issue 2, which brings the package, CI, th
      - The partial-NULL stress drew current out of a storage node that is already low, so a TH22 without its Z-gated hold-1 nfet still held and the planted fault could not fail.
      - high
      - Stress acts against the held value for a fixed time (the architecture, section 6). This landing labels X_Z in the top cell of ``sarail__th22_1`` and plants the fault in its topology, so the CDL and the layout agree.
-     - Will be covered by the partial-NULL spec row on ``sarail__th22_1`` at tt, ss and ff, then the TH22 fault run. Both belong to characterisation (issue 3).
-     - open
+     - The spec row ``partial_null_errors_th22_1`` (the bench ``sarail/benches/invariants.py`` holds every held step 12 ns with 1 uA against the held value) passes at tt, ss and ff in the whole ``signoff run``. In the same run the fault ``th22_hold1_removed`` (``tests/faults/th22_hold1_removed.patch``) fails that row, with 4 of 4 held-high steps flipped at every corner.
+     - closed
    * - R2
      - With the extra ``sarail_dbl`` site, the platform's PDN script set each met1 followpin from its row's orientation and put VPWR on rails that must be VGND. Kit taps and double-height cells then short the supplies.
      - high
@@ -31,7 +31,7 @@ The states are those of the landing of issue 2, which brings the package, CI, th
      - The dual-rail observability rule fails a lone THAND0_1 under any grouping, because at one code two inputs are high and Z stays low.
      - high
      - The dual-rail rule applies to cells with complete dual-rail outputs and to paired benches. A lone gate needs every input in some prime implicant of its set function.
-     - Will be covered by the model test on THAND0_1, which must pass, and a mutant that leaves D unused, which must fail. Belongs to the observability model test with THAND0_1.
+     - The lone-gate rule is in ``sarail/topology/invariants.py``, and ``tests/test_invariants.py`` fails a TH22 with a rail that its set function leaves unused (``tests/cases/vectors/unused_rail.toml``). The case of THAND0_1 itself will be covered when that cell is built.
      - open
    * - R4
      - One shared hold state cannot serve the four outputs of INCB_MERGED_1, because the same input set is reached from two histories that hold different output pairs.
@@ -55,8 +55,8 @@ The states are those of the landing of issue 2, which brings the package, CI, th
      - Characterisation counted from the work takes about 56 CPU minutes for three corners, so CI on a 2-core machine runs past its limit.
      - high
      - Legal side states only, one transient for the pin-last rise and fall, and fault builds that remake only the patched cell. The ff Liberty stays in CI only while the measured 2-core total is under 50 minutes.
-     - ``.ci/run`` prints the minutes of each stage from this landing. The run under ``taskset -c 0,1`` and the ff decision belong to issue 4.
-     - open
+     - ``.ci/run`` prints the minutes of each stage, characterisation included. The characteriser runs legal side states only, one transient per arc and grid point, and one process per cell and corner (doc/characterisation.rst gives its minutes against one process per grid point). The fault build remakes only th22_1's CDL, GDS and LEF. The run under ``taskset -c 0,1`` is recorded in doc/characterisation.rst.
+     - open, until every cell family has landed
    * - R8
      - ``nfet_01v8`` has no model for the narrow fingers the cells use, and Magic extracts them as ``special_nfet_01v8``, which netgen does not equate with it. Every narrow finger fails simulation or LVS.
      - medium
@@ -85,8 +85,8 @@ The states are those of the landing of issue 2, which brings the package, CI, th
      - ngspice's default gmin of 1e-12 made a TH22's leakage 2.6 to 7 times too high.
      - medium
      - gmin = 1e-15 in ``[spice] options`` of ``signoff/sarail.toml``, read by the characteriser. This landing sets it.
-     - Will be covered by a TH22 operating point at both gmin values against the Liberty leakage of that state. Belongs to characterisation (issue 3).
-     - open
+     - ``tests/test_characterise_spice.py`` compares the typical Liberty's leakage of three states with operating points at gmin 1e-15 (within 2 %) and shows that 1e-12 reads more than 1.5 times as much. signoff's ``arcs`` check also compared the leakage of three states at each corner, at the configured gmin and at 1e-15.
+     - closed
    * - R13
      - The half adder's cycle at code 00 moves no pin, so its delay per cycle is a failed measure.
      - low
@@ -97,14 +97,14 @@ The states are those of the landing of issue 2, which brings the package, CI, th
      - A 20 ps maximum step misread a fast output slew at ff -40 C by more than the arc tolerance.
      - low
      - The step limit follows the grid and is at most 10 ps at the fastest points.
-     - Will be covered by the fastest grid point simulated at two step limits. Belongs to the characteriser (issue 3).
-     - open
+     - ``tests/test_characterise_spice.py`` simulates the fastest grid point at ff -40 C at the step limit and at half of it, and the delays and slews agree within 1 %.
+     - closed
    * - R15
      - A measure that fails inside a ``.control`` loop leaves an empty field instead of an error.
      - low
      - An empty field in the results file is a failure.
-     - Will be covered by a results fixture with an empty field, which the parser must reject. Belongs to the characteriser (issue 3).
-     - open
+     - ``tests/test_characterise.py`` reads ``tests/cases/characterise/results_empty_field.txt``, which the parser refuses, naming cell, corner, arc and grid point.
+     - closed
    * - C1
      - INCB_SEMI_1's writability is set at ff -40 C, its easy corner, and no spec row measures it. Lowering the supply from the 1.95 V of ff costs the four series hvt pfets that release S1 proportionally more overdrive than the nfet keeper, so a die with fast nfets and slow pfets at low supply can let the keeper win and S1 never returns to NULL. ``make sweep`` gates nothing and has no mixed corners.
      - high

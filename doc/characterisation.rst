@@ -1,0 +1,117 @@
+Characterisation and models
+===========================
+
+We characterise each cell on the netlist that ``signoff extract`` writes, with the kit's combined models, and write one Liberty file per corner from it. The Verilog model and the datasheet are written from the function model and that Liberty. ``make models`` writes ``lib/`` and ``verilog/``, and ``make check`` writes the same views under ``build/`` for signoff's ``[[rebuilt]]`` comparison.
+
+Sessions
+--------
+
+``python -m sarail.characterise CELL...`` runs one ngspice process per cell and corner, in ``build/char/CELL/CORNER``. Each process loads the models once, runs with ``set num_threads=1``, and walks the whole grid in a ``.control`` loop. It writes one line per arc and grid point, and one per static state, to ``results.txt``. Processes run in parallel up to the number of cores the process may use, so ``taskset`` limits them too.
+
+- The grid is five input slews by five loads, points 1, 3, 5, 6 and 7 of the kit's seven for its X1 cells.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 30 70
+
+     * - index
+       - values
+     * - input slew (ns, 20 to 80 %)
+       - 0.01, 0.0531, 0.2823, 0.6507, 1.5
+     * - load (pF)
+       - 0.0005, 0.0034, 0.0229, 0.0598, 0.1556
+
+- Inputs are straight ramps from rail to rail, the driver that signoff's arcs check assumes. Delay is taken at 50 % and slew from 20 % to 80 %, as in the kit's Liberty.
+- Each arc is measured with its pin as the last input, in every legal side state that allows it. One transient raises the side inputs, raises the pin (the rise), moves the side inputs to the fall side state and lowers the pin (the fall). For each grid point the slowest side state is written, and each timing group carries the matching ``when``. In ``sarail__th22_1`` each pin has one side state per edge, the other input high for the rise and low for the fall.
+- Every phase of the transient lasts 1 ns plus two input ramps plus 60 ns per pF of load, which lets the output settle before the next move at ss 125 C.
+- The maximum time step is a tenth of the input ramp plus 5 ns per pF of load, at least 1 ps and at most 10 ps. It is 1.9 ps at the fastest point and 10 ps from the middle load on.
+- gmin is read from ``[spice] options`` of ``signoff/sarail.toml`` (1e-15) and written into every deck.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - figure
+     - how we take it
+   * - delay, transition
+     - ``meas`` on the arc's transient, pin at 50 % to output at 50 %, output 20 % to 80 %
+   * - pin capacitance
+     - charge drawn by the pin's source over the edge, over VDD, at the second slew and second load, the greater over side states for rise and fall, and their mean as ``capacitance``
+   * - internal energy
+     - VDD times the charge from VPWR and VPB over the phase, less leakage over the phase, less the load's C VDD^2 on an output rise
+   * - leakage
+     - an operating point for every reachable static state, held values set by ``.nodeset``, power from VPWR and VPB
+
+A transient's flat tail is no measure of leakage. At tt it read 280 to 320 pA for the state A = 0, B = 1, Z = 0 after 40 ns, where the operating point gives 2.9 pA, because trapezoidal ringing and the slow drift of floating inner nodes dominate at that level. That is why leakage comes from operating points.
+
+A failed measure leaves an empty field in ``results.txt``. The reader refuses it, and any missing, non-numeric or out-of-grid field, a missing point or state, a file that ends before the session did, and a held state whose output is not within 10 % of its rail. Each error names the cell, the corner and the point.
+
+Liberty
+-------
+
+A state-holding output is the internal node ``IQ`` of a ``statetable`` whose rows come from the set and release expressions (``N`` where the output holds), and the output pin's function is ``IQ``. The cell has its four ``pg_pin`` groups, a leakage group for each static state with the output named in the ``when`` of held states, and ``max_capacitance`` at the largest load. The ``library`` header copies the kit's units and thresholds.
+
+Yosys reads these files with ``read_liberty -lib``. Without ``-lib`` it stops at the statetable with "Missing function on output IQ", as it stops on the kit's own ``sky130_fd_sc_hd__dlclkp_1``. OpenSTA reads them with no warning and shows each arc with its ``when``.
+
+Verilog
+-------
+
+``python -m sarail.views.verilog`` writes one sequential UDP per state-holding output, with a row for every legal input state and no initial value, so the output starts at x. The module wrapper leaves the power pins out and carries a specify block whose delays are the typical Liberty's ``cell_rise`` and ``cell_fall`` at the second slew and second load, the greater over side states, written to the picosecond.
+
+Checks of our own figures
+-------------------------
+
+signoff's ``arcs`` check simulates delays, slews, capacitance, leakage and energy again. We also compare three kinds of figure with a second simulation or a hand calculation at one point, in ``tests/test_characterise_spice.py`` and ``tests/test_hold.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - figure
+     - compared with
+     - bound
+   * - leakage
+     - operating points of three states at tt on a separate deck, at gmin 1e-15 and 1e-12
+     - within 2 % at 1e-15, and 1e-12 reads more than 1.5 times as much
+   * - energy per arc
+     - C VDD^2 of the nodes each edge charges from VPWR (Z on the rise, X_Z and p_release on the fall), with C from the extracted wiring and the devices' capacitances at an operating point, at the fastest slew and 22.9 fF
+     - simulation over hand figure between 1.0 and 1.6
+   * - time step
+     - the fastest grid point at ff -40 C at half the step limit
+     - delay and slew within 1 %
+   * - hold margin
+     - the peak of the N-curve of the storage node from separate operating points
+     - see ``tests/test_hold.py``
+
+The energy bound is one-sided because short-circuit current adds to the charge of the switched nodes. At tt the simulated energies were 1.35 times (rise) and 1.41 times (fall) the hand figures, so a factor of 2 either way, or a load's C VDD^2 taken from the wrong edge, falls outside it.
+
+Run time
+--------
+
+The table gives the ngspice minutes of each corner for ``sarail__th22_1`` (50 transients and 6 operating points), from ``make char-timing``, which runs the single-session characteriser and then one ngspice process per grid point over the same grid, both on two workers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - one session (min)
+     - one process per point (min)
+     - ratio
+   * - tt_025C_1v80
+     - 0.41
+     - 3.43
+     - 8.4
+   * - ss_125C_1v60
+     - 0.44
+     - 3.31
+     - 7.5
+   * - ff_n40C_1v95
+     - 0.38
+     - 3.12
+     - 8.2
+
+On two workers the three sessions took 0.80 minutes of wall time and the 75 processes 4.97 minutes, a ratio of 6.2. Most of the difference is the 8 to 10 s that each process spends loading the models, which the session pays once per corner. The run shared the machine with other ngspice jobs, which slows both halves alike but not exactly.

@@ -1,0 +1,111 @@
+import argparse
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from sarail.characterise.config import CharacteriseError, load_config
+from sarail.characterise.liberty import Measured, lef_area, library_text
+from sarail.characterise.session import LOADS_PF, SLEWS_NS, Job, run
+from sarail.topology.loader import TopologyError, load
+
+GENERATOR = "python -m sarail.characterise"
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+def extract(config, cell):
+    netlist = Path("build/extracted") / f"{cell}.spice"
+    try:
+        completed = subprocess.run(["signoff", "extract", str(config), cell], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CharacteriseError("signoff is not on the path, so no extracted netlist can be made") from None
+    if completed.returncode != 0 or not netlist.is_file():
+        raise CharacteriseError(f"signoff extract {cell} failed:\n{completed.stdout}{completed.stderr}")
+    return netlist.resolve()
+
+
+def jobs_for(cells, corners, config, work, options, per_point):
+    jobs = []
+    for name in cells:
+        topology = load(Path("cells") / name / "topology.toml")
+        netlist = extract(config, topology.cell)
+        for corner in corners:
+            folder = work / topology.cell / corner.name
+            if not per_point:
+                jobs.append(Job(topology.cell, corner, topology, netlist, folder, options))
+                continue
+            # One process per grid point, only to time against the single session.
+            for slew_index, slew in enumerate(SLEWS_NS):
+                for load_index, load_value in enumerate(LOADS_PF):
+                    jobs.append(Job(
+                        topology.cell, corner, topology, netlist,
+                        folder / f"point_{slew_index}_{load_index}", options,
+                        slews=(slew,), loads=(load_value,), leakage=(slew_index, load_index) == (0, 0),
+                    ))
+    return jobs
+
+
+def timed(job):
+    start = time.monotonic()
+    result = run(job)
+    return job, result, time.monotonic() - start
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Characterise cells on their extracted netlists and write Liberty.")
+    parser.add_argument("cells", nargs="+", help="cell folders under cells/, e.g. th22_1")
+    parser.add_argument("--config", type=Path, default=Path("signoff/sarail.toml"))
+    parser.add_argument("--corners", nargs="+", help="corner names (default: every corner of the configuration)")
+    parser.add_argument("--out", type=Path, default=Path("lib"))
+    parser.add_argument("--work", type=Path, default=Path("build/char"))
+    parser.add_argument("--jobs", type=int, default=cores(), help="parallel ngspice processes, at most the cores")
+    parser.add_argument("--per-point", action="store_true", help="one ngspice process per grid point, to time against; writes no Liberty")
+    arguments = parser.parse_args(argv)
+    try:
+        corners, options = load_config(arguments.config)
+        chosen = [corners[name] for name in (arguments.corners or corners)] if all(
+            name in corners for name in (arguments.corners or [])) else None
+        if chosen is None:
+            unknown = [name for name in arguments.corners if name not in corners]
+            raise CharacteriseError(f"{arguments.config}: no corner {', '.join(unknown)}")
+        jobs = jobs_for(arguments.cells, chosen, arguments.config, arguments.work, options, arguments.per_point)
+        workers = max(1, min(arguments.jobs, cores(), len(jobs)))
+        start = time.monotonic()
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            finished = list(pool.map(timed, jobs))
+        wall = time.monotonic() - start
+        by_corner = {}
+        for job, _, seconds in finished:
+            by_corner.setdefault(job.corner.name, 0.0)
+            by_corner[job.corner.name] += seconds
+        for name, seconds in by_corner.items():
+            print(f"{name}: {seconds / 60:.2f} ngspice minutes")
+        print(f"all: {wall / 60:.2f} min on {workers} workers, {len(jobs)} ngspice processes")
+        if arguments.per_point:
+            return 0
+        arguments.out.mkdir(parents=True, exist_ok=True)
+        for corner in chosen:
+            measured = []
+            for job, (points, leakage), _ in finished:
+                if job.corner.name != corner.name:
+                    continue
+                area = lef_area(Path("lef") / f"{job.cell}.lef", job.cell)
+                measured.append(Measured(job.topology, corner, points, leakage, area))
+            target = arguments.out / f"sarail__{corner.name}.lib"
+            partial = target.with_suffix(".lib.partial")
+            partial.write_text(library_text(corner, measured, GENERATOR))
+            partial.replace(target)
+            print(f"wrote {target}")
+    except (CharacteriseError, TopologyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

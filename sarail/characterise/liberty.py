@@ -1,0 +1,319 @@
+import itertools
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from sarail.characterise.arcs import arcs, condition, state_condition, states
+from sarail.characterise.config import CharacteriseError
+from sarail.characterise.session import LOADS_PF, NOTED_LOAD, NOTED_SLEW, SLEW_HIGH, SLEW_LOW, SLEWS_NS
+from sarail.topology.model import input_pins
+
+LIBRARY_PREFIX = "sarail"
+DEFAULT_MAX_TRANSITION_NS = 1.5
+
+
+@dataclass(frozen=True)
+class Measured:
+    """One cell at one corner: the session's results and the cell's views."""
+    topology: object
+    corner: object
+    points: dict
+    leakage: dict
+    area: float
+
+
+# FIGURES
+
+def leakage_nw(measured, index):
+    values = measured.leakage[index]
+    return -(values["supply"] + values["bulk"]) * measured.corner.vdd * 1e9
+
+
+def arc_energy_pj(measured, arc, arc_index, slew_index, load_index, edge):
+    """Internal energy of one edge: supply energy less leakage over the window and the load's C VDD^2."""
+    vdd = measured.corner.vdd
+    values = measured.points[(arc_index, slew_index, load_index)]
+    charge = -(values[f"supply_{edge}"] + values[f"bulk_{edge}"])
+    energy = charge * vdd
+    side = dict(arc.rise_side if edge == "rise" else arc.fall_side)
+    inputs = {**side, arc.pin: 1 if edge == "rise" else 0}
+    outputs = {arc.output: 1 if edge == "rise" else 0}
+    cell_states = states(measured.topology)
+    matching = [
+        index for index, state in enumerate(cell_states)
+        if dict(state.inputs) == inputs and dict(state.outputs).get(arc.output) == outputs[arc.output]
+    ]
+    if not matching:
+        raise CharacteriseError(f"{measured.topology.cell}: no leakage state after arc {arc.name} {edge}")
+    energy -= leakage_nw(measured, matching[0]) * 1e-9 * values[f"window_{edge}"]
+    if edge == "rise":
+        energy -= LOADS_PF[load_index] * 1e-12 * vdd * vdd
+    return energy * 1e12
+
+
+def pin_capacitance_pf(measured, arc_index, edge):
+    values = measured.points[(arc_index, NOTED_SLEW, NOTED_LOAD)]
+    return abs(values[f"pin_{edge}"]) / measured.corner.vdd * 1e12
+
+
+def slowest(measured, group, edge):
+    """Per grid point, the arc of the group with the greatest delay for this edge."""
+    chosen = {}
+    for slew_index in range(len(SLEWS_NS)):
+        for load_index in range(len(LOADS_PF)):
+            chosen[(slew_index, load_index)] = max(
+                group, key=lambda item: measured.points[(item[0], slew_index, load_index)][f"delay_{edge}"]
+            )
+    return chosen
+
+
+# TEXT
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _row(values):
+    return '"' + ", ".join(_number(value) for value in values) + '"'
+
+
+def _table(name, template, rows, indent):
+    pad = " " * indent
+    lines = [f'{pad}{name} ("{template}") {{']
+    lines.append(f'{pad}    index_1 ({_row(SLEWS_NS)});')
+    lines.append(f'{pad}    index_2 ({_row(LOADS_PF)});')
+    body = (", \\\n" + pad + "        ").join(_row(row) for row in rows)
+    lines.append(f"{pad}    values ({body});")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def _grid(function):
+    return [[function(slew_index, load_index) for load_index in range(len(LOADS_PF))] for slew_index in range(len(SLEWS_NS))]
+
+
+def _when(sides):
+    terms = [condition(side) for side in sides]
+    if len(terms) == 1:
+        return terms[0]
+    return " | ".join(f"({term})" for term in terms)
+
+
+def statetable_lines(topology, indent):
+    pins = input_pins(topology)
+    outputs = list(topology.outputs)
+    nodes = [f"IQ_{name}" if len(outputs) > 1 else "IQ" for name in outputs]
+    pad = " " * indent
+    rows = []
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        inputs = dict(zip(pins, bits))
+        following = []
+        for name in outputs:
+            output = topology.outputs[name]
+            if output.reset is not None and inputs[output.reset.pin]:
+                following.append("H" if output.reset.value else "L")
+            elif output.set.evaluate(inputs):
+                following.append("H")
+            elif output.release.evaluate(inputs):
+                following.append("L")
+            else:
+                following.append("N")
+        levels = " ".join("H" if bit else "L" for bit in bits)
+        current = " ".join("-" for _ in outputs)
+        rows.append(f"{levels} : {current} : {' '.join(following)}")
+    lines = [f'{pad}statetable ("{" ".join(pins)}", "{" ".join(nodes)}") {{']
+    lines.append(f'{pad}    table : "' + (", \\\n" + pad + "        ").join(rows) + '";')
+    lines.append(f"{pad}}}")
+    return lines, dict(zip(outputs, nodes))
+
+
+def cell_lines(measured):
+    topology = measured.topology
+    cell = topology.cell
+    vdd = measured.corner.vdd
+    cell_arcs = arcs(topology)
+    cell_states = states(topology)
+    lines = [f'    cell ("{cell}") {{', f"        area : {_number(measured.area)};"]
+
+    # POWER PINS
+    for name, kind in topology.ports.items():
+        if kind in ("power", "ground", "nwell", "pwell"):
+            pg_type = {"power": "primary_power", "ground": "primary_ground", "nwell": "nwell", "pwell": "pwell"}[kind]
+            lines += [
+                f'        pg_pin ("{name}") {{',
+                f'            pg_type : "{pg_type}";',
+                f'            voltage_name : "{name}";',
+                "        }",
+            ]
+    power = topology.port("power")
+    ground = topology.port("ground")
+
+    # LEAKAGE
+    figures = []
+    for index, state in enumerate(cell_states):
+        value = leakage_nw(measured, index)
+        figures.append(value)
+        lines += [
+            "        leakage_power () {",
+            f'            value : {_number(value)};',
+            f'            when : "{state_condition(state)}";',
+            "        }",
+        ]
+    lines.append(f"        cell_leakage_power : {_number(sum(figures) / len(figures))};")
+
+    table, nodes = statetable_lines(topology, 8)
+    lines += table
+    for node in nodes.values():
+        lines += [f'        pin ("{node}") {{', '            direction : "internal";', f'            internal_node : "{node}";', "        }"]
+
+    # INPUT PINS
+    for pin in input_pins(topology):
+        own = [index for index, arc in enumerate(cell_arcs) if arc.pin == pin]
+        if not own:
+            raise CharacteriseError(f"{cell}: input {pin} has no arc, so its capacitance is unmeasured")
+        rise = max(pin_capacitance_pf(measured, index, "rise") for index in own)
+        fall = max(pin_capacitance_pf(measured, index, "fall") for index in own)
+        lines += [
+            f'        pin ("{pin}") {{',
+            '            direction : "input";',
+            f"            capacitance : {_number((rise + fall) / 2)};",
+            f"            rise_capacitance : {_number(rise)};",
+            f"            fall_capacitance : {_number(fall)};",
+            f'            related_power_pin : "{power}";',
+            f'            related_ground_pin : "{ground}";',
+            "        }",
+        ]
+
+    # OUTPUT PINS
+    for output in topology.outputs:
+        lines += [
+            f'        pin ("{output}") {{',
+            '            direction : "output";',
+            f'            function : "{nodes[output]}";',
+            f"            max_capacitance : {_number(LOADS_PF[-1])};",
+            f'            related_power_pin : "{power}";',
+            f'            related_ground_pin : "{ground}";',
+        ]
+        for pin in input_pins(topology):
+            group = [(index, arc) for index, arc in enumerate(cell_arcs) if arc.output == output and arc.pin == pin]
+            if not group:
+                continue
+            for edge in ("rise", "fall"):
+                sides = []
+                for _, arc in group:
+                    side = arc.rise_side if edge == "rise" else arc.fall_side
+                    if side not in sides:
+                        sides.append(side)
+                when = _when(sides)
+                chosen = slowest(measured, group, edge)
+                delay = _grid(lambda i, j: measured.points[(chosen[(i, j)][0], i, j)][f"delay_{edge}"] * 1e9)
+                transition = _grid(lambda i, j: measured.points[(chosen[(i, j)][0], i, j)][f"transition_{edge}"] * 1e9)
+                energy = _grid(lambda i, j: arc_energy_pj(measured, chosen[(i, j)][1], chosen[(i, j)][0], i, j, edge))
+                lines += [
+                    "            timing () {",
+                    f'                related_pin : "{pin}";',
+                    '                timing_sense : "positive_unate";',
+                    '                timing_type : "combinational";',
+                    f'                when : "{when}";',
+                    f'                sdf_cond : "{when}";',
+                ]
+                lines += _table(f"cell_{edge}", "delay_5x5", delay, 16)
+                lines += _table(f"{edge}_transition", "delay_5x5", transition, 16)
+                lines.append("            }")
+                lines += [
+                    "            internal_power () {",
+                    f'                related_pin : "{pin}";',
+                    f'                when : "{when}";',
+                ]
+                lines += _table(f"{edge}_power", "energy_5x5", energy, 16)
+                lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def library_text(corner, measured_cells, generator):
+    name = f"{LIBRARY_PREFIX}__{corner.name}"
+    index_lines = [f"        index_1 ({_row(SLEWS_NS)});", f"        index_2 ({_row(LOADS_PF)});"]
+    lines = [
+        f"/* written by {generator} */",
+        f'library ("{name}") {{',
+        '    technology ("cmos");',
+        '    delay_model : "table_lookup";',
+        '    time_unit : "1ns";',
+        '    voltage_unit : "1V";',
+        '    current_unit : "1mA";',
+        '    leakage_power_unit : "1nW";',
+        '    pulling_resistance_unit : "1kohm";',
+        '    capacitive_load_unit (1.0, "pf");',
+        f"    nom_process : 1.0;",
+        f"    nom_voltage : {_number(corner.vdd)};",
+        f"    nom_temperature : {_number(corner.temp)};",
+        f'    default_operating_conditions : "{corner.name}";',
+        f'    operating_conditions ("{corner.name}") {{',
+        f"        process : 1.0;",
+        f"        voltage : {_number(corner.vdd)};",
+        f"        temperature : {_number(corner.temp)};",
+        '        tree_type : "balanced_tree";',
+        "    }",
+        f'    voltage_map ("VPWR", {_number(corner.vdd)});',
+        f'    voltage_map ("VPB", {_number(corner.vdd)});',
+        '    voltage_map ("VGND", 0.0);',
+        '    voltage_map ("VNB", 0.0);',
+        "    input_threshold_pct_rise : 50.0;",
+        "    input_threshold_pct_fall : 50.0;",
+        "    output_threshold_pct_rise : 50.0;",
+        "    output_threshold_pct_fall : 50.0;",
+        f"    slew_lower_threshold_pct_rise : {_number(SLEW_LOW * 100)};",
+        f"    slew_lower_threshold_pct_fall : {_number(SLEW_LOW * 100)};",
+        f"    slew_upper_threshold_pct_rise : {_number(SLEW_HIGH * 100)};",
+        f"    slew_upper_threshold_pct_fall : {_number(SLEW_HIGH * 100)};",
+        "    slew_derate_from_library : 1.0;",
+        f"    default_max_transition : {_number(DEFAULT_MAX_TRANSITION_NS)};",
+        "    default_input_pin_cap : 0.0;",
+        "    default_output_pin_cap : 0.0;",
+        "    default_inout_pin_cap : 0.0;",
+        "    default_fanout_load : 1.0;",
+        "    default_cell_leakage_power : 0.0;",
+        "    default_leakage_power_density : 0.0;",
+        '    lu_table_template ("delay_5x5") {',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        *index_lines,
+        "    }",
+        '    power_lut_template ("energy_5x5") {',
+        '        variable_1 : "input_transition_time";',
+        '        variable_2 : "total_output_net_capacitance";',
+        *index_lines,
+        "    }",
+    ]
+    for measured in measured_cells:
+        lines += cell_lines(measured)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+# AREA FROM LEF
+
+_SIZE = re.compile(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;\s*$")
+
+
+def lef_area(path, cell):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CharacteriseError(f"{path}: no such file, so the area of {cell} is unknown") from None
+    inside = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if words[:2] == ["MACRO", cell]:
+            inside = True
+        elif inside and words[:1] == ["SIZE"]:
+            match = _SIZE.match(line)
+            if not match:
+                raise CharacteriseError(f"{path}:{number}: garbled SIZE line")
+            return float(match.group(1)) * float(match.group(2))
+        elif inside and words[:2] == ["END", cell]:
+            break
+    raise CharacteriseError(f"{path}: MACRO {cell} has no SIZE")

@@ -1,0 +1,353 @@
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from sarail.characterise.arcs import arcs, states
+from sarail.characterise.config import CharacteriseError
+from sarail.topology.cdl import port_order
+from sarail.topology.model import input_pins
+
+# GRID
+# Five of the kit's seven index points of sky130_fd_sc_hd X1 cells, first, third, fifth, sixth and seventh.
+SLEWS_NS = (0.01, 0.0531, 0.2823, 0.6507, 1.5)
+LOADS_PF = (0.0005, 0.0034, 0.0229, 0.0598, 0.1556)
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+NOTED_SLEW, NOTED_LOAD = 1, 1
+
+# Fixed time counts, in ns and ns per pF.
+LEAD_NS = 0.2
+SETTLE_NS = 1.0
+SETTLE_RAMPS = 2.0
+SETTLE_NS_PER_PF = 60.0
+STEP_PER_EDGE = 0.1
+EDGE_NS_PER_PF = 5.0
+STEP_LIMIT_PS = 10.0
+STEP_FLOOR_PS = 1.0
+
+MODELS = "libs.tech/combined/sky130.lib.spice"
+
+RESULT_NAMES = (
+    "delay_rise", "transition_rise", "delay_fall", "transition_fall",
+    "supply_rise", "bulk_rise", "supply_fall", "bulk_fall",
+    "pin_rise", "pin_fall", "window_rise", "window_fall",
+)
+LEAKAGE_NAMES = ("supply", "bulk")
+
+
+def ramp_ns(slew_ns):
+    return slew_ns / (SLEW_HIGH - SLEW_LOW)
+
+
+def phase_ns(slew_ns, load_pf):
+    return SETTLE_NS + SETTLE_RAMPS * ramp_ns(slew_ns) + SETTLE_NS_PER_PF * load_pf
+
+
+def step_ps(slew_ns, load_pf):
+    """Maximum time step of a grid point: a tenth of the input ramp plus a rough output edge, at most 10 ps."""
+    edge_ns = ramp_ns(slew_ns) + EDGE_NS_PER_PF * load_pf
+    return max(STEP_FLOOR_PS, min(STEP_LIMIT_PS, STEP_PER_EDGE * edge_ns * 1000.0))
+
+
+def pdk_models():
+    root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    return root / "sky130A" / MODELS
+
+
+@dataclass(frozen=True)
+class Job:
+    cell: str
+    corner: object
+    topology: object
+    netlist: Path
+    folder: Path
+    options: str
+    slews: tuple = SLEWS_NS
+    loads: tuple = LOADS_PF
+    leakage: bool = True
+    step_scale: float = 1.0
+
+    @property
+    def where(self):
+        return f"{self.cell} at {self.corner.name}"
+
+
+# DECK
+
+def _source(pin):
+    return f"v_{pin.lower()}"
+
+
+def _vector(name, values):
+    # ngspice makes a one-value compose a scalar, which can't be indexed, so every vector ends in an unread 0.
+    return f"compose {name} values " + " ".join(f"{value:.6g}" for value in values) + " 0"
+
+
+def _pwl(pin, events, vdd):
+    """PWL of one input: events are (start vector name, level) pairs, each ramping over `ramp`."""
+    points = ["0", "0"]
+    level = 0
+    lines = []
+    for start, value in events:
+        if value == level:
+            continue
+        points += [f"$&{start}", f"{vdd * level:g}", f"$&{start}_end", f"{vdd * value:g}"]
+        level = value
+    lines.append(f"alter @{_source(pin)}[pwl] = [ {' '.join(points)} ]")
+    return lines
+
+
+def _arc_events(topology, arc):
+    pins = input_pins(topology)
+    rise = dict(arc.rise_side)
+    fall = dict(arc.fall_side)
+    events = {pin: [] for pin in pins}
+    for pin in pins:
+        if pin == arc.pin:
+            events[pin] = [("t2", 1), ("t4", 0)]
+        else:
+            events[pin] = [("t1", rise[pin]), ("t3", fall[pin])]
+    return events
+
+
+def deck_text(job):
+    topology = job.topology
+    corner = job.corner
+    vdd = corner.vdd
+    half = vdd / 2
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    ports = port_order(topology)
+    outputs = list(topology.outputs)
+    pins = input_pins(topology)
+    lines = [
+        f"* characterisation of {job.cell} at {corner.name}",
+        f'.lib "{pdk_models()}" {corner.process}',
+        f'.include "{job.netlist}"',
+        f".options {job.options}",
+        f".temp {corner.temp:g}",
+        f"v_vpwr vpwr 0 {vdd:g}",
+        f"v_vpb vpb 0 {vdd:g}",
+        "v_vgnd vgnd 0 0",
+        "v_vnb vnb 0 0",
+    ]
+    for pin in pins:
+        lines.append(f"{_source(pin)} {pin.lower()} 0 pwl(0 0 1 0)")
+    for output in outputs:
+        lines.append(f"c_{output.lower()} {output.lower()} 0 1f")
+    lines.append(f"xdut {' '.join(port.lower() for port in ports)} {job.cell}")
+    for output, entry in topology.outputs.items():
+        lines.append(f".param guess_{output.lower()}=0")
+        storage = entry.storage.lower()
+        lines.append(f".nodeset v({output.lower()})={{guess_{output.lower()}}} v(xdut.{storage})={{{vdd:g}-guess_{output.lower()}}}")
+    lines += [".control", "set num_threads=1", "set noaskquit", "echo > results.txt"]
+    lines.append(_vector("slews", [slew * 1e-9 for slew in job.slews]))
+    lines.append(_vector("loads", [load * 1e-12 for load in job.loads]))
+    phases = [phase_ns(slew, load) * 1e-9 for slew in job.slews for load in job.loads]
+    steps = [step_ps(slew, load) * job.step_scale * 1e-12 for slew in job.slews for load in job.loads]
+    lines.append(_vector("phases", phases))
+    lines.append(_vector("steps", steps))
+
+    # ARC TRANSIENTS
+    for number, arc in enumerate(arcs(topology)):
+        out = arc.output.lower()
+        pin = arc.pin.lower()
+        lines += [
+            f"* arc {arc.name}",
+            "let i = 0",
+            f"while i < {len(job.slews)}",
+            "let j = 0",
+            f"while j < {len(job.loads)}",
+            f"let k = i * {len(job.loads)} + j",
+            f"let ramp = slews[i] / {SLEW_HIGH - SLEW_LOW:g}",
+            "let phase = phases[k]",
+            "let step = steps[k]",
+            "let cload = loads[j]",
+            f"let t1 = {LEAD_NS * 1e-9:g}",
+        ]
+        for index in (2, 3, 4):
+            lines.append(f"let t{index} = t{index - 1} + phase")
+        lines.append("let t5 = t4 + phase")
+        for index in (1, 2, 3, 4):
+            lines.append(f"let t{index}_end = t{index} + ramp")
+        for output in outputs:
+            lines.append(f"alter @c_{output.lower()}[capacitance] = $&cload")
+        events = _arc_events(topology, arc)
+        for name in pins:
+            lines += _pwl(name, events[name], vdd)
+        lines += [
+            "tran $&step $&t5 0 $&step",
+            f"meas tran delay_rise trig v({pin}) val={half:g} td=$&t2 rise=1 targ v({out}) val={half:g} td=$&t2 rise=1",
+            f"meas tran transition_rise trig v({out}) val={low:g} td=$&t2 rise=1 targ v({out}) val={high:g} td=$&t2 rise=1",
+            f"meas tran delay_fall trig v({pin}) val={half:g} td=$&t4 fall=1 targ v({out}) val={half:g} td=$&t4 fall=1",
+            f"meas tran transition_fall trig v({out}) val={high:g} td=$&t4 fall=1 targ v({out}) val={low:g} td=$&t4 fall=1",
+            "meas tran supply_rise integ i(v_vpwr) from=$&t2 to=$&t3",
+            "meas tran bulk_rise integ i(v_vpb) from=$&t2 to=$&t3",
+            "meas tran supply_fall integ i(v_vpwr) from=$&t4 to=$&t5",
+            "meas tran bulk_fall integ i(v_vpb) from=$&t4 to=$&t5",
+            f"meas tran pin_rise integ i({_source(arc.pin)}) from=$&t2 to=$&t3",
+            f"meas tran pin_fall integ i({_source(arc.pin)}) from=$&t4 to=$&t5",
+            "let window_rise = t3 - t2",
+            "let window_fall = t5 - t4",
+            f'echo "arc {number} $&i $&j '
+            + " ".join(f"{name} $&{name}" for name in RESULT_NAMES)
+            + '" >> results.txt',
+            "destroy all",
+            "let j = j + 1",
+            "end",
+            "let i = i + 1",
+            "end",
+        ]
+
+    # LEAKAGE OPERATING POINTS
+    # A transient's flat tail is no measure of leakage: trapezoidal ringing and the slow drift of floating
+    # inner nodes read hundreds of pA where the operating point gives a few. Each state is therefore an
+    # operating point whose held values come from a nodeset.
+    if job.leakage:
+        for number, state in enumerate(states(topology)):
+            lines.append(f"* state {state.name}")
+            for output, value in state.outputs:
+                lines.append(f"alterparam guess_{output.lower()}={vdd * value:g}")
+            lines.append("reset")
+            for name, value in state.inputs:
+                lines.append(f"alter @{_source(name)}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]")
+            lines += ["op", "let supply = i(v_vpwr)", "let bulk = i(v_vpb)"]
+            for output in outputs:
+                lines.append(f"let level_{output.lower()} = v({output.lower()})")
+            lines += [
+                f'echo "state {number} '
+                + " ".join(f"{name} $&{name}" for name in LEAKAGE_NAMES)
+                + " "
+                + " ".join(f"level_{output.lower()} $&level_{output.lower()}" for output in outputs)
+                + '" >> results.txt',
+                "destroy all",
+            ]
+    lines += ["echo done >> results.txt", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# RESULTS
+
+_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def _number(text, where):
+    if not _NUMBER.match(text):
+        raise CharacteriseError(f"{where}: {text!r} is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise CharacteriseError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def _fields(tokens, names, where):
+    values = {}
+    index = 0
+    while index < len(tokens):
+        name = tokens[index]
+        if name not in names:
+            raise CharacteriseError(f"{where}: unexpected field {name!r}")
+        if index + 1 >= len(tokens) or tokens[index + 1] in names:
+            raise CharacteriseError(f"{where}: {name} is empty (a failed measure)")
+        values[name] = _number(tokens[index + 1], f"{where}: {name}")
+        index += 2
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharacteriseError(f"{where}: no {', '.join(missing)} (a failed measure)")
+    return values
+
+
+def read_results(path, job):
+    """Read results.txt of one session: every arc at every grid point and every leakage state, or an error."""
+    topology = job.topology
+    cell_arcs = arcs(topology)
+    cell_states = states(topology)
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise CharacteriseError(f"{job.where}: no results file {path}") from None
+    points = {}
+    leakage = {}
+    finished = False
+    level_names = tuple(f"level_{output.lower()}" for output in topology.outputs)
+    for number, line in enumerate(text.splitlines(), 1):
+        tokens = line.split()
+        where = f"{job.where}, {path}:{number}"
+        if not tokens or tokens[0].startswith("#"):
+            continue
+        if tokens == ["done"]:
+            finished = True
+            continue
+        if tokens[0] == "arc":
+            if len(tokens) < 4:
+                raise CharacteriseError(f"{where}: garbled line {line!r}")
+            try:
+                arc_index, slew_index, load_index = (int(token) for token in tokens[1:4])
+            except ValueError:
+                raise CharacteriseError(f"{where}: garbled line {line!r}") from None
+            if not (0 <= arc_index < len(cell_arcs) and 0 <= slew_index < len(job.slews) and 0 <= load_index < len(job.loads)):
+                raise CharacteriseError(f"{where}: point out of the grid in {line!r}")
+            arc = cell_arcs[arc_index]
+            where = (
+                f"{job.where}, arc {arc.name}, slew {job.slews[slew_index]} ns, "
+                f"load {job.loads[load_index]} pF ({path}:{number})"
+            )
+            points[(arc_index, slew_index, load_index)] = _fields(tokens[4:], RESULT_NAMES, where)
+        elif tokens[0] == "state":
+            try:
+                state_index = int(tokens[1])
+                state = cell_states[state_index]
+            except (IndexError, ValueError):
+                raise CharacteriseError(f"{where}: garbled line {line!r}") from None
+            where = f"{job.where}, state {state.name} ({path}:{number})"
+            leakage[state_index] = _fields(tokens[2:], LEAKAGE_NAMES + level_names, where)
+        else:
+            raise CharacteriseError(f"{where}: garbled line {line!r}")
+    if not finished:
+        raise CharacteriseError(f"{job.where}: {path} ends before the session did")
+    for arc_index, arc in enumerate(cell_arcs):
+        for slew_index, slew in enumerate(job.slews):
+            for load_index, load in enumerate(job.loads):
+                if (arc_index, slew_index, load_index) not in points:
+                    raise CharacteriseError(f"{job.where}, arc {arc.name}, slew {slew} ns, load {load} pF: no result")
+    for state_index, state in enumerate(cell_states if job.leakage else ()):
+        if state_index not in leakage:
+            raise CharacteriseError(f"{job.where}, state {state.name}: no leakage result")
+        for output, value in state.outputs:
+            level = leakage[state_index][f"level_{output.lower()}"]
+            expected = job.corner.vdd * value
+            if abs(level - expected) > 0.1 * job.corner.vdd:
+                raise CharacteriseError(
+                    f"{job.where}, state {state.name}: {output} is {level:.3f} V, not at {expected:g} V"
+                )
+    return points, leakage
+
+
+# RUN
+
+def run(job):
+    job.folder.mkdir(parents=True, exist_ok=True)
+    deck = job.folder / "session.sp"
+    deck.write_text(deck_text(job))
+    results = job.folder / "results.txt"
+    if results.exists():
+        results.unlink()
+    try:
+        completed = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=job.folder, capture_output=True, text=True,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    except FileNotFoundError:
+        raise CharacteriseError(f"{job.where}: ngspice is not on the path") from None
+    log = job.folder / "session.log"
+    log.write_text(completed.stdout + completed.stderr)
+    if completed.returncode != 0:
+        raise CharacteriseError(f"{job.where}: ngspice exit {completed.returncode}, see {log}")
+    # Read the results first, so that a failed measure is reported by its grid point.
+    measured = read_results(results, job)
+    for line in (completed.stdout + completed.stderr).splitlines():
+        if re.search(r"\b(error|fatal)\b", line, re.IGNORECASE):
+            raise CharacteriseError(f"{job.where}: ngspice said {line.strip()!r}, see {log}")
+    return measured

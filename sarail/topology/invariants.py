@@ -1,0 +1,194 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from sarail.topology.loader import SourceLines
+from sarail.topology.model import input_pins, is_data, is_legal, is_null, prime_implicants
+from sarail.topology.stimulus import StimulusError, expected, reset_pins, walks
+
+VALUES = {"0": 0, "1": 1, "L": 0, "H": 1}
+_STEP = re.compile(r"^([01]+) ([01LH]+)$")
+_NAMES = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+class VectorsError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Step:
+    line: int
+    inputs: dict
+    outputs: dict
+
+
+@dataclass(frozen=True)
+class Vectors:
+    path: Path
+    inputs: list
+    outputs: list
+    steps: list
+
+
+# READER
+
+def read_vectors(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise VectorsError(f"{path}: no such file") from None
+    except UnicodeDecodeError as error:
+        raise VectorsError(f"{path}: not UTF-8 text ({error.reason})") from None
+    except OSError as error:
+        raise VectorsError(f"{path}: {error.strerror}") from None
+    lines = text.splitlines()
+    names = {}
+    steps = []
+
+    def fail(number, message):
+        raise VectorsError(f"{path}:{number}: {message}")
+
+    for number, line in enumerate(lines, start=1):
+        if line.startswith("#") or not line.strip():
+            continue
+        keyword, _, rest = line.partition(" ")
+        if keyword in ("inputs", "outputs"):
+            if keyword in names:
+                fail(number, f"a second {keyword} line")
+            listed = rest.split()
+            if not listed:
+                fail(number, f"the {keyword} line names no pin")
+            for name in listed:
+                if not _NAMES.match(name):
+                    fail(number, f"{name!r} is not a pin name")
+            taken = [name for name in listed if listed.count(name) > 1 or name in names.get("inputs", [])]
+            if taken:
+                fail(number, f"pin {taken[0]} is listed twice")
+            names[keyword] = listed
+            continue
+        missing = [keyword for keyword in ("inputs", "outputs") if keyword not in names]
+        if missing:
+            fail(number, f"a step before the {' and '.join(missing)} line")
+        match = _STEP.match(line)
+        if match is None:
+            fail(number, f"not a step (input bits 0 or 1, one space, a letter 0, 1, L or H per output): {line!r}")
+        bits, letters = match.groups()
+        inputs, outputs = names["inputs"], names["outputs"]
+        if len(bits) != len(inputs):
+            fail(number, f"{len(bits)} input bits, expected {len(inputs)} ({' '.join(inputs)})")
+        if len(letters) != len(outputs):
+            fail(number, f"{len(letters)} output letters, expected {len(outputs)} ({' '.join(outputs)})")
+        steps.append(Step(number, dict(zip(inputs, map(int, bits))), dict(zip(outputs, letters))))
+    if not steps:
+        fail(max(1, len(lines)), "no step")
+    return Vectors(path, names["inputs"], names["outputs"], steps)
+
+
+# CHECKS AGAINST THE FUNCTION MODEL
+
+def check(topology, vectors):
+    """Every problem of a stimulus set against the cell's function model, each naming the file and line."""
+    where = vectors.path
+    pins = input_pins(topology)
+    outputs = topology.pins("output")
+    problems = []
+    if vectors.inputs != pins:
+        problems.append(f"{where}: inputs {' '.join(vectors.inputs)}, the topology's are {' '.join(pins)}")
+    if vectors.outputs != outputs:
+        problems.append(f"{where}: outputs {' '.join(vectors.outputs)}, the topology's are {' '.join(outputs)}")
+    if problems:
+        return problems
+    problems += _check_steps(topology, vectors)
+    problems += _check_walks(topology, vectors)
+    return problems
+
+
+def _check_steps(topology, vectors):
+    where = vectors.path
+    resets = set(reset_pins(topology))
+    problems = []
+    model_state = {name: None for name in vectors.outputs}
+    before = None
+    for step in vectors.steps:
+        at = f"{where}:{step.line}"
+        state = _describe(step.inputs)
+        if not is_legal(topology, step.inputs):
+            problems.append(f"{at}: {state} has a group with both rails high")
+            before = step
+            continue
+        if before is not None:
+            moved = [pin for pin in vectors.inputs if step.inputs[pin] != before.inputs[pin]]
+            if len(moved) > 1:
+                problems.append(f"{at}: {' '.join(moved)} move together, a step moves one rail")
+        try:
+            model_state, letters = expected(topology, step.inputs, model_state)
+        except StimulusError as error:
+            problems.append(f"{at}: {error}")
+            return problems
+        for name in vectors.outputs:
+            letter = step.outputs[name]
+            if letter != letters[name]:
+                problems.append(f"{at}: {name} is {letter} ({_meaning(letter)}), the model gives {letters[name]} ({_meaning(letters[name])}) at {state}")
+        if any(step.inputs[pin] for pin in resets):
+            before = step
+            continue
+        waiting_data = [" ".join(group) for group in topology.groups if not is_data(group, step.inputs)]
+        not_null = [" ".join(group) for group in topology.groups if not is_null(group, step.inputs)]
+        partly_null = bool(not_null) and len(not_null) < len(topology.groups)
+        for name in vectors.outputs:
+            previous = 0 if before is None else VALUES[before.outputs[name]]
+            value = VALUES[step.outputs[name]]
+            if previous == 0 and value == 1 and waiting_data:
+                problems.append(f"{at}: {name} leaves NULL at {state} while group {', '.join(waiting_data)} is not DATA (input completeness)")
+            if previous == 1 and value == 0 and not_null:
+                problems.append(f"{at}: {name} returns to NULL at {state} while group {', '.join(not_null)} is not NULL (input completeness)")
+            if previous == 1 and value == 0 and partly_null:
+                problems.append(f"{at}: {name} is released by the partly NULL input {state} (hysteresis)")
+        before = step
+    return problems
+
+
+def _check_walks(topology, vectors):
+    """Every cycle that the generator walks must stand, step for step, somewhere in the set."""
+    pins = vectors.inputs
+    text = ",".join("".join(str(step.inputs[pin]) for pin in pins) for step in vectors.steps)
+    problems = []
+    for walk in walks(topology):
+        wanted = ",".join("".join(str(state.get(pin, 0)) for pin in pins) for state in walk.states)
+        if f",{wanted}," not in f",{text},":
+            problems.append(f"{vectors.path}: no cycle walks {walk.describe()}")
+    return problems
+
+
+def _meaning(letter):
+    return f"{'held' if letter in 'LH' else 'driven'} at {VALUES[letter]}"
+
+
+def _describe(inputs):
+    return " ".join(f"{pin}={value}" for pin, value in inputs.items())
+
+
+# OBSERVABILITY OF A LONE GATE
+
+def observability(topology):
+    """Every group rail must appear in some prime implicant of the set function (architecture 5, review R3)."""
+    outputs = topology.pins("output")
+    if len(outputs) != 1:
+        return [
+            f"{topology.path}: {topology.cell} has outputs {' '.join(outputs)}, and the dual-rail observability "
+            "rule for cells with several outputs is not written yet"
+        ]
+    output = topology.outputs[outputs[0]]
+    pins = input_pins(topology)
+    rails = [rail for group in topology.groups for rail in group]
+    used = {pin for implicant in prime_implicants(output.set, pins) for pin in implicant}
+    unused = [rail for rail in rails if rail not in used]
+    if not unused:
+        return []
+    line = SourceLines(topology.path.read_text(encoding="utf-8")).line(f"outputs.{output.name}", key="set")
+    return [
+        f"{topology.path}:{line}: input {rail} appears in no prime implicant of the set function of {output.name} "
+        f"({output.set}), so no DATA code needs it"
+        for rail in unused
+    ]

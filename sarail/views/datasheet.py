@@ -1,0 +1,233 @@
+import argparse
+import csv
+import itertools
+import json
+import sys
+from pathlib import Path
+
+from sarail.topology.loader import TopologyError, load
+from sarail.topology.model import input_pins
+from sarail.views.liberty import LibertyError, read
+
+GENERATOR = "python -m sarail.views.datasheet"
+CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
+POINT = (1, 1)
+SPEC_ROWS = (
+    ("hold_margin", "hold margin", "uA", "least DC current at the storage node that flips the held value"),
+    ("invariant_errors", "invariant errors", "", "input completeness and hysteresis over the stimulus set"),
+    ("partial_null_errors", "partial-NULL errors", "", "each held state 10 ns with 1 uA against it"),
+)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# INPUTS
+
+def read_values(path):
+    """Spec figures of a whole sign-off run, keyed by row and corner."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file; run signoff run signoff/sarail.toml whole first") from None
+    lines = [line for line in text.splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise DatasheetError(f"{path}: no row, where and value columns")
+    values = {}
+    for number, record in enumerate(reader, 2):
+        try:
+            values[(record["row"], record["where"])] = float(record["value"])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path}:{number}: {record.get('value')!r} is not a number") from None
+    return values
+
+
+def whole_run(report):
+    report = Path(report)
+    try:
+        data = json.loads(report.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{report}: no such file; run signoff run signoff/sarail.toml whole first") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{report}: not JSON ({error})") from None
+    if data.get("not_run"):
+        raise DatasheetError(f"{report}: the last sign-off run left out {', '.join(data['not_run'])}, so it was not whole")
+    return data
+
+
+# PAGE
+
+def _function_rows(topology):
+    pins = input_pins(topology)
+    rows = []
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        inputs = dict(zip(pins, bits))
+        cells = [str(bit) for bit in bits]
+        for name, output in topology.outputs.items():
+            if output.reset is not None and inputs[output.reset.pin]:
+                cells.append(str(output.reset.value))
+            elif output.set.evaluate(inputs):
+                cells.append("1")
+            elif output.release.evaluate(inputs):
+                cells.append("0")
+            else:
+                cells.append("holds")
+        rows.append(cells)
+    return pins, rows
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def page(topology, libraries, values, description):
+    cell_name = topology.cell
+    typical = libraries[CORNERS[0]].cell(cell_name)
+    pins, function_rows = _function_rows(topology)
+    outputs = list(topology.outputs)
+    first_timing = typical.pin(outputs[0]).timing[0].table("cell_rise")
+    slew_ps = first_timing.index_1[POINT[0]] * 1000
+    load_ff = first_timing.index_2[POINT[1]] * 1000
+    lines = [f"# {cell_name}", "", description, ""]
+
+    lines += ["## Function", "", "A held output keeps the value it had before the inputs moved.", ""]
+    lines += _table(pins + outputs, function_rows)
+
+    lines += ["", "## Pins", "", f"Capacitance is read from lib/sarail__{CORNERS[0]}.lib.", ""]
+    rows = []
+    for name, kind in topology.ports.items():
+        if kind == "input":
+            pin = typical.pin(name)
+            rows.append([name, "input", f"{pin.capacitance * 1000:.2f}"])
+        elif kind == "output":
+            rows.append([name, "output", ""])
+        else:
+            rows.append([name, kind, ""])
+    lines += _table(["pin", "direction", "capacitance (fF)"], rows)
+
+    lines += ["", "## Area", "", f"{typical.area:.4f} um2, the LEF size, as lib/sarail__{CORNERS[0]}.lib states it.", ""]
+
+    lines += [
+        "## Delay and energy",
+        "",
+        f"Each figure is read from lib/sarail__CORNER.lib, written by `make models` from the extracted netlist, "
+        f"at an input slew of {slew_ps:g} ps and a load of {load_ff:g} fF. "
+        "The delay is the slowest side state's, and the energy is internal, less leakage and the load's C VDD^2.",
+        "",
+    ]
+    delay_rows = []
+    energy_rows = []
+    for output in outputs:
+        for pin in pins:
+            for edge in ("rise", "fall"):
+                delay_cells = []
+                energy_cells = []
+                when = None
+                for corner in CORNERS:
+                    cell = libraries[corner].cell(cell_name)
+                    timings = [timing for timing in cell.pin(output).timing_from(pin) if f"cell_{edge}" in timing.tables]
+                    if not timings:
+                        break
+                    when = timings[0].when
+                    delay_cells.append(f"{max(timing.table(f'cell_{edge}').at(*POINT) for timing in timings) * 1000:.1f}")
+                    powers = [power for power in cell.pin(output).internal_power
+                              if power.related_pin == pin and f"{edge}_power" in power.tables]
+                    energy_cells.append(f"{max(power.tables[f'{edge}_power'].at(*POINT) for power in powers) * 1000:.1f}")
+                if not delay_cells:
+                    continue
+                arc = f"{pin} to {output} {edge}, when {when}"
+                delay_rows.append([arc] + delay_cells)
+                energy_rows.append([arc] + energy_cells)
+    lines += _table(["arc", *(f"{corner} (ps)" for corner in CORNERS)], delay_rows)
+    lines += [""]
+    lines += _table(["arc", *(f"{corner} (fJ)" for corner in CORNERS)], energy_rows)
+
+    leakage = [f"{libraries[corner].cell(cell_name).group.number('cell_leakage_power') * 1000:.2f}" for corner in CORNERS]
+    lines += ["", f"Mean leakage over the static states, from the same files, in pW: " + ", ".join(
+        f"{corner} {value}" for corner, value in zip(CORNERS, leakage)) + ".", ""]
+
+    lines += [
+        "## Hold margin and invariants",
+        "",
+        "These are spec figures of the last whole `signoff run signoff/sarail.toml`, kept in doc/datasheets/spec_values.csv.",
+        "",
+    ]
+    short = cell_name.removeprefix("sarail__")
+    rows = []
+    for row, label, unit, about in SPEC_ROWS:
+        key = f"{row}_{short}"
+        if not any((key, corner) in values for corner in CORNERS):
+            continue
+        cells = []
+        for corner in CORNERS:
+            if (key, corner) not in values:
+                raise DatasheetError(f"spec row {key} has no figure at {corner}")
+            value = values[(key, corner)]
+            cells.append(f"{value:.1f}" if unit else f"{value:g}")
+        rows.append([f"{label}{f' ({unit})' if unit else ''}", *cells])
+    if not rows:
+        raise DatasheetError(f"no spec figure of {cell_name} in the values")
+    lines += _table(["figure", *CORNERS], rows)
+    return "\n".join(lines) + "\n"
+
+
+def cell_datasheet(cell, lib_folder, values, description):
+    topology = load(Path("cells") / cell / "topology.toml")
+    libraries = {corner: read(Path(lib_folder) / f"sarail__{corner}.lib") for corner in CORNERS}
+    return page(topology, libraries, values, description)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Write one-page datasheets from Liberty and spec figures.")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--values", type=Path, default=Path("doc/datasheets/spec_values.csv"))
+    parser.add_argument("--lib", type=Path, default=Path("lib"))
+    parser.add_argument("--out", type=Path, default=Path("doc/datasheets"))
+    parser.add_argument("--take", type=Path, help="report.json of a whole sign-off run whose spec/values.csv replaces --values first")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.take is not None:
+            report = whole_run(arguments.take)
+            source = arguments.take.parent / "spec" / "values.csv"
+            read_values(source)
+            text = source.read_text()
+            arguments.values.parent.mkdir(parents=True, exist_ok=True)
+            arguments.values.write_text(
+                f"# copied by {GENERATOR} from {source} of a whole run of signoff {report.get('version')}, verdict {report.get('verdict')}\n"
+                + text
+            )
+        values = read_values(arguments.values)
+        arguments.out.mkdir(parents=True, exist_ok=True)
+        for cell in arguments.cells:
+            topology = load(Path("cells") / cell / "topology.toml")
+            description = DESCRIPTIONS.get(topology.cell)
+            if description is None:
+                raise DatasheetError(f"no description of {topology.cell} in {GENERATOR}")
+            text = f"<!-- written by {GENERATOR} -->\n" + cell_datasheet(cell, arguments.lib, values, description)
+            target = arguments.out / f"{topology.cell}.md"
+            partial = target.with_suffix(".md.partial")
+            partial.write_text(text)
+            partial.replace(target)
+            print(f"wrote {target}")
+    except (DatasheetError, LibertyError, TopologyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+DESCRIPTIONS = {
+    "sarail__th22_1": (
+        "A two-input C-element (TH22) with a static hold network, twelve transistors on 8 sites. "
+        "Z rises once A and B are both high and falls once both are low. "
+        "X_Z, the storage node, is the input of the output inverter."
+    ),
+}
+
+
+if __name__ == "__main__":
+    sys.exit(main())

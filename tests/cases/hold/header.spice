@@ -1,0 +1,1 @@
+* header for tests that stop before ngspice loads a model

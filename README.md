@@ -7,13 +7,15 @@ sarail is a SKY130 standard-cell library of null convention logic (NCL) threshol
 On a fresh machine two commands do everything, including the Python environment in `.venv`:
 
 ```
-make          # all views of all drawn cells: tech tables, CDL, GDS in build/gds, LEF
-make check    # the test command: rebuilt views, pytest, then signoff run whole
+make          # all views of all drawn cells: tech tables, CDL, stimulus sets, GDS in build/gds, LEF, Liberty, Verilog
+make check    # the test command: rebuilt views and models, pytest, then signoff run whole
 ```
+
+Two more targets serve the documents. `make datasheets` writes `doc/datasheets/` from the Liberty and the spec figures of the last whole sign-off run, and refuses a run that left checks out. `make char-timing` times the characteriser against one ngspice process per grid point (doc/characterisation.rst).
 
 Python 3.11 must be `python3` (gdsfactory is pinned at 9.45.0, the last release that runs on Python 3.11). The other Python packages are pinned in `constraints.txt`. The kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
-The project also needs these tools on the path, as the machine provides them: `signoff`, `magic`, `netgen`, `ngspice` and `klayout`.
+The project also needs these tools on the path, as the machine provides them: `signoff`, `magic`, `netgen`, `ngspice`, `klayout` and `iverilog` with `vvp`. The sign-off benches run with `python3` from the path, which must be 3.11 or later and needs no package.
 
 ## Sign-off
 
@@ -23,7 +25,7 @@ The project also needs these tools on the path, as the machine provides them: `s
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| sarail__th22_1 | TH22, a two-input C-element, static 12 transistors | 3.68 x 2.72 | drawn, passes drc, abutment, lvs, pex, lef and original |
+| sarail__th22_1 | TH22, a two-input C-element, static 12 transistors | 3.68 x 2.72 | drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, passes every check of signoff that applies to it, its datasheet is doc/datasheets/sarail__th22_1.md |
 
 The rest of the library is planned in the architecture and listed in `signoff/pending`.
 
@@ -32,10 +34,13 @@ The rest of the library is planned in the architecture and listed in `signoff/pe
 | folder | holds |
 |---|---|
 | sarail/tech | generator and loader of tech/layers.toml and tech/rules.toml |
-| sarail/topology | topology loader, function model, switch-level network check, CDL writer |
+| sarail/topology | topology loader, function model, switch-level network check, CDL writer, stimulus sets and their invariant checks |
 | sarail/layout | gdsfactory primitives, the row template, Magic LEF writer |
+| sarail/characterise | ngspice sessions on the extracted netlists, Liberty writer |
+| sarail/views | Liberty reader, Verilog UDP writer, datasheets |
+| sarail/benches | the invariant and hold-margin benches that signoff runs as commands |
 | cells/NAME | topology.toml, layout.py and the generated CDL |
-| lef, tech | committed views, equal to the rebuilt ones |
+| lef, lib, verilog, tech | committed views, equal to the rebuilt ones |
 | signoff | sign-off configuration and the pending list |
-| doc | design review table and design notes |
+| doc | design review table, design notes and datasheets |
 | tests | pytest, cases written here, fixtures taken from elsewhere, fault patches |
