@@ -43,20 +43,10 @@ def test_committed_set_is_current(tmp_path):
     assert target.read_text() == COMMITTED.read_text()
 
 
-def test_generator_module_writes_the_same(tmp_path):
-    target = tmp_path / "th22.vectors"
-    result = subprocess.run(
-        [sys.executable, "-m", "sarail.topology.stimulus", str(EXAMPLE), str(target)],
-        cwd=ROOT, capture_output=True, text=True,
-    )
-    assert result.returncode == 0, result.stderr
-    assert target.read_text() == COMMITTED.read_text()
-
-
 def test_th22_set(example):
     lines = vectors_lines(example)
     assert lines[:9] == [
-        "# written by python -m sarail.topology.stimulus from cells/th22_1/topology.toml",
+        "# written by python -m sarail.topology --vectors from cells/th22_1/topology.toml",
         "inputs A B",
         "outputs Z",
         "# code A=1 B=1, rise A B, fall A B",

@@ -2,12 +2,11 @@ import os
 import re
 import subprocess
 import sys
-from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
 from sarail.topology.loader import TopologyError, load
-from sarail.topology.model import input_pins, is_legal, legal_inputs, next_state
+from sarail.topology.model import input_pins, legal_inputs, next_state, reachable
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL_PREFIX = "sarail__"
@@ -86,25 +85,8 @@ def _reset_active(topology, inputs):
     return any(output.reset is not None and inputs[output.reset.pin] for output in topology.outputs.values())
 
 
-def reachable(topology):
-    """Every pair of input state and output values reached from NULL by legal one-rail steps."""
-    pins = input_pins(topology)
-    null = {pin: 0 for pin in pins}
-    start = (null, next_state(topology, null, {}))
-    seen = {(_key(start[0]), _key(start[1]))}
-    queue = deque([start])
-    while queue:
-        inputs, outputs = queue.popleft()
-        for pin in pins:
-            following = dict(inputs, **{pin: 1 - inputs[pin]})
-            if not is_legal(topology, following):
-                continue
-            values = next_state(topology, following, outputs)
-            key = (_key(following), _key(values))
-            if key not in seen:
-                seen.add(key)
-                queue.append((following, values))
-    return seen
+def reachable_keys(topology):
+    return {(_key(inputs), _key(outputs)) for inputs, outputs in reachable(topology)}
 
 
 def route(topology, output, inputs, held):
@@ -142,7 +124,7 @@ def state_name(topology, output, inputs, held):
 
 
 def hysteresis_states(topology):
-    found = reachable(topology)
+    found = reachable_keys(topology)
     states = []
     for output in topology.outputs.values():
         for inputs in legal_inputs(topology):

@@ -9,6 +9,7 @@ from pathlib import Path
 from sarail.characterise.config import CharacteriseError, load_config
 from sarail.characterise.liberty import Measured, lef_area, library_text
 from sarail.characterise.session import LOADS_PF, SLEWS_NS, Job, run
+from sarail.files import write_text
 from sarail.topology.loader import TopologyError, load
 
 GENERATOR = "python -m sarail.characterise"
@@ -96,10 +97,7 @@ def main(argv=None):
                     continue
                 area = lef_area(Path("lef") / f"{job.cell}.lef", job.cell)
                 measured.append(Measured(job.topology, corner, points, leakage, area))
-            target = arguments.out / f"sarail__{corner.name}.lib"
-            partial = target.with_suffix(".lib.partial")
-            partial.write_text(library_text(corner, measured, GENERATOR))
-            partial.replace(target)
+            target = write_text(arguments.out / f"sarail__{corner.name}.lib", library_text(corner, measured, GENERATOR))
             print(f"wrote {target}")
     except (CharacteriseError, TopologyError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,9 +1,8 @@
 import itertools
-from collections import deque
 from dataclasses import dataclass
 
 from sarail.characterise.config import CharacteriseError
-from sarail.topology.model import input_pins, is_legal, next_state
+from sarail.topology.model import input_pins, is_legal, reachable
 
 
 @dataclass(frozen=True)
@@ -122,35 +121,14 @@ def arcs(topology):
 # STATIC STATES FOR LEAKAGE
 
 def states(topology):
-    pins = input_pins(topology)
-    start_inputs = {pin: 0 for pin in pins}
-    start_outputs = next_state(topology, start_inputs, {name: 0 for name in topology.outputs})
-    key = (tuple(start_inputs.values()), tuple(start_outputs[name] for name in topology.outputs))
-    seen = {key}
-    queue = deque([(start_inputs, start_outputs)])
-    while queue:
-        inputs, outputs = queue.popleft()
-        for pin in pins:
-            following_inputs = dict(inputs)
-            following_inputs[pin] = 1 - inputs[pin]
-            if not is_legal(topology, following_inputs):
-                continue
-            following_outputs = next_state(topology, following_inputs, outputs)
-            if any(value is None for value in following_outputs.values()):
-                continue
-            following = (tuple(following_inputs.values()), tuple(following_outputs[name] for name in topology.outputs))
-            if following not in seen:
-                seen.add(following)
-                queue.append((following_inputs, following_outputs))
     found = []
-    for bits, levels in sorted(seen):
-        inputs = dict(zip(pins, bits))
+    for inputs, outputs in sorted(reachable(topology), key=lambda pair: (tuple(pair[0].values()), tuple(pair[1].values()))):
         held = tuple(
             name for name, output in topology.outputs.items()
             if not (output.reset is not None and inputs[output.reset.pin])
             and not output.set.evaluate(inputs) and not output.release.evaluate(inputs)
         )
-        found.append(State(tuple(inputs.items()), tuple(zip(topology.outputs, levels)), held))
+        found.append(State(tuple(inputs.items()), tuple((name, outputs[name]) for name in topology.outputs), held))
     return found
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 from sarail.characterise.arcs import arcs, condition, state_condition, states
 from sarail.characterise.config import CharacteriseError
 from sarail.characterise.session import LOADS_PF, NOTED_LOAD, NOTED_SLEW, SLEW_HIGH, SLEW_LOW, SLEWS_NS
-from sarail.topology.model import input_pins
+from sarail.topology.model import input_pins, next_state
 
 LIBRARY_PREFIX = "sarail"
 DEFAULT_MAX_TRANSITION_NS = 1.5
@@ -107,17 +107,8 @@ def statetable_lines(topology, indent):
     rows = []
     for bits in itertools.product((0, 1), repeat=len(pins)):
         inputs = dict(zip(pins, bits))
-        following = []
-        for name in outputs:
-            output = topology.outputs[name]
-            if output.reset is not None and inputs[output.reset.pin]:
-                following.append("H" if output.reset.value else "L")
-            elif output.set.evaluate(inputs):
-                following.append("H")
-            elif output.release.evaluate(inputs):
-                following.append("L")
-            else:
-                following.append("N")
+        values = next_state(topology, inputs, {})
+        following = ["N" if values[name] is None else "LH"[values[name]] for name in outputs]
         levels = " ".join("H" if bit else "L" for bit in bits)
         current = " ".join("-" for _ in outputs)
         rows.append(f"{levels} : {current} : {' '.join(following)}")

@@ -2,10 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
+from sarail.files import write_text
 from sarail.topology.cdl import write_cdl
 from sarail.topology.loader import TopologyError, load
 from sarail.topology.network import check_network
-from sarail.topology.stimulus import StimulusError, vectors_text, write_text
+from sarail.topology.stimulus import StimulusError, vectors_text
 
 
 def main(argv=None):

@@ -1,22 +1,11 @@
-import os
-from pathlib import Path
-
+from sarail.files import source_name, write_text
 from sarail.topology.loader import SUPPLY_DIRECTIONS
 
-REPOSITORY = Path(__file__).resolve().parents[2]
 KIT_PREFIX = "sky130_fd_pr__"
 
 
 def _number(value):
     return f"{value:.6f}".rstrip("0").rstrip(".")
-
-
-def _source_name(path):
-    path = Path(path)
-    try:
-        return path.resolve().relative_to(REPOSITORY).as_posix()
-    except ValueError:
-        return path.as_posix()
 
 
 def port_order(topology):
@@ -28,7 +17,7 @@ def cdl_text(topology):
     ports = port_order(topology)
     kinds = {name: "O" if topology.ports[name] == "output" else "I" for name in ports}
     lines = [
-        f"* {topology.cell} schematic, written by python -m sarail.topology from {_source_name(topology.path)}",
+        f"* {topology.cell} schematic, written by python -m sarail.topology from {source_name(topology.path)}",
         f".SUBCKT {topology.cell} {' '.join(ports)}",
         f"*.PININFO {' '.join(f'{name}:{kinds[name]}' for name in ports)}",
     ]
@@ -44,13 +33,4 @@ def cdl_text(topology):
 
 
 def write_cdl(topology, path):
-    path = Path(path)
-    text = cdl_text(topology)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text, encoding="utf-8")
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
-    return path
+    return write_text(path, cdl_text(topology))

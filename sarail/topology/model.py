@@ -170,6 +170,29 @@ def next_state(topology, inputs, state):
     return following
 
 
+def reachable(topology):
+    """Every pair of input state and output values reached from NULL by legal one-rail steps, in the order found."""
+    pins = input_pins(topology)
+    null = {pin: 0 for pin in pins}
+    start = (null, next_state(topology, null, {}))
+    found = [start]
+    seen = {(tuple(null.values()), tuple(start[1].items()))}
+    position = 0
+    while position < len(found):
+        inputs, outputs = found[position]
+        position += 1
+        for pin in pins:
+            following = dict(inputs, **{pin: 1 - inputs[pin]})
+            if not is_legal(topology, following):
+                continue
+            values = next_state(topology, following, outputs)
+            key = (tuple(following.values()), tuple(values.items()))
+            if key not in seen:
+                seen.add(key)
+                found.append((following, values))
+    return found
+
+
 # PRIME IMPLICANTS
 
 _FREE = 2

@@ -1,15 +1,9 @@
-import argparse
 import itertools
-import os
-import sys
 from dataclasses import dataclass
-from pathlib import Path
-
-from sarail.topology.cdl import _source_name
-from sarail.topology.loader import TopologyError, load
+from sarail.files import source_name
 from sarail.topology.model import input_pins, next_state
 
-GENERATOR = "python -m sarail.topology.stimulus"
+GENERATOR = "python -m sarail.topology --vectors"
 LETTERS = {(False, 0): "0", (False, 1): "1", (True, 0): "L", (True, 1): "H"}
 
 
@@ -93,7 +87,7 @@ def vectors_lines(topology):
     outputs = topology.pins("output")
     resets = reset_pins(topology)
     lines = [
-        f"# written by {GENERATOR} from {_source_name(topology.path)}",
+        f"# written by {GENERATOR} from {source_name(topology.path)}",
         f"inputs {' '.join(pins)}",
         f"outputs {' '.join(outputs)}",
     ]
@@ -117,40 +111,3 @@ def vectors_lines(topology):
 
 def vectors_text(topology):
     return "\n".join(vectors_lines(topology)) + "\n"
-
-
-def write_vectors(topology, path):
-    return write_text(path, vectors_text(topology))
-
-
-def write_text(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text, encoding="utf-8")
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
-    return path
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog=GENERATOR, description="Write the stimulus set of a cell's topology.toml.")
-    parser.add_argument("topology", type=Path)
-    parser.add_argument("vectors", type=Path, help="the .vectors file to write")
-    arguments = parser.parse_args(argv)
-    try:
-        write_vectors(load(arguments.topology), arguments.vectors)
-    except (TopologyError, StimulusError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
-        print(f"error: {arguments.vectors}: {error.strerror}", file=sys.stderr)
-        return 1
-    print(f"wrote {arguments.vectors}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

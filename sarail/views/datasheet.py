@@ -5,8 +5,9 @@ import json
 import sys
 from pathlib import Path
 
+from sarail.files import write_text
 from sarail.topology.loader import TopologyError, load
-from sarail.topology.model import input_pins
+from sarail.topology.model import input_pins, next_state
 from sarail.views.liberty import LibertyError, read
 
 GENERATOR = "python -m sarail.views.datasheet"
@@ -65,16 +66,9 @@ def _function_rows(topology):
     rows = []
     for bits in itertools.product((0, 1), repeat=len(pins)):
         inputs = dict(zip(pins, bits))
+        values = next_state(topology, inputs, {})
         cells = [str(bit) for bit in bits]
-        for name, output in topology.outputs.items():
-            if output.reset is not None and inputs[output.reset.pin]:
-                cells.append(str(output.reset.value))
-            elif output.set.evaluate(inputs):
-                cells.append("1")
-            elif output.release.evaluate(inputs):
-                cells.append("0")
-            else:
-                cells.append("holds")
+        cells += ["holds" if values[name] is None else str(values[name]) for name in topology.outputs]
         rows.append(cells)
     return pins, rows
 
@@ -196,10 +190,10 @@ def main(argv=None):
             source = arguments.take.parent / "spec" / "values.csv"
             read_values(source)
             text = source.read_text()
-            arguments.values.parent.mkdir(parents=True, exist_ok=True)
-            arguments.values.write_text(
+            write_text(
+                arguments.values,
                 f"# copied by {GENERATOR} from {source} of a whole run of signoff {report.get('version')}, verdict {report.get('verdict')}\n"
-                + text
+                + text,
             )
         values = read_values(arguments.values)
         arguments.out.mkdir(parents=True, exist_ok=True)
@@ -209,10 +203,7 @@ def main(argv=None):
             if description is None:
                 raise DatasheetError(f"no description of {topology.cell} in {GENERATOR}")
             text = f"<!-- written by {GENERATOR} -->\n" + cell_datasheet(cell, arguments.lib, values, description)
-            target = arguments.out / f"{topology.cell}.md"
-            partial = target.with_suffix(".md.partial")
-            partial.write_text(text)
-            partial.replace(target)
+            target = write_text(arguments.out / f"{topology.cell}.md", text)
             print(f"wrote {target}")
     except (DatasheetError, LibertyError, TopologyError) as error:
         print(f"error: {error}", file=sys.stderr)

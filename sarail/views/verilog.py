@@ -1,14 +1,13 @@
 import argparse
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from sarail.files import source_name, write_text
 from sarail.topology.loader import TopologyError, load
 from sarail.topology.model import input_pins, legal_inputs, next_state
 from sarail.views.liberty import LibertyError, read
 
-REPOSITORY = Path(__file__).resolve().parents[2]
 GENERATOR = "python -m sarail.views.verilog"
 
 # The delays come from the second input slew and the second load of each table, counted from zero here.
@@ -22,14 +21,6 @@ PICOFARAD = 1e-12
 
 class VerilogError(Exception):
     pass
-
-
-def _source_name(path):
-    path = Path(path)
-    try:
-        return path.resolve().relative_to(REPOSITORY).as_posix()
-    except ValueError:
-        return path.as_posix()
 
 
 def _number(value):
@@ -181,7 +172,7 @@ def verilog_text(topology, library):
     signals = [name for name, direction in topology.ports.items() if direction in ("input", "output")]
     first, second = GRID_POINT
     lines = [
-        f"// written by {GENERATOR} from {_source_name(topology.path)}, with delays from the typical Liberty {Path(library.path).name} "
+        f"// written by {GENERATOR} from {source_name(topology.path)}, with delays from the typical Liberty {Path(library.path).name} "
         f"at input slew point {first + 1} ({_number(grid.slew)} ns) and load point {second + 1} ({_number(grid.load)} pF) "
         "of cell_rise and cell_fall, the greatest over each pin's timing groups",
         "`timescale 1ns / 1ps",
@@ -204,16 +195,7 @@ def verilog_text(topology, library):
 
 
 def write_verilog(topology, library, path):
-    path = Path(path)
-    text = verilog_text(topology, library)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text, encoding="utf-8")
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
-    return path
+    return write_text(path, verilog_text(topology, library))
 
 
 # COMMAND
