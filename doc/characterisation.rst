@@ -24,7 +24,7 @@ Sessions
 - Inputs are straight ramps from rail to rail, the driver that signoff's arcs check assumes. Delay is taken at 50 % and slew from 20 % to 80 %, as in the kit's Liberty.
 - Each arc is measured with its pin as the last input, in every legal side state that allows it. One transient raises the side inputs, raises the pin (the rise), moves the side inputs to the fall side state and lowers the pin (the fall). For each grid point the slowest side state is written, and each timing group carries the matching ``when``. In ``sarail__th22_1`` each pin has one side state per edge, the other input high for the rise and low for the fall.
 - Every phase of the transient lasts 1 ns plus two input ramps plus 60 ns per pF of load, which lets the output settle before the next move at ss 125 C.
-- The maximum time step is a tenth of the input ramp plus 5 ns per pF of load, at least 1 ps and at most 10 ps. It is 1.9 ps at the fastest point and 10 ps from the middle load on.
+- The maximum time step is a tenth of the input ramp and a rough output edge of 5 ns per pF together, at least 1 ps and at most 10 ps. It is 1.9 ps at the fastest point and 10 ps from the middle load on.
 - gmin is read from ``[spice] options`` of ``signoff/sarail.toml`` (1e-15) and written into every deck.
 
 Figures
@@ -60,6 +60,37 @@ Verilog
 -------
 
 ``python -m sarail.views.verilog`` writes one sequential UDP per state-holding output, with a row for every legal input state and no initial value, so the output starts at x. The module wrapper leaves the power pins out and carries a specify block whose delays are the typical Liberty's ``cell_rise`` and ``cell_fall`` at the second slew and second load, the greater over side states, written to the picosecond.
+
+Benches
+-------
+
+signoff runs two benches of ours on the extracted netlist at every corner, as ``command`` entries of ``signoff/sarail.toml``. They are Python modules in ``sarail/benches`` rather than decks in a ``benches`` folder, because each writes its deck from the cell's topology and stimulus set. Both need only the standard library, since signoff runs them with ``python3`` from the path, also in the copy of the project that a fault run makes.
+
+- ``sarail.benches.invariants`` drives the stimulus set ``tests/cases/sarail__th22_1.vectors`` with 100 ps ramps, 12 ns a step, into 2 fF. The first transient counts as errors the steps whose output ends more than 10 % off its rail, and the steps whose output should not move but crosses VDD/2. The second transient repeats the set with 1 uA against the held value at X_Z during every held step and counts the held steps that fail.
+- ``sarail.benches.hold`` ramps a current into or out of X_Z, always against the held value, at 0.02 uA per ns in each of the four held states of the TH22, and prints the least flip current as ``margin_ua``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - spec row (whole ``signoff run``, doc/datasheets/spec_values.csv)
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - ff_n40C_1v95
+   * - hold_margin_th22_1 (uA, minimum 2)
+     - 34.1
+     - 20.8
+     - 49.9
+   * - invariant_errors_th22_1 (maximum 0)
+     - 0
+     - 0
+     - 0
+   * - partial_null_errors_th22_1 (maximum 0)
+     - 0
+     - 0
+     - 0
+
+The fault ``th22_hold1_removed`` removes MN_HOLD1_Z from the topology. In the same run it gave 4 partial-NULL errors at each corner, one for each held-high step. A separate ``signoff sim`` of the bench on a patched copy gave the same 4 and no invariant error at any corner, so only the stress catches it.
 
 Checks of our own figures
 -------------------------
@@ -115,3 +146,50 @@ The table gives the ngspice minutes of each corner for ``sarail__th22_1`` (50 tr
      - 8.2
 
 On two workers the three sessions took 0.80 minutes of wall time and the 75 processes 4.97 minutes, a ratio of 6.2. Most of the difference is the 8 to 10 s that each process spends loading the models, which the session pays once per corner. The run shared the machine with other ngspice jobs, which slows both halves alike but not exactly.
+
+CI minutes and the ff Liberty
+-----------------------------
+
+We ran ``.ci/run`` on fresh clones of the first commit of this landing, with HOME an empty folder, once on all eight cores of this machine and once under ``taskset -c 0,1``. The minutes are those that ``.ci/run`` printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - stage
+     - 8 cores
+     - 2 cores
+     - budget, 8 cores
+     - budget, 2 cores
+   * - apt and venv
+     - 1.9
+     - 1.8
+     - 3
+     - 3
+   * - views
+     - 0.1
+     - 0.1
+     - 1
+     - 2
+   * - characterisation, three corners
+     - 0.5
+     - 0.7
+     - 7
+     - 28
+   * - pytest
+     - 1.3
+     - 1.3
+     - 1
+     - 2
+   * - signoff run with faults
+     - 0.5
+     - 0.8
+     - 12
+     - 20
+   * - whole run (wall clock)
+     - 4.3
+     - 4.7
+     - 27
+     - 61
+
+The 2-core total is far under the 50 minutes of the architecture's rule (section 9), so the ff_n40C_1v95 Liberty is built and judged in CI. pytest is over its 8-core budget. Most of its time is ``tests/test_hold.py`` (about 40 s, the forced-node sweep and the half-rate ramp) and the ngspice runs of ``tests/test_characterise_spice.py`` and ``tests/test_extracted_op.py``.

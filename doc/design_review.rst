@@ -123,3 +123,55 @@ The states are those of the landing of issue 3, which brings the characteriser, 
      - KI high requests DATA and KI low requests NULL. KO is the inverted completion of the Q rank, low when Q holds complete DATA and high when Q is complete NULL. The rule is written in Round counter.
      - Will be covered by the counter's bench when the counter is built.
      - open
+
+Findings of the characterisation landing
+----------------------------------------
+
+The work of issue 3 found these cases. None changes the architecture. Each was found by a run named in the row or by reading the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30 7
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - L1
+     - Leakage taken from the flat tail of a transient read 280 to 320 pA at tt for a TH22 state whose operating point gives 2.9 pA, from trapezoidal ringing and the slow drift of floating inner nodes.
+     - high
+     - Leakage comes from an operating point per state, with held values set by ``.nodeset`` through a parameter that ``alterparam`` and ``reset`` change inside the session.
+     - ``tests/test_characterise_spice.py`` compares three states with separate operating points, and signoff's ``arcs`` check compares three states at each corner.
+     - closed
+   * - L2
+     - Yosys ``read_liberty`` without ``-lib`` stops at the statetable ("Missing function on output IQ"), as it stops on the kit's own ``sky130_fd_sc_hd__dlclkp_1``.
+     - low
+     - None. A flow that maps to these cells reads them with ``-lib``, and signoff's ``liberty`` check reads them with no warning.
+     - signoff's ``liberty`` check in every ``signoff run``.
+     - open
+   * - L3
+     - The hold bench's ramp reads 0.25 to 0.5 % above the peak of the storage node's N-curve, the optimistic side.
+     - low
+     - None beyond the bound. The spec minimum is 2 uA against a least figure of 20.8 uA.
+     - ``tests/test_hold.py`` holds the ramp within 2 % of the forced-node figure and within 1 % at half the rate.
+     - open
+   * - L4
+     - The TH22 without MN_HOLD1_Z flips 5.1 to 5.3 ns into a held step under 1 uA, not about 2 ns as the architecture (section 6) says.
+     - low
+     - Held steps last 12 ns, more than twice the flip time.
+     - The fault ``th22_hold1_removed`` in every whole ``signoff run``.
+     - closed
+   * - L5
+     - A stimulus set grows as the square of the factorial of the group count for each code. TH44_1, with four single-rail groups, has 576 cycles and 5,184 steps, about 62 us a transient at 12 ns a step, which the CI budget of the architecture (section 9) does not count.
+     - medium
+     - Not fixed in this landing. It has to be settled before TH44_1 is characterised (issue 4).
+     - Will be covered by the stage minutes of that landing.
+     - open
+   * - L6
+     - The observability rule for cells whose outputs form complete dual-rail groups is not written in ``sarail/topology/invariants.py``, which fails such a cell rather than pass it.
+     - medium
+     - Not fixed in this landing. It comes with the incrementer bits.
+     - Will be covered by the model test of the first incrementer bit.
+     - open

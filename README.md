@@ -25,7 +25,7 @@ The project also needs these tools on the path, as the machine provides them: `s
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| sarail__th22_1 | TH22, a two-input C-element, static 12 transistors | 3.68 x 2.72 | drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, passes every check of signoff that applies to it, its datasheet is doc/datasheets/sarail__th22_1.md |
+| sarail__th22_1 | TH22, a two-input C-element, static 12 transistors | 3.68 x 2.72 | drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95. Passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its spec rows. Datasheet in doc/datasheets |
 
 The rest of the library is planned in the architecture and listed in `signoff/pending`.
 
