@@ -7,7 +7,7 @@ STAGE := bash tools/stage.sh
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all views models datasheets char-timing cell-views check test built-views built-models signoff clean
+.PHONY: all views models datasheets char-timing cell-views check test built-views built-models signoff constraints clean
 
 TYPICAL := tt_025C_1v80
 
@@ -23,7 +23,7 @@ $(VENV)/installed: pyproject.toml constraints.txt
 # COMMITTED VIEWS
 views: $(VENV)/installed
 	$(PY) -m sarail.tech
-	for cell in $(CELLS); do $(PY) -m sarail.topology cells/$$cell/topology.toml --cdl cells/$$cell/sarail__$$cell.cdl --vectors tests/cases/sarail__$$cell.vectors || exit 1; done
+	for cell in $(CELLS); do $(PY) -m sarail.topology cells/$$cell/topology.toml --check-network --cdl cells/$$cell/sarail__$$cell.cdl --vectors tests/cases/sarail__$$cell.vectors || exit 1; done
 	$(PY) -m sarail.layout $(CELLS) --out $(BUILD)/gds
 	$(PY) -m sarail.layout.lef $(CELLS) --gds $(BUILD)/gds --out lef
 
@@ -45,12 +45,14 @@ char-timing: $(VENV)/installed
 built-views: $(VENV)/installed
 	$(PY) -m sarail.tech --output $(BUILD)/tech
 	mkdir -p $(BUILD)/cdl
-	for cell in $(CELLS); do $(PY) -m sarail.topology cells/$$cell/topology.toml --cdl $(BUILD)/cdl/sarail__$$cell.cdl || exit 1; done
+	for cell in $(CELLS); do $(PY) -m sarail.topology cells/$$cell/topology.toml --check-network --cdl $(BUILD)/cdl/sarail__$$cell.cdl || exit 1; done
 	$(PY) -m sarail.layout $(CELLS) --out $(BUILD)/gds
 	$(PY) -m sarail.layout.lef $(CELLS) --gds $(BUILD)/gds --out $(BUILD)/lef
 
 # ONE CELL'S CDL, GDS AND LEF
 # Fault builds call this in signoff's copy of the project, so it has no prerequisite that could start a pip install there.
+# It leaves out the switch-level network check so that a planted transistor fault reaches signoff's benches.
+# tests/test_topology.py shows that the network check refuses the same change.
 cell-views:
 	$(PY) -m sarail.topology cells/$(CELL)/topology.toml --cdl cells/$(CELL)/sarail__$(CELL).cdl
 	$(PY) -m sarail.layout $(CELL) --out $(BUILD)/gds
@@ -64,8 +66,14 @@ built-models: $(VENV)/installed
 test: $(VENV)/installed
 	$(PY) -m pytest -q -p no:cacheprovider
 
+# Exit 0 for SIGNOFF PASS and SIGNOFF OPEN, non-zero otherwise.
 signoff:
-	bash tools/signoff.sh signoff/sarail.toml
+	signoff run signoff/sarail.toml
+
+# PINNED PACKAGES
+constraints: $(VENV)/installed
+	{ echo "# Written by make constraints, which freezes the packages of the project's venv."; $(PY) -m pip freeze --exclude-editable; } > constraints.txt.partial
+	mv constraints.txt.partial constraints.txt
 
 check: $(VENV)/installed
 	$(STAGE) views $(MAKE) --no-print-directory built-views

@@ -3,7 +3,7 @@ Design review findings
 
 We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
 
-The states are those of the landing of issue 3, which brings the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 are in the architecture. The fixes of C1 to C3 are not in the architecture yet, so this table carries them, and the note Round counter also carries those of C2 and C3.
+The states are those of the landing of issue 8, the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 are in the architecture. The fixes of C1 to C3 are not in the architecture yet, so this table carries them, and the note Round counter also carries those of C2 and C3.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The states are those of the landing of issue 3, which brings the characteriser, 
      - ``nfet_01v8`` has no model for the narrow fingers the cells use, and Magic extracts them as ``special_nfet_01v8``, which netgen does not equate with it. Every narrow finger fails simulation or LVS.
      - medium
      - The model follows the finger width as in the kit's own cells (the architecture, section 2), and the loader rejects a model that does not match. Fixed in this landing.
-     - Loader tests at W = 0.36, 0.41 and 0.42 um under both nfet names, and ``special_nfet_01v8`` at L = 1 um, in ``tests/test_topology.py``. ``tests/test_extracted_op.py`` runs ``signoff extract signoff/sarail.toml sarail__th22_1`` and an ngspice operating point on its netlist at tt, ss and ff, with both held values.
+     - Loader tests at W = 0.36, 0.41 and 0.42 um under both nfet names, and ``special_nfet_01v8`` at L = 1 um, in ``tests/test_topology.py``. ``tests/test_extracted_op.py`` redraws the GDS, runs ``signoff extract signoff/sarail.toml sarail__th22_1`` on it and checks that the netlist is newer than the GDS. It then runs ngspice operating points on that netlist at tt, ss and ff, in which Z sets at A = B = 1 from Z = 0, releases at A = B = 0 from Z = 1 and keeps either preset value at A = 1, B = 0 and at A = 0, B = 1. It also shows that these checks fail on the netlist without the two Z-gated hold devices.
      - closed
    * - R9
      - Ideal input ramps hide the charge into the bit's unequal input pins, about half the energy of a whole TH22 cycle, so the spread can rank the topologies wrongly.
@@ -175,3 +175,121 @@ The work of issue 3 found these cases. None changes the architecture. Each was f
      - Not fixed in this landing. It comes with the incrementer bits.
      - Will be covered by the model test of the first incrementer bit.
      - open
+
+Findings of the review of the first landing
+-------------------------------------------
+
+A review of the first landing read the tests and the code they test, and probed the loaders with bad input. It found the cases below accepted silently or passing for the wrong reason. None changes the architecture. For each, the test named in the row was written first and failed on the code before the fix, and passes after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30 7
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - F1
+     - A topology with ``w = nan``, ``l = nan`` or ``w = inf`` loaded, and the CDL held ``w=nan``.
+     - high
+     - The loader refuses a W or L that is not a finite positive number, at its line.
+     - ``test_refusal`` cases width not a number, length not a number and width infinite in ``tests/test_topology.py``.
+     - closed
+   * - F2
+     - With the output inverter's drains renamed from Z to Z_int, the loader and ``--check-network`` accepted the cell.
+     - high
+     - The loader refuses an output port that no drain or source touches. The network check also checks each output pin once its storage node has taken the new value.
+     - ``test_refusal`` case output inverter drains renamed, ``test_network_covers_the_output_pin`` and ``test_network_finds_an_output_stage_that_fights``.
+     - closed
+   * - F3
+     - A device with drain equal to source loaded, and two devices on nets that reach no port passed the loader. The view build never ran the network check.
+     - medium
+     - The loader refuses drain equal to source and any net that reaches no port through channels. ``make views`` and ``make built-views`` run ``--check-network``. ``make cell-views``, which fault builds use, leaves it out so that a planted transistor fault reaches signoff's benches.
+     - ``test_refusal`` cases drain and source on ground, drain and source on a signal net, and island that reaches no port. ``test_hold_device_removed_floats_storage`` shows that the network check refuses the change of the fault ``th22_hold1_removed``.
+     - closed
+   * - F4
+     - ``groups = [["A"]]`` with ``release = "!A"`` loaded while B was in no group, and ``groups = [["A", "B"]]`` loaded with a set that is never true on legal inputs.
+     - high
+     - Every input but a reset pin is in exactly one group, and a reset pin is in none. A set or release that is never true on legal inputs is refused.
+     - ``test_refusal`` cases input in no group, set never true on legal inputs, release never true on legal inputs and reset pin in a group. ``test_reset_entry_is_read`` now reads a reset on its own RST port, since its old case used A as both a data and a reset pin, which the loader now refuses.
+     - closed
+   * - F5
+     - A net named ``n set``, an empty net name, the cell ``sarail__th22 1``, and device names MN_HOLD1_A and mn_hold1_a gave a broken CDL with exit 0.
+     - medium
+     - One pattern, a letter and then letters, digits or underscores, for cell, port, device, net and storage names. Device names and net names are compared with case folded, as SPICE reads them.
+     - ``test_refusal`` cases net name with a space, empty net name, cell name with a space, device names equal but for case, and net names equal but for case.
+     - closed
+   * - F6
+     - A port with no label in the GDS was left out of the written LEF with no error. Magic's ``findlabel`` and ``port`` report a failure on the console and still return normally to Tcl, so the ``catch`` around them never fired. A label that is no port also took the index the script then gave to Z, and ``lef write`` merged the two, so Z was lost.
+     - high
+     - ``lef.tcl`` asks each port's index and stops, listing every port without a label. ``lef.py`` reads the written pins back and compares them with the topology's ports before anything reaches the target.
+     - ``test_lef_refuses_a_port_without_a_label`` and ``test_lef_refuses_a_pin_that_is_no_port`` in ``tests/test_layout.py``. The missing label is stopped by the Tcl guard, so only the second test reaches the comparison in Python.
+     - closed
+   * - F7
+     - A copy of the kit's KLayout deck with a closing quote removed from an nsdm.1 line still gave nsdm.1 = 0.38 from its other line. With the m1.1 line garbled the message was "rule m1.1 not found", with no line.
+     - medium
+     - Every ``.output`` on a line that is not a comment must be read whole by the pattern, or generation stops naming file and line.
+     - ``test_deck_rule_line_the_pattern_cannot_read_names_file_and_line`` for nsdm.1 and m1.1, and ``test_deck_reader_refuses_every_output_call_it_cannot_read``, in ``tests/test_tech.py``. The generator on the kit reads all 271 calls and writes tables equal to the committed ones.
+     - closed
+   * - F8
+     - With the committed LEF removed, the pin-access test collected no case, reported one skip and passed.
+     - high
+     - ``sarail.library.cells`` reads the cell list from the Makefile's ``CELLS :=`` line and refuses a missing, empty, garbled or repeated one. The pin-access test runs over that list, so a missing LEF fails.
+     - ``test_cell_list_refusals_name_file_and_line`` and ``test_committed_pins_meet_the_met1_grid``. In a scratch copy with an empty ``lef`` folder the old test gave one skip and the new one a failure.
+     - closed
+   * - F9
+     - With both Z-gated hold devices deleted from the extracted netlist, every assertion of the operating-point test held, because it drove only A = B.
+     - high
+     - Operating points at A = 1, B = 0 and at A = 0, B = 1 with Z preset both ways. A copy of the netlist without the two hold devices fails at every corner. At ss only two of the four held points fail, because leakage happens to keep the other value, so both presets are needed.
+     - ``test_operating_point_at_three_corners`` and ``test_checks_fail_without_hold_devices`` in ``tests/test_extracted_op.py``, and row R8.
+     - closed
+   * - F10
+     - The operating-point test accepted whatever stood in ``build/`` and ran its subprocesses with no time-out.
+     - medium
+     - The fixture redraws the GDS, deletes the netlist, extracts, and requires a netlist newer than the GDS. Every subprocess has a time-out that kills its process group and fails the test.
+     - ``test_stale_netlist_is_not_accepted``, ``test_netlist_older_than_gds_is_not_accepted``, ``test_gds_left_as_it_was_is_not_extracted``, ``test_hung_command_fails_at_time_out`` and ``test_hung_ngspice_fails_at_time_out``.
+     - closed
+   * - F11
+     - ``tools/signoff.sh`` wrapped the sign-off command and read its last line.
+     - low
+     - The wrapper is gone. ``make signoff`` runs ``signoff run signoff/sarail.toml`` itself and its exit status decides, 0 for PASS and OPEN and non-zero otherwise.
+     - The signoff stage of ``make check`` in every ``.ci/run``.
+     - closed
+   * - F12
+     - A set of 3000 nested parentheses ended in a RecursionError traceback.
+     - low
+     - The expression parser refuses nesting deeper than 64, with the column.
+     - ``test_nesting_limit`` at 64 and 65 levels, and the ``test_refusal`` case set nested too deep.
+     - closed
+   * - F13
+     - A garbled tech TOML was reported without the file:line form.
+     - low
+     - The line comes from tomllib's message, or is the last line at the end of the document.
+     - ``test_loader_toml_syntax_error_names_the_line`` in ``tests/test_tech.py``.
+     - closed
+   * - F14
+     - A garbled RECT inside OBS was ignored by the pin-access reader.
+     - low
+     - Every RECT of the file must parse, and a bare LAYER or USE is an error naming file and line.
+     - ``test_garbled_obs_rect_names_file_and_line``, ``test_pin_open_at_obs_fails`` and ``test_keyword_without_a_value_names_file_and_line``.
+     - closed
+   * - F15
+     - The test that any rectangle of a pin may give access built its pin in memory, so the reader was never on its path.
+     - low
+     - The test reads the same two rectangles in both orders from ``tests/cases/lef/``. It passes on the old reader too, so it adds coverage rather than showing a bug.
+     - ``test_any_rectangle_of_a_pin_may_give_access``.
+     - closed
+   * - F16
+     - ``constraints.txt`` did not say in its first line what wrote it.
+     - low
+     - ``make constraints`` writes it from the venv's ``pip freeze --exclude-editable`` with a first line that says so. The pins did not change.
+     - Reading the file.
+     - closed
+   * - F17
+     - The README said that ``tests`` holds fault patches before any existed.
+     - low
+     - None needed now. ``tests/faults/th22_hold1_removed.patch`` has existed since issue 3, so the sentence is true.
+     - Reading the README and ``tests/faults``.
+     - closed

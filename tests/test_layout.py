@@ -9,6 +9,7 @@ from sarail.layout.access import AccessError, Pin, access_points, check_access, 
 from sarail.layout.cell import CellCanvas
 from sarail.layout.lef import LefError, port_lines, write_lef
 from sarail.layout.template import ROW, Tracks
+from sarail.library import LibraryError, cells
 from sarail.tech import load_layers, load_rules
 from sarail.topology import load
 
@@ -22,6 +23,34 @@ def texts(gds, layer):
     top = layout.top_cell()
     index = layout.find_layer(*layer)
     return {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+
+
+def relabelled_gds(tmp_path, remove=(), add=()):
+    """The built TH22 GDS with port labels removed from li1, or added on li1 with a pin shape under them."""
+    assert layout_main(["th22_1", "--out", str(tmp_path / "built")]) == 0
+    layers = load_layers()
+    layout = db.Layout()
+    layout.read(str(tmp_path / "built" / "sarail__th22_1.gds"))
+    top = layout.top_cell()
+    labels = top.shapes(layout.find_layer(*layers["li1.label"]))
+    doomed = [shape for shape in labels.each() if shape.is_text() and shape.text.string in remove]
+    assert len(doomed) == len(remove)
+    for shape in doomed:
+        labels.erase(shape)
+    for name, box in add:
+        labels.insert(db.DText(name, db.DTrans(box.center().x, box.center().y)))
+        top.shapes(layout.find_layer(*layers["li1.pin"])).insert(box)
+    gds = tmp_path / "relabelled" / "sarail__th22_1.gds"
+    gds.parent.mkdir()
+    layout.write(str(gds))
+    return gds
+
+
+def earlier_lef(tmp_path):
+    target = tmp_path / "lef" / "sarail__th22_1.lef"
+    target.parent.mkdir()
+    target.write_text("# earlier abstract\n")
+    return target
 
 
 def without_device(tmp_path, name):
@@ -118,6 +147,25 @@ def test_lef_needs_a_gds(tmp_path):
     assert not (tmp_path / "out.lef").exists()
 
 
+def test_lef_refuses_a_port_without_a_label(tmp_path):
+    gds = relabelled_gds(tmp_path, remove=["B"])
+    target = earlier_lef(tmp_path)
+    with pytest.raises(LefError, match=re.escape(f"{gds}: no port label for B")):
+        write_lef(gds, load(EXAMPLE / "topology.toml"), target)
+    assert target.read_text() == "# earlier abstract\n"
+    assert list(target.parent.iterdir()) == [target]
+
+
+def test_lef_refuses_a_pin_that_is_no_port(tmp_path):
+    # An OBS rectangle of li1, labelled C and drawn on li1.pin, becomes a port when Magic reads the GDS.
+    gds = relabelled_gds(tmp_path, add=[("C", db.DBox(0.195, 2.135, 0.365, 2.465))])
+    target = earlier_lef(tmp_path)
+    with pytest.raises(LefError, match=re.escape(f"{gds}: ") + r".*\bpin C is no port of the topology"):
+        write_lef(gds, load(EXAMPLE / "topology.toml"), target)
+    assert target.read_text() == "# earlier abstract\n"
+    assert list(target.parent.iterdir()) == [target]
+
+
 def test_lef_port_order_follows_the_topology():
     topology = load(EXAMPLE / "topology.toml")
     names = [line.split()[0] for line in port_lines(topology).splitlines()]
@@ -129,9 +177,9 @@ def test_lef_port_order_follows_the_topology():
 CASES = ROOT / "tests" / "cases" / "lef"
 
 
-@pytest.mark.parametrize("lef", sorted((ROOT / "lef").glob("sarail__*.lef")), ids=lambda path: path.stem)
-def test_committed_pins_meet_the_met1_grid(lef):
-    assert check_access(lef) == []
+@pytest.mark.parametrize("cell", cells())
+def test_committed_pins_meet_the_met1_grid(cell):
+    assert check_access(ROOT / "lef" / f"sarail__{cell}.lef") == []
 
 
 def test_pin_that_just_fits_an_mcon_on_the_grid_is_reached():
@@ -144,12 +192,18 @@ def test_pin_five_nm_off_the_grid_is_not_reached():
     assert len(problems) == 1 and "pin A has no point on the met1 routing grid" in problems[0]
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_any_rectangle_of_a_pin_may_give_access(order):
-    pin = read_pins(CASES / "pin_exact_fit.lef")["A"]
-    missing = ("li1", 0.430, 1.445, 0.600, 1.615, 99)
-    pin.rects = [missing, pin.rects[0]] if order else [pin.rects[0], missing]
+FITTING, OFF_GRID = (0.425, 1.445, 0.595, 1.615), (0.430, 1.445, 0.600, 1.615)
+
+
+@pytest.mark.parametrize("case, order", [
+    ("pin_fitting_rect_first", [FITTING, OFF_GRID]),
+    ("pin_fitting_rect_last", [OFF_GRID, FITTING]),
+])
+def test_any_rectangle_of_a_pin_may_give_access(case, order):
+    pin = read_pins(CASES / f"{case}.lef")["A"]
+    assert [rect[1:5] for rect in pin.rects] == order
     assert access_points(pin) == [("li1", 0.51, 1.53)]
+    assert check_access(CASES / f"{case}.lef") == []
 
 
 def test_garbled_rect_names_file_and_line():
@@ -157,9 +211,32 @@ def test_garbled_rect_names_file_and_line():
         read_pins(CASES / "pin_garbled_rect.lef")
 
 
+def test_garbled_obs_rect_names_file_and_line():
+    with pytest.raises(AccessError, match=re.escape(f"{CASES / 'obs_garbled_rect.lef'}:24: RECT does not parse")):
+        read_pins(CASES / "obs_garbled_rect.lef")
+
+
+def test_pin_open_at_obs_fails(tmp_path):
+    path = tmp_path / "open.lef"
+    path.write_text((CASES / "obs_garbled_rect.lef").read_text().replace("  END VGND\n", ""))
+    with pytest.raises(AccessError, match=re.escape(f"{path}:20: PIN VGND has no END before OBS")):
+        read_pins(path)
+
+
+@pytest.mark.parametrize("line", ["      LAYER\n", "    USE ;\n"])
+def test_keyword_without_a_value_names_file_and_line(tmp_path, line):
+    path = tmp_path / "bare.lef"
+    text = (CASES / "pin_exact_fit.lef").read_text()
+    path.write_text(text.replace("    USE SIGNAL ;\n", line))
+    with pytest.raises(AccessError, match=re.escape(f"{path}:7: {line.split()[0]} does not parse")):
+        read_pins(path)
+
+
 def test_missing_lef_is_named(tmp_path):
     with pytest.raises(AccessError, match=re.escape(str(tmp_path / "none.lef"))):
         read_pins(tmp_path / "none.lef")
+    with pytest.raises(AccessError, match=re.escape(str(tmp_path / "none.lef"))):
+        check_access(tmp_path / "none.lef")
 
 
 @pytest.mark.parametrize("shift, reached", [(0.0, True), (0.005, False)])
@@ -182,3 +259,29 @@ def test_pin_without_end_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(AccessError, match="PIN A has no END"):
         read_pins(path)
+
+
+# CELL LIST
+MAKEFILES = ROOT / "tests" / "cases" / "makefile"
+
+
+def test_cell_list_is_read_from_the_makefile():
+    assert cells(MAKEFILES / "two_cells.mk") == ["th22_1", "th33_1"]
+    assert "th22_1" in cells()
+
+
+@pytest.mark.parametrize("case, where, reason", [
+    ("no_cells_line", "", "has no CELLS := line"),
+    ("empty_cells_line", ":2", "CELLS := names no cell"),
+    ("garbled_cells_line", ":3", "CELLS := line does not parse"),
+    ("two_cells_lines", ":3", "second CELLS := line"),
+])
+def test_cell_list_refusals_name_file_and_line(case, where, reason):
+    path = MAKEFILES / f"{case}.mk"
+    with pytest.raises(LibraryError, match=re.escape(f"{path}{where}: {reason}")):
+        cells(path)
+
+
+def test_missing_makefile_is_named(tmp_path):
+    with pytest.raises(LibraryError, match=re.escape(str(tmp_path / "Makefile"))):
+        cells(tmp_path / "Makefile")

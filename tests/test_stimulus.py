@@ -115,7 +115,8 @@ def test_command_refuses_and_writes_nothing(tmp_path, capsys):
         'gate = "B"\nsource = "VPWR"', 'gate = "EN"\nsource = "VPWR"'))
     cdl, vectors = tmp_path / "out.cdl", tmp_path / "out.vectors"
     assert main([str(topology), "--cdl", str(cdl), "--vectors", str(vectors)]) == 1
-    assert "input EN is in no group and resets no output" in capsys.readouterr().err
+    # The loader now refuses the stray input before the stimulus generator sees it.
+    assert "input EN is in no group" in capsys.readouterr().err
     assert not cdl.exists() and not vectors.exists()
 
 

@@ -198,6 +198,34 @@ def test_deck_rule_with_two_values_is_refused_in_either_order(kit_copy, tmp_path
         generate(pdk_root, "sky130A", tmp_path / "out")
 
 
+@pytest.mark.parametrize(
+    "old, new, near",
+    [
+        # The other nsdm.1 line still gives 0.38, so only the check of every line catches this one.
+        ('0.38um")', "0.38um)", "not_sram_nsdm.not(areaid_ce)"),
+        ('0.14um")', "0.14um)", 'output("m1.1"'),
+    ],
+)
+def test_deck_rule_line_the_pattern_cannot_read_names_file_and_line(kit_copy, tmp_path, old, new, near):
+    pdk_root, files = kit_copy
+    line = garble(files[KLAYOUT], old, new, near)
+    with pytest.raises(TechError, match=re.escape(f"{files[KLAYOUT]}:{line}: ")):
+        generate(pdk_root, "sky130A", tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_deck_reader_refuses_every_output_call_it_cannot_read(tmp_path):
+    path = tmp_path / "deck.drc"
+    lines = [
+        'poly.width(0.15, euclidian).output("poly.1a", "poly.1a : min. poly width : 0.15um")',
+        '# poly.space(0.21, euclidian).output("poly.2", "poly.2 : min. poly spacing : 0.21um)',
+        'a.output("x", "x : 1.0um").b.output("y", "y : 1.0um)',
+    ]
+    path.write_text("\n".join(lines) + "\n", encoding="utf-8")
+    with pytest.raises(TechError, match=re.escape(f"{path}:3: ")):
+        read_klayout_outputs(path)
+
+
 def test_missing_rule_names_the_kit_file(kit_copy, tmp_path):
     pdk_root, files = kit_copy
     garble(files[MAGIC], "(licon.8a)", "(licon.8b)")
@@ -342,6 +370,20 @@ def test_loader_garbled_rule_table_names_file_and_line(tmp_path, text, message):
     path = write_table(tmp_path, text)
     with pytest.raises(TechError, match=re.escape(str(path)) + ".*" + message):
         load_rules(path)
+
+
+@pytest.mark.parametrize(
+    "loader, text, line",
+    [
+        (load_rules, 'kit = "sky130A"\n[rules]\n"poly.2" = = 0.21\n"poly.1a" = 0.15\n', 3),
+        (load_layers, 'kit = "sky130A"\n\n[layers]\n"li1.drawing" = [67 20]\n"li1.pin" = [67, 16]\n', 4),
+        (load_layers, 'kit = "sky130A"\n[layers]\n"li1.drawing" = [67, 20', 3),
+    ],
+)
+def test_loader_toml_syntax_error_names_the_line(tmp_path, loader, text, line):
+    path = write_table(tmp_path, text)
+    with pytest.raises(TechError, match=re.escape(f"{path}:{line}: TOML syntax error, ")):
+        loader(path)
 
 
 def test_loader_smallest_positive_rule_is_kept(tmp_path):

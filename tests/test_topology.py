@@ -22,6 +22,7 @@ from sarail.topology import (
     write_cdl,
 )
 from sarail.topology.__main__ import main
+from sarail.topology.model import NESTING_LIMIT
 
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "cells" / "th22_1" / "topology.toml"
@@ -172,6 +173,37 @@ def test_length_under_least_refused(tmp_path):
     assert_refused(path, line_of(path, 'name = "MP_OUT"'), "needs L >= 0.15 um", tmp_path)
 
 
+def extra_device(name, drain, gate, source):
+    return (
+        f'[[device]]\nname = "{name}"\nmodel = "sky130_fd_pr__special_nfet_01v8"\ndrain = "{drain}"\n'
+        f'gate = "{gate}"\nsource = "{source}"\nbulk = "VNB"\nw = 0.36\nl = 0.15\n\n'
+    )
+
+
+ISLAND_DEVICES = """[[device]]
+name = "MN_ISLAND_1"
+model = "sky130_fd_pr__special_nfet_01v8"
+drain = "n_a"
+gate = "A"
+source = "n_b"
+bulk = "VNB"
+w = 0.36
+l = 0.15
+
+[[device]]
+name = "MN_ISLAND_2"
+model = "sky130_fd_pr__special_nfet_01v8"
+drain = "n_a"
+gate = "B"
+source = "n_b"
+bulk = "VNB"
+w = 0.36
+l = 0.15
+
+"""
+ISLAND_STRIP = '\n[[strip]]\nside = "n"\ndevices = ["MN_ISLAND_1", "MN_ISLAND_2"]\n'
+
+
 REFUSALS = {
     "drain net on one terminal": (
         [('drain = "n_hold"', 'drain = "n_spare"', "MN_HOLD1_B")],
@@ -289,6 +321,76 @@ REFUSALS = {
         [('storage = "X_Z"', 'storage = "Z"')],
         'storage = "Z"', "storage node Z is a port",
     ),
+    "width not a number": (
+        [("w = 0.63", "w = nan", "MP_OUT")],
+        "w = nan", "MP_OUT: w must be a finite positive number, got nan",
+    ),
+    "length not a number": (
+        [("l = 0.15", "l = nan", "MN_SET_A")],
+        "l = nan", "MN_SET_A: l must be a finite positive number, got nan",
+    ),
+    "width infinite": (
+        [("w = 0.36", "w = inf", "MN_SET_A")],
+        "w = inf", "MN_SET_A: w must be a finite positive number, got inf",
+    ),
+    "output inverter drains renamed": (
+        [('drain = "Z"', 'drain = "Z_int"', "MN_OUT"), ('drain = "Z"', 'drain = "Z_int"', "MP_OUT")],
+        'Z = "output"', "output Z is driven by no drain or source",
+    ),
+    "drain and source on ground": (
+        [("# DIFFUSION STRIPS", extra_device("MN_DUMMY", "VGND", "A", "VGND") + "# DIFFUSION STRIPS"),
+         ('"MN_HOLD1_B", "MN_OUT"]', '"MN_HOLD1_B", "MN_OUT", "MN_DUMMY"]')],
+        'name = "MN_DUMMY"', "MN_DUMMY: drain and source are both VGND",
+    ),
+    "drain and source on a signal net": (
+        [("# DIFFUSION STRIPS", extra_device("MN_EXTRA", "n_hold", "A", "n_hold") + "# DIFFUSION STRIPS"),
+         ('devices = ["MN_HOLD1_Z"', 'devices = ["MN_EXTRA", "MN_HOLD1_Z"')],
+        'name = "MN_EXTRA"', "MN_EXTRA: drain and source are both n_hold",
+    ),
+    "island that reaches no port": (
+        [("# DIFFUSION STRIPS", ISLAND_DEVICES + "# DIFFUSION STRIPS"), ('"MP_OUT"]\n', '"MP_OUT"]\n' + ISLAND_STRIP)],
+        'name = "MN_ISLAND_1"', "net n_a reaches no port through a channel",
+    ),
+    "input in no group": (
+        [('groups = [["A"], ["B"]]', 'groups = [["A"]]'), ('release = "!A & !B"', 'release = "!A"')],
+        "groups = ", "input B is in no group",
+    ),
+    "set never true on legal inputs": (
+        [('groups = [["A"], ["B"]]', 'groups = [["A", "B"]]')],
+        "set = ", "set of Z is never true on legal inputs",
+    ),
+    "release never true on legal inputs": (
+        [('release = "!A & !B"', 'release = "!A & !B & (A | B)"')],
+        "release = ", "release of Z is never true on legal inputs",
+    ),
+    "reset pin in a group": (
+        [('storage = "X_Z"', 'storage = "X_Z"\nreset = { pin = "A", value = 0 }')],
+        "reset = ", "reset pin A is in group A, but a reset pin belongs to no group",
+    ),
+    "net name with a space": (
+        [('"n_set"', '"n set"', "MN_SET_A"), ('"n_set"', '"n set"', "MN_SET_B")],
+        'name = "MN_SET_A"', "MN_SET_A: drain net 'n set' is not a name",
+    ),
+    "empty net name": (
+        [('"n_set"', '""', "MN_SET_A"), ('"n_set"', '""', "MN_SET_B")],
+        'name = "MN_SET_A"', "MN_SET_A: drain net '' is not a name",
+    ),
+    "cell name with a space": (
+        [('cell = "sarail__th22_1"', 'cell = "sarail__th22 1"')],
+        "cell = ", "cell name 'sarail__th22 1' is not a name",
+    ),
+    "device names equal but for case": (
+        [('name = "MN_HOLD1_B"', 'name = "mn_hold1_a"'), ('"MN_HOLD1_B", "MN_OUT"]', '"mn_hold1_a", "MN_OUT"]')],
+        'name = "mn_hold1_a"', "device name mn_hold1_a is MN_HOLD1_A to SPICE, which ignores case",
+    ),
+    "net names equal but for case": (
+        [('drain = "X_Z"', 'drain = "x_z"', "MP_RELEASE_B"), ('drain = "X_Z"', 'drain = "x_z"', "MP_HOLD0_Z")],
+        'name = "MP_RELEASE_B"', "MP_RELEASE_B: net x_z is X_Z to SPICE, which ignores case",
+    ),
+    "set nested too deep": (
+        [('set = "A & B"', 'set = "' + "(" * 3000 + "A & B" + ")" * 3000 + '"')],
+        "set = ", "nested more than",
+    ),
 }
 
 
@@ -301,8 +403,15 @@ def test_refusal(case, tmp_path):
 
 
 def test_reset_entry_is_read(tmp_path):
-    path = variant(tmp_path, ('storage = "X_Z"', 'storage = "X_Z"\nreset = { pin = "A", value = 0 }'))
-    assert load(path).outputs["Z"].reset == Reset("A", 0)
+    reset_device = '[[device]]\nname = "MN_RESET"\nmodel = "sky130_fd_pr__special_nfet_01v8"\ndrain = "X_Z"\ngate = "RST"\nsource = "VGND"\nbulk = "VNB"\nw = 0.36\nl = 0.15\n\n'
+    path = variant(
+        tmp_path,
+        ('B = "input"\n', 'B = "input"\nRST = "input"\n'),
+        ('storage = "X_Z"', 'storage = "X_Z"\nreset = { pin = "RST", value = 1 }'),
+        ("# DIFFUSION STRIPS", reset_device + "# DIFFUSION STRIPS"),
+        ('"MP_OUT"]\n', '"MP_OUT"]\n\n[[strip]]\nside = "n"\ndevices = ["MN_RESET"]\n'),
+    )
+    assert load(path).outputs["Z"].reset == Reset("RST", 1)
 
 
 def test_missing_file(tmp_path):
@@ -381,6 +490,16 @@ def test_expressions():
         assert caught.value.column == column, text
 
 
+@pytest.mark.parametrize("opening", ["(", "!", "!("])
+def test_nesting_limit(opening):
+    closing = ")" * opening.count("(")
+    depth = NESTING_LIMIT // len(opening)
+    assert Expression.parse(opening * depth + "A" + closing * depth).pins == ("A",)
+    deeper = depth + 1
+    with pytest.raises(ExpressionError, match=f"nested more than {NESTING_LIMIT} deep"):
+        Expression.parse(opening * deeper + "A" + closing * deeper)
+
+
 def test_prime_implicants(example):
     assert prime_implicants(example.outputs["Z"].set, ["A", "B"]) == [{"A": 1, "B": 1}]
     assert prime_implicants(example.outputs["Z"].release, ["A", "B"]) == [{"A": 0, "B": 0}]
@@ -432,6 +551,25 @@ def test_swap_inside_series_stack_keeps_function(tmp_path):
         ('gate = "B"', 'gate = "A"', "MP_RELEASE_B"),
     )
     assert check_network(load(path)) == []
+
+
+def test_network_covers_the_output_pin(example):
+    renamed = [
+        dataclasses.replace(device, drain="Z_int") if device.name in ("MN_OUT", "MP_OUT") else device
+        for device in example.devices
+    ]
+    problems = check_network(dataclasses.replace(example, devices=renamed))
+    assert "Z: at A=0 B=0 with Z=0 held, output pin Z floats, expected pulled low only" in problems
+    assert all("output pin Z floats" in problem for problem in problems)
+
+
+def test_network_finds_an_output_stage_that_fights(example):
+    turned = [
+        dataclasses.replace(device, gate="A") if device.name == "MP_OUT" else device
+        for device in example.devices
+    ]
+    problems = check_network(dataclasses.replace(example, devices=turned))
+    assert "Z: at A=0 B=1 with Z=0 held, output pin Z is pulled low and high, expected pulled low only" in problems
 
 
 def test_internal_gate_net_is_reported(tmp_path):

@@ -18,7 +18,10 @@ class Pin:
 
 
 def read_pins(path):
-    """Signal and supply pins of the one macro in a LEF file, with their rectangles by layer."""
+    """Signal and supply pins of the one macro in a LEF file, with their rectangles by layer.
+
+    Every RECT must parse, in a PIN or in OBS, though only those of pins are kept.
+    """
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -30,6 +33,8 @@ def read_pins(path):
         if not words:
             continue
         keyword = words[0]
+        if keyword in ("LAYER", "USE") and len(words) < 3:
+            raise AccessError(f"{path}:{number}: {keyword} does not parse: {line.strip()}")
         if keyword == "MACRO":
             macros += 1
         elif keyword == "PIN" and len(words) == 2:
@@ -38,11 +43,13 @@ def read_pins(path):
             pin = Pin(words[1])
             pins[pin.name] = pin
             layer = None
+        elif keyword == "OBS":
+            if pin is not None:
+                raise AccessError(f"{path}:{number}: PIN {pin.name} has no END before OBS")
+            layer = None
         elif keyword == "END" and pin is not None and words[1:] == [pin.name]:
             pin = None
-        elif pin is None:
-            continue
-        elif keyword == "USE":
+        elif keyword == "USE" and pin is not None:
             pin.use = words[1]
         elif keyword == "LAYER":
             layer = words[1]
@@ -53,7 +60,8 @@ def read_pins(path):
                 raise AccessError(f"{path}:{number}: RECT does not parse: {line.strip()}") from None
             if words[5:] != [";"] or layer is None or x1 <= x0 or y1 <= y0:
                 raise AccessError(f"{path}:{number}: RECT does not parse: {line.strip()}")
-            pin.rects.append((layer, x0, y0, x1, y1, number))
+            if pin is not None:
+                pin.rects.append((layer, x0, y0, x1, y1, number))
     if macros != 1:
         raise AccessError(f"{path}: expected one MACRO, found {macros}")
     if pin is not None:

@@ -1,10 +1,13 @@
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+from sarail.files import write_text
+from sarail.layout.access import AccessError, read_pins
 from sarail.topology import TopologyError, load
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -40,11 +43,21 @@ def magicrc():
     return path
 
 
-def write_lef(gds, topology, target, ports_order=None):
+def pin_problems(pins, topology):
+    missing = [name for name in topology.ports if name not in pins]
+    extra = [name for name in pins if name not in topology.ports]
+    problems = []
+    if missing:
+        problems.append(f"no pin for port {', '.join(missing)}")
+    if extra:
+        problems.append(f"pin {', '.join(extra)} is no port of the topology")
+    return " and ".join(problems)
+
+
+def write_lef(gds, topology, target):
     gds, target = Path(gds), Path(target)
     if not gds.is_file():
         raise LefError(f"{gds}: no GDS to abstract")
-    target.parent.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(prefix="sarail_lef_") as work:
         partial = Path(work) / target.name
         env = dict(os.environ)
@@ -57,18 +70,27 @@ def write_lef(gds, topology, target, ports_order=None):
         # Magic reads .magicrc from the current folder, so run it in an empty one.
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT)],
-            cwd=work, env=env, capture_output=True, text=True,
+            cwd=work, env=env, stdin=subprocess.DEVNULL, capture_output=True, text=True,
         )
+        unlabelled = re.search(r"^sarail: (no port label for .*)$", result.stderr, re.MULTILINE)
+        if result.returncode != 0 and unlabelled:
+            raise LefError(f"{gds}: {unlabelled.group(1)}")
         if result.returncode != 0 or not partial.is_file():
             raise LefError(f"{gds}: magic wrote no LEF (exit {result.returncode})\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
         text = partial.read_text()
         if f"MACRO {topology.cell}" not in text or "END LIBRARY" not in text:
             raise LefError(f"{gds}: magic's LEF for {topology.cell} is incomplete")
-        staged = target.with_name(target.name + ".partial")
-        header = f"# {topology.cell} abstract, written by Magic's lef write through python -m sarail.layout.lef; do not edit.\n"
-        staged.write_text(header + text)
-        os.replace(staged, target)
-    return target
+        # Magic makes a port of any labelled pin shape and merges ports that share an index,
+        # so compare the written pins with the topology before anything reaches the target.
+        try:
+            pins = read_pins(partial)
+        except AccessError as error:
+            raise LefError(f"{gds}: magic's LEF does not read back: {error}") from None
+        problems = pin_problems(pins, topology)
+        if problems:
+            raise LefError(f"{gds}: {problems}")
+    header = f"# {topology.cell} abstract, written by Magic's lef write through python -m sarail.layout.lef; do not edit.\n"
+    return write_text(target, header + text)
 
 
 def main(argv=None):

@@ -178,6 +178,7 @@ def read_layers(path):
 # KLAYOUT DECK
 
 OUTPUT_CALL = re.compile(r"""\.output\(\s*(["'])(?P<name>.*?)\1\s*,\s*(["'])(?P<message>.*?)\3\s*\)""")
+OUTPUT_MARK = re.compile(r"\.output\b")
 CODE_NUMBER = re.compile(r"(?<![\w.])(\d+\.\d+)(?![\w.])")
 MESSAGE_VALUE = re.compile(r":\s*(?P<value>\d*\.?\d+)\s*(?P<unit>um²|um\^2|um)\s*$")
 
@@ -187,7 +188,12 @@ def read_klayout_outputs(path):
     for number, line in enumerate(_read_text(path).splitlines(), start=1):
         if line.lstrip().startswith("#"):
             continue
-        for call in OUTPUT_CALL.finditer(line):
+        calls = list(OUTPUT_CALL.finditer(line))
+        # Refuse a line unless every output call on it reads whole, because a garbled call would otherwise drop its
+        # rule in silence or leave a second line of the same rule to stand in for it.
+        if [call.start() for call in calls] != [mark.start() for mark in OUTPUT_MARK.finditer(line)]:
+            raise TechError(f'{path}:{number}: output call is not .output("rule", "message"): {line.strip()!r}')
+        for call in calls:
             outputs.setdefault(call["name"], []).append((number, call["message"], line[: call.start()]))
     return outputs
 

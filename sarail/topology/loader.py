@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -14,6 +15,8 @@ DIRECTIONS = ("input", "output", "power", "ground", "nwell", "pwell")
 SUPPLY_DIRECTIONS = ("power", "ground", "nwell", "pwell")
 CELL_PREFIX = "sarail__"
 TOLERANCE = 1e-9
+# One pattern for cell, device and net names, which SPICE and LVS must read as single words.
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 # Each model gives its side, then in um the least finger W, the W bound it must stay under, the least L and the greatest L.
 MODELS = {
@@ -216,6 +219,12 @@ class _Reader:
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 self.fail(line, f"{key} must be a number, got {value!r}")
             return float(value)
+        if kind == "size":
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                self.fail(line, f"{key} must be a number, got {value!r}")
+            if not math.isfinite(value) or value <= 0:
+                self.fail(line, f"{table.get('name')}: {key} must be a finite positive number, got {value!r}")
+            return float(value)
         if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
             self.fail(line, f"{key} must be a whole number, got {value!r}")
         if kind is str and not isinstance(value, str):
@@ -235,6 +244,8 @@ class _Reader:
         root = ("", None)
         self.refuse_unknown_keys(self.data, ROOT_KEYS, root)
         cell = self.take(self.data, "cell", str, root)
+        if not NAME.fullmatch(cell):
+            self.fail(self.source.line(key="cell"), f"cell name {cell!r} is not a name, {NAME.pattern}")
         if not cell.startswith(CELL_PREFIX):
             self.fail(self.source.line(key="cell"), f"cell name {cell!r} lacks the library prefix {CELL_PREFIX}")
         ports = self.read_ports()
@@ -254,6 +265,8 @@ class _Reader:
         ports = {}
         for name, direction in table.items():
             line = self.source.line("ports", key=name)
+            if not NAME.fullmatch(name):
+                self.fail(line, f"port {name!r} is not a name, {NAME.pattern}")
             if direction not in DIRECTIONS:
                 self.fail(line, f"port {name} has direction {direction!r}, not one of {', '.join(DIRECTIONS)}")
             ports[name] = direction
@@ -289,21 +302,31 @@ class _Reader:
     def read_devices(self, ports):
         entries = self.take(self.data, "device", list, ("", None))
         devices = []
-        names = set()
+        names = {}
         for index, table in enumerate(entries):
             where = ("device", index)
             if not isinstance(table, dict):
                 self.fail(self.source.line(key="device"), "device entries must be tables")
             self.refuse_unknown_keys(table, DEVICE_KEYS, where)
             values = {key: self.take(table, key, str, where) for key in ("name", "model", "drain", "gate", "source", "bulk")}
-            values["w"] = self.take(table, "w", "number", where)
-            values["l"] = self.take(table, "l", "number", where)
+            values["w"] = self.take(table, "w", "size", where)
+            values["l"] = self.take(table, "l", "size", where)
             values["fingers"] = self.take(table, "fingers", int, where, required=False, default=1)
             device = Device(**values)
             line = self.source.line(*where, key="name")
-            if device.name in names:
+            if not NAME.fullmatch(device.name):
+                self.fail(line, f"device name {device.name!r} is not a name, {NAME.pattern}")
+            if device.name in names.values():
                 self.fail(line, f"device name {device.name} used twice")
-            names.add(device.name)
+            if device.name.casefold() in names:
+                self.fail(line, f"device name {device.name} is {names[device.name.casefold()]} to SPICE, which ignores case")
+            names[device.name.casefold()] = device.name
+            for role in ("drain", "gate", "source", "bulk"):
+                net = getattr(device, role)
+                if not NAME.fullmatch(net):
+                    self.fail(line, f"{device.name}: {role} net {net!r} is not a name, {NAME.pattern}")
+            if device.drain == device.source:
+                self.fail(line, f"{device.name}: drain and source are both {device.drain}")
             self.check_model(device, line)
             if device.fingers < 1:
                 self.fail(line, f"{device.name}: fingers must be at least 1, got {device.fingers}")
@@ -352,6 +375,8 @@ class _Reader:
             expressions = {key: self.read_expression(entry, key, where, inputs) for key in ("set", "release")}
             storage = self.take(entry, "storage", str, where)
             line = self.source.line(*where, key="storage")
+            if not NAME.fullmatch(storage):
+                self.fail(line, f"storage node {storage!r} is not a name, {NAME.pattern}")
             if storage in ports:
                 self.fail(line, f"storage node {storage} is a port")
             if storage in storages:
@@ -389,13 +414,27 @@ class _Reader:
     # NETS
 
     def check_nets(self, topology):
+        spellings = {name.casefold(): name for name in topology.ports}
         terminals = {}
         for index, device in enumerate(topology.devices):
             for role in ("drain", "gate", "source", "bulk"):
-                terminals.setdefault(getattr(device, role), []).append((index, device.name, role))
+                net = getattr(device, role)
+                known = spellings.setdefault(net.casefold(), net)
+                if known != net:
+                    line = self.source.line("device", index, key="name")
+                    self.fail(line, f"{device.name}: net {net} is {known} to SPICE, which ignores case")
+                terminals.setdefault(net, []).append((index, device.name, role))
+        for output in topology.outputs.values():
+            known = spellings.get(output.storage.casefold(), output.storage)
+            if known != output.storage:
+                line = self.source.line(f"outputs.{output.name}", key="storage")
+                self.fail(line, f"storage node {output.storage} is {known} to SPICE, which ignores case")
         for name in topology.ports:
             if name not in terminals:
                 self.fail(self.source.line("ports", key=name), f"port {name} is touched by no device")
+        for name in topology.pins("output"):
+            if not any(role in ("drain", "source") for _, _, role in terminals[name]):
+                self.fail(self.source.line("ports", key=name), f"output {name} is driven by no drain or source")
         for output in topology.outputs.values():
             driven = [role for _, _, role in terminals.get(output.storage, []) if role in ("drain", "source")]
             if not driven:
@@ -411,12 +450,36 @@ class _Reader:
             if all(role == "gate" for _, _, role in touches):
                 gates = ", ".join(name for _, name, _ in touches)
                 self.fail(line, f"net {net} floats, it reaches only gates ({gates}) and no drain or source drives it")
+        reached = self.reached_through_channels(topology)
+        for net, touches in terminals.items():
+            if net not in reached:
+                line = self.source.line("device", touches[0][0], key="name")
+                self.fail(line, f"net {net} reaches no port through a channel")
+
+    @staticmethod
+    def reached_through_channels(topology):
+        neighbours = {}
+        for device in topology.devices:
+            neighbours.setdefault(device.drain, set()).add(device.source)
+            neighbours.setdefault(device.source, set()).add(device.drain)
+        reached = set(topology.ports)
+        waiting = list(topology.ports)
+        while waiting:
+            for net in neighbours.get(waiting.pop(), ()):
+                if net not in reached:
+                    reached.add(net)
+                    waiting.append(net)
+        return reached
 
     # INPUT COMPLETENESS
 
     def check_completeness(self, topology):
+        self.check_group_cover(topology)
         for output in topology.outputs.values():
             table = f"outputs.{output.name}"
+            for key in ("set", "release"):
+                if not any(getattr(output, key).evaluate(inputs) for inputs in legal_inputs(topology)):
+                    self.fail(self.source.line(table, key=key), f"{key} of {output.name} is never true on legal inputs")
             for inputs in legal_inputs(topology):
                 state = " ".join(f"{pin}={value}" for pin, value in inputs.items())
                 set_true = output.set.evaluate(inputs)
@@ -437,6 +500,23 @@ class _Reader:
                             self.source.line(table, key="release"),
                             f"release of {output.name} is not input-complete, it is true at {state} with group {', '.join(waiting)} not NULL",
                         )
+
+    def check_group_cover(self, topology):
+        line = self.source.line(key="groups")
+        resets = {output.reset.pin for output in topology.outputs.values() if output.reset is not None}
+        grouped = {rail: group for group in topology.groups for rail in group}
+        for pin in topology.pins("input"):
+            if pin in resets and pin in grouped:
+                self.fail(
+                    self.source.line(f"outputs.{self.output_reset_by(topology, pin)}", key="reset"),
+                    f"reset pin {pin} is in group {' '.join(grouped[pin])}, but a reset pin belongs to no group",
+                )
+            if pin not in resets and pin not in grouped:
+                self.fail(line, f"input {pin} is in no group")
+
+    @staticmethod
+    def output_reset_by(topology, pin):
+        return next(name for name, output in topology.outputs.items() if output.reset is not None and output.reset.pin == pin)
 
     # STRIPS
 

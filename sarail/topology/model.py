@@ -12,6 +12,8 @@ class ExpressionError(ValueError):
 # EXPRESSIONS
 
 _TOKEN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*|[&|!()]")
+# Refuse deeper nesting before Python's own recursion limit turns it into a traceback.
+NESTING_LIMIT = 64
 
 
 def _tokens(text):
@@ -36,6 +38,7 @@ class _Parser:
     def __init__(self, text):
         self.tokens = _tokens(text)
         self.index = 0
+        self.depth = 0
 
     def peek(self):
         return self.tokens[self.index]
@@ -70,13 +73,20 @@ class _Parser:
 
     def factor(self):
         kind = self.peek()[0]
+        if kind in ("!", "("):
+            self.depth += 1
+            if self.depth > NESTING_LIMIT:
+                raise ExpressionError(f"nested more than {NESTING_LIMIT} deep", self.peek()[2])
         if kind == "!":
             self.take("!")
-            return ("not", self.factor())
+            tree = ("not", self.factor())
+            self.depth -= 1
+            return tree
         if kind == "(":
             self.take("(")
             tree = self.disjunction()
             self.take(")")
+            self.depth -= 1
             return tree
         return ("pin", self.take("pin")[1])
 

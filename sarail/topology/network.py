@@ -52,15 +52,28 @@ def check_network(topology):
             values.update({output.storage: 1 - state[output.name] for output in outputs})
             component = _components(topology.devices, values)
             expected = next_state(topology, inputs, state)
+            described = " ".join(f"{pin}={value}" for pin, value in inputs.items())
+            held_text = " ".join(f"{name}={value}" for name, value in state.items())
             for output in outputs:
                 low = component(output.storage) == component(ground)
                 high = component(output.storage) == component(power)
                 want_low = expected[output.name] == 1
                 if (low, high) != (want_low, not want_low):
-                    described = " ".join(f"{pin}={value}" for pin, value in inputs.items())
-                    held_text = " ".join(f"{name}={value}" for name, value in state.items())
                     problems.append(
                         f"{output.name}: at {described} with {held_text} held, storage {output.storage} "
                         f"{_describe(low, high)}, expected pulled {'low' if want_low else 'high'} only"
+                    )
+            # Check each output pin once its storage node has settled to the new value.
+            settled = {**inputs, **expected, power: 1, ground: 0}
+            settled.update({output.storage: 1 - expected[output.name] for output in outputs})
+            component = _components(topology.devices, settled)
+            for output in outputs:
+                low = component(output.name) == component(ground)
+                high = component(output.name) == component(power)
+                want_high = expected[output.name] == 1
+                if (low, high) != (not want_high, want_high):
+                    problems.append(
+                        f"{output.name}: at {described} with {held_text} held, output pin {output.name} "
+                        f"{_describe(low, high)}, expected pulled {'high' if want_high else 'low'} only"
                     )
     return problems

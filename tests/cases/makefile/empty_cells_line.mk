@@ -1,0 +1,3 @@
+PYTHON ?= python3
+CELLS :=
+BUILD := build

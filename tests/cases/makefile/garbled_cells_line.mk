@@ -1,0 +1,3 @@
+PYTHON ?= python3
+BUILD := build
+CELLS := th22_1, th33_1

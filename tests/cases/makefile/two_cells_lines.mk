@@ -1,0 +1,3 @@
+CELLS := th22_1
+PYTHON ?= python3
+CELLS := th33_1

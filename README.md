@@ -13,13 +13,13 @@ make check    # the test command: rebuilt views and models, pytest, then signoff
 
 Two more targets serve the documents. `make datasheets` writes `doc/datasheets/` from the Liberty and the spec figures of the last whole sign-off run, and refuses a run that left checks out. `make char-timing` times the characteriser against one ngspice process per grid point (doc/characterisation.rst).
 
-Python 3.11 must be `python3` (gdsfactory is pinned at 9.45.0, the last release that runs on Python 3.11). The other Python packages are pinned in `constraints.txt`. The kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+Python 3.11 must be `python3` (gdsfactory is pinned at 9.45.0, the last release that runs on Python 3.11). The other Python packages are pinned in `constraints.txt`, which `make constraints` writes from the venv. The kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
 The project also needs these tools on the path, as the machine provides them: `signoff`, `magic`, `netgen`, `ngspice`, `klayout` and `iverilog` with `vvp`. The sign-off benches run with `python3` from the path, which must be 3.11 or later and needs no package.
 
 ## Sign-off
 
-`signoff` is the project's sign-off command, configured in `signoff/sarail.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every cell, bench, spec row and fault of the plan that is not built yet. `make check` fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`signoff` is the project's sign-off command, configured in `signoff/sarail.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every cell, bench, spec row and fault of the plan that is not built yet. `make check` runs `signoff run signoff/sarail.toml` itself, and the command's exit status decides, 0 for `SIGNOFF PASS` and `SIGNOFF OPEN` and non-zero for `SIGNOFF FAIL` and `SIGNOFF ERROR`.
 
 ## Cells
 
