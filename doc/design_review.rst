@@ -264,10 +264,10 @@ A review of the first landing read the tests and the code they test, and probed 
      - ``test_nesting_limit`` at 64 and 65 levels, and the ``test_refusal`` case set nested too deep.
      - closed
    * - F13
-     - A garbled tech TOML was reported without the file:line form.
+     - A garbled tech TOML was reported without the file:line form. The characteriser's reader of ``signoff/sarail.toml`` had the same fault.
      - low
-     - The line comes from tomllib's message, or is the last line at the end of the document.
-     - ``test_loader_toml_syntax_error_names_the_line`` in ``tests/test_tech.py``.
+     - The line comes from tomllib's message, or is the last line at the end of the document. The topology loader, the tech tables and the characteriser's configuration share ``sarail.files.toml_error_line`` for it.
+     - ``test_loader_toml_syntax_error_names_the_line`` in ``tests/test_tech.py`` and ``test_garbled_configuration_names_the_line`` in ``tests/test_characterise.py``.
      - closed
    * - F14
      - A garbled RECT inside OBS was ignored by the pin-access reader.

@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -23,3 +24,9 @@ def write_text(path, text):
     finally:
         temporary.unlink(missing_ok=True)
     return path
+
+
+def toml_error_line(error, text):
+    """The line of a tomllib error, which gives it only in its message and says "at end of document" for the last."""
+    found = re.search(r"at line (\d+)", str(error))
+    return int(found.group(1)) if found else max(1, len(text.splitlines()))

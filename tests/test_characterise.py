@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -76,6 +77,17 @@ def test_configuration_without_gmin_is_refused(tmp_path):
     path = tmp_path / "sarail.toml"
     path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n[spice]\noptions = "reltol=1e-4"\n')
     with pytest.raises(CharacteriseError, match="set no gmin"):
+        load_config(path)
+
+
+@pytest.mark.parametrize("text, line", [
+    ('[[corner]]\nname = "tt"\nvdd = = 1.8\n', 3),
+    ('[[corner]]\nname = "tt"\n[spice]\noptions = "gmin=1e-15', 4),
+])
+def test_garbled_configuration_names_the_line(tmp_path, text, line):
+    path = tmp_path / "sarail.toml"
+    path.write_text(text)
+    with pytest.raises(CharacteriseError, match=re.escape(f"{path}:{line}: TOML syntax error, ")):
         load_config(path)
 
 

@@ -2,6 +2,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from sarail.files import toml_error_line
+
 
 class CharacteriseError(Exception):
     pass
@@ -18,12 +20,13 @@ class Corner:
 def load_config(path):
     path = Path(path)
     try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
+        text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise CharacteriseError(f"{path}: no such file") from None
+    try:
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: {error}") from None
+        raise CharacteriseError(f"{path}:{toml_error_line(error, text)}: TOML syntax error, {error}") from None
     corners = {}
     for index, entry in enumerate(data.get("corner", []), 1):
         try:

@@ -5,6 +5,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from sarail.files import toml_error_line
+
 SUPPORTED_KIT = "sky130A"
 REPOSITORY_ROOT = Path(__file__).resolve().parents[2]
 LAYERS_PATH = REPOSITORY_ROOT / "tech" / "layers.toml"
@@ -51,10 +53,7 @@ def _read_table(path, table, kit):
     try:
         document = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        # tomllib gives the line only inside its message, and says "at end of document" for the last one.
-        found = re.search(r"at line (\d+)", str(error))
-        line = int(found[1]) if found else max(1, len(text.splitlines()))
-        raise TechError(f"{path}:{line}: TOML syntax error, {error}") from None
+        raise TechError(f"{path}:{toml_error_line(error, text)}: TOML syntax error, {error}") from None
     if document.get("kit") != kit:
         raise TechError(f"{_where(path, text, 'kit')}: the table is for kit {document.get('kit')}, not {kit}")
     # A dotted name written without quotes becomes a table of its own, so report where it stands.

@@ -4,6 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from sarail.files import toml_error_line
 from sarail.topology.model import Expression, ExpressionError, is_data, is_null, legal_inputs
 
 
@@ -192,10 +193,7 @@ def load(path):
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        message = str(error)
-        found = re.search(r"at line (\d+)", message)
-        line = int(found.group(1)) if found else max(1, len(text.splitlines()))
-        raise TopologyError(f"{path}:{line}: TOML syntax error, {message}") from None
+        raise TopologyError(f"{path}:{toml_error_line(error, text)}: TOML syntax error, {error}") from None
     return _Reader(path, text, data).read()
 
 
@@ -215,10 +213,6 @@ class _Reader:
             return default
         value = table[key]
         line = self.source.line(*where, key=key)
-        if kind == "number":
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                self.fail(line, f"{key} must be a number, got {value!r}")
-            return float(value)
         if kind == "size":
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 self.fail(line, f"{key} must be a number, got {value!r}")
