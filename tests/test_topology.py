@@ -634,3 +634,27 @@ def test_error_line_after_a_multi_line_string(tmp_path):
     line = text.splitlines().index('name = "MN_HOLD1_B"') + 1
     with pytest.raises(TopologyError, match=rf"topology.toml:{line}: MN_HOLD1_B"):
         load(path)
+
+
+# SHIFTED STRIPS
+
+SHIFTED = ROOT / "cells" / "th22d_1" / "topology.toml"
+
+
+def test_strips_shifted_by_two_columns_are_read():
+    topology = load(SHIFTED)
+    n_gates = [gate for _, gate in topology.strips[0].gates]
+    p_gates = [gate for _, gate in topology.strips[1].gates]
+    assert len(n_gates) == len(p_gates)
+    assert n_gates != p_gates
+    assert n_gates[:-2] == p_gates[2:]
+
+
+def test_shifted_strips_with_one_column_differing_are_refused(tmp_path):
+    text = SHIFTED.read_text()
+    # The shared columns carry A A B RST X_Z X_Z; move MN_RESET's gate to B so one of them differs.
+    text = edit(text, 'gate = "RST"', 'gate = "B"', "MN_RESET")
+    path = tmp_path / "topology.toml"
+    path.write_text(text)
+    with pytest.raises(TopologyError, match="gate column 1 carries A on MN_HOLD1_A but Z on MP_HOLD0_Z"):
+        load(path)

@@ -571,11 +571,32 @@ class _Reader:
                 nodes.append(right if finger % 2 == 0 else left)
         return gates, nodes, None
 
+    @staticmethod
+    def shifted_overlap(n_gates, p_gates):
+        """True when one strip, moved by whole columns, carries the other's gates wherever both reach.
+
+        The canvas aligns the strips by their longest common sequence of gates, so a shift is read
+        only when that sequence is the whole overlap. The columns outside it then carry one device
+        each, at the strip ends.
+        """
+        n_names = [gate for _, gate in n_gates]
+        p_names = [gate for _, gate in p_gates]
+        common = _longest_common(n_names, p_names)
+        for shift in range(1, len(n_names)):
+            overlap = len(n_names) - shift
+            if overlap != common:
+                continue
+            if n_names[shift:] == p_names[:-shift] or p_names[shift:] == n_names[:-shift]:
+                return True
+        return False
+
     def check_columns(self, strips):
         n_strips = [(index, strip) for index, strip in enumerate(strips) if strip.side == "n"]
         p_strips = [(index, strip) for index, strip in enumerate(strips) if strip.side == "p"]
         for (n_index, n_strip), (_, p_strip) in zip(n_strips, p_strips):
             if len(n_strip.gates) != len(p_strip.gates):
+                continue
+            if self.shifted_overlap(n_strip.gates, p_strip.gates):
                 continue
             for column, (n_gate, p_gate) in enumerate(zip(n_strip.gates, p_strip.gates), start=1):
                 if n_gate[1] != p_gate[1]:
@@ -585,3 +606,14 @@ class _Reader:
                         f"gate column {column} carries {n_gate[1]} on {n_gate[0]} but {p_gate[1]} on {p_gate[0]}, "
                         "and the n and p strips share their poly columns",
                     )
+
+
+def _longest_common(first, second):
+    table = [[0] * (len(second) + 1) for _ in range(len(first) + 1)]
+    for i in range(len(first) - 1, -1, -1):
+        for j in range(len(second) - 1, -1, -1):
+            if first[i] == second[j]:
+                table[i][j] = table[i + 1][j + 1] + 1
+            else:
+                table[i][j] = max(table[i + 1][j], table[i][j + 1])
+    return table[0][0]
