@@ -1,3 +1,4 @@
+import itertools
 import math
 import os
 import re
@@ -277,3 +278,38 @@ def test_held_values_differ_beyond_the_agreement(simulated):
 def test_ramp_is_quasi_static(simulated):
     full, half = simulated["ramp"][LEAST], simulated["half_rate"][LEAST]
     assert abs(full - half) <= QUASI_STATIC * half, f"{LEAST} at {CORNER}: {full:.4g} uA at full rate, {half:.4g} uA at half rate"
+
+
+# CELLS OF THE REGISTER RANK
+
+def partly_data(pins):
+    """Every input state of single-rail groups with some rails high and some low."""
+    return [dict(zip(pins, bits)) for bits in itertools.product((0, 1), repeat=len(pins)) if 0 < sum(bits) < len(pins)]
+
+
+@pytest.mark.parametrize("cell, rails", [("th22_2", "AB"), ("th22n_1", "AB"), ("th22d_1", "AB"), ("th44_1", "ABCD")])
+def test_every_hysteresis_state_is_found_with_reset_low(cell, rails):
+    topology = load(ROOT / "cells" / cell / "topology.toml")
+    found = hold.hysteresis_states(topology)
+    resets = [pin for pin in topology.pins("input") if pin not in rails]
+    wanted = {(tuple(inputs.values()), held) for inputs in partly_data(list(rails)) for held in (0, 1)}
+    assert {(tuple(state.inputs[rail] for rail in rails), state.held) for state in found} == wanted
+    assert len(found) == len(wanted)
+    for state in found:
+        assert all(step[pin] == 0 for step in state.route for pin in resets), state.name
+
+
+def test_hold_deck_drives_reset_low(tmp_path):
+    topology = load(ROOT / "cells" / "th22n_1" / "topology.toml")
+    states = hold.hysteresis_states(topology)
+    netlist = ROOT / "cells" / "th22n_1" / "sarail__th22n_1.cdl"
+    run = hold.Run("sarail__th22n_1", CORNER, VDD, CASES / "header.spice", netlist, tmp_path)
+    text = hold.deck_text(topology, states, run, hold.subcircuit_pins(netlist, "sarail__th22n_1"))
+    sources = re.findall(r"(?m)^vrst_(\d+) rst_\d+ 0 (.*)$", text)
+    assert sources == [(str(index), "0") for index in range(1, len(states) + 1)]
+
+
+def test_cell_that_never_holds_has_no_hold_bench():
+    topology = load(ROOT / "cells" / "th12_1" / "topology.toml")
+    with pytest.raises(hold.BenchError, match="sarail__th12_1: the function model has no hysteresis state"):
+        hold.hysteresis_states(topology)

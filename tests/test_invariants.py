@@ -84,7 +84,7 @@ def test_missing_results_file_fails(tmp_path, vectors):
         (lambda lines: lines.__setitem__(5, lines[5].rsplit(None, 1)[0]), 6, "2 numbers, expected 3"),
         (lambda lines: lines.__setitem__(0, " time v(z)"), 1, "expected time v(z) v(xdut.x_z)"),
         (lambda lines: lines.__setitem__(3, lines[1]), 4, "runs backwards"),
-        (lambda lines: lines.__delitem__(slice(-3, None)), 59, "the run ends at 228 ns, the stimulus needs 0 to 240 ns"),
+        (lambda lines: lines.__delitem__(slice(-3, None)), 29, "the run ends at 108 ns, the stimulus needs 0 to 120 ns"),
         (lambda lines: lines.__delitem__(slice(1, None)), 1, "the run ends at no sample"),
         (lambda lines: lines.clear(), 1, "empty"),
     ],
@@ -344,3 +344,133 @@ def test_command_fails_on_garbled_vectors(tmp_path, monkeypatch, capsys, corner)
     fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
     assert bench.main([CELL], root=root) == 1
     assert f"{garbled}:6: not a step" in capsys.readouterr().err
+
+
+# CELLS OF THE REGISTER RANK
+
+def cell_paths(cell):
+    short = cell.removeprefix("sarail__")
+    return ROOT / "cells" / short / "topology.toml", ROOT / "tests" / "cases" / f"{cell}.vectors"
+
+
+def level_at(points, time):
+    """The value of a PWL source at a time, between its points."""
+    before = [(at, value) for at, value in points if at <= time]
+    after = [(at, value) for at, value in points if at > time]
+    if not after:
+        return before[-1][1]
+    (t0, v0), (t1, v1) = before[-1], after[0]
+    return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+
+
+@pytest.mark.parametrize("cell", ["sarail__th22n_1", "sarail__th22d_1"])
+def test_reset_is_driven_low_outside_the_reset_section(cell):
+    topology_path, vectors_path = cell_paths(cell)
+    vectors = read_vectors(vectors_path)
+    lines = vectors_path.read_text().splitlines()
+    section = lines.index("# reset against every state") + 1
+    first = next(index for index, step in enumerate(vectors.steps) if step.line > section)
+    points = pwl_points(bench.input_wave(vectors, "RST", VDD))
+    # Sample the start and middle of every step before the section, and the start of its first step.
+    times = sorted({index * bench.STEP_PS + offset for index in range(first) for offset in (0, bench.STEP_PS // 2)} | {first * bench.STEP_PS})
+    assert all(level_at(points, time) == 0 for time in times)
+    highs = [index for index, step in enumerate(vectors.steps) if step.inputs["RST"]]
+    assert len(highs) == 6 and highs[0] >= first
+    for index in highs:
+        assert level_at(points, index * bench.STEP_PS + bench.STEP_PS // 2) == VDD
+        assert vectors.steps[index].outputs["Z"] in "01"
+
+
+def test_reset_steps_carry_no_stress():
+    topology_path, vectors_path = cell_paths("sarail__th22n_1")
+    vectors = read_vectors(vectors_path)
+    points = pwl_points(bench.stress_wave(vectors, "Z"))
+    for index, step in enumerate(vectors.steps):
+        if step.inputs["RST"]:
+            assert level_at(points, index * bench.STEP_PS + bench.STEP_PS // 2) == 0
+
+
+def test_th44_set_is_short_enough_for_ci():
+    vectors = read_vectors(cell_paths("sarail__th44_1")[1])
+    # 24 orders of one code, nine steps each, so 2.592 us a transient where every pairing took 62 us.
+    assert len(vectors.steps) == 216
+    assert bench.seconds(len(vectors.steps) * bench.STEP_PS) == pytest.approx(2.592e-6)
+
+
+def test_th12_deck_has_no_stressed_run():
+    topology_path, vectors_path = cell_paths("sarail__th12_1")
+    vectors = read_vectors(vectors_path)
+    assert not bench.held_steps(vectors)
+    text = bench.deck_text(load(topology_path), vectors, ["a", "b", "0", "0", "vpwr", "vpwr", "z"], Path("/h.spice"), Path("/n.spice"), VDD, "tt_025C_1v80")
+    assert len(re.findall(r"(?m)^tran ", text)) == 1
+    assert "alter" not in text and "stressed.txt" not in text
+
+
+def project_with(tmp_path, cell):
+    """A copy of the project's topology and stimulus set of one cell, with a netlist holding its schematic."""
+    topology_path, vectors_path = cell_paths(cell)
+    root = tmp_path / "project"
+    (root / "cells" / topology_path.parent.name).mkdir(parents=True)
+    (root / "tests" / "cases").mkdir(parents=True)
+    (root / "cells" / topology_path.parent.name / "topology.toml").write_text(topology_path.read_text())
+    (root / "tests" / "cases" / vectors_path.name).write_text(vectors_path.read_text())
+    return root
+
+
+@pytest.fixture
+def th12_corner(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "cells" / "th12_1" / "sarail__th12_1.cdl").read_text())
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    folder = tmp_path / "run"
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "SIGNOFF_DIR": folder, "SIGNOFF_VDD": VDD, "SIGNOFF_CORNER": "tt_025C_1v80"}.items():
+        monkeypatch.setenv(name, str(value))
+    return folder
+
+
+def th12_results(vectors):
+    times, z, storage = ideal(vectors)
+    return results_text(times, z, storage)
+
+
+def test_th12_command_notes_that_no_step_is_held(tmp_path, monkeypatch, capsys, th12_corner):
+    vectors = read_vectors(cell_paths("sarail__th12_1")[1])
+    good = tmp_path / "good.txt"
+    good.write_text(th12_results(vectors))
+    fake_ngspice(tmp_path, monkeypatch, f"cp {good} plain.txt\n")
+    assert bench.main(["sarail__th12_1"], root=ROOT) == 0
+    printed = capsys.readouterr()
+    assert printed.out == (
+        "errors = 0\n"
+        "partial_null_errors = 0\n"
+        "note: sarail__th12_1 has no held step, so no step was stressed and partial_null_errors is 0 by default\n"
+    )
+
+
+def test_th12_command_still_counts_plain_errors(tmp_path, monkeypatch, capsys, th12_corner):
+    vectors = read_vectors(cell_paths("sarail__th12_1")[1])
+    times, z, storage = ideal(vectors)
+    z[sample_index(times, 1, 10)] = 0.0
+    bad = tmp_path / "bad.txt"
+    bad.write_text(results_text(times, z, storage))
+    fake_ngspice(tmp_path, monkeypatch, f"cp {bad} plain.txt\n")
+    assert bench.main(["sarail__th12_1"], root=ROOT) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("errors = 1\npartial_null_errors = 0\nnote: ")
+
+
+def test_held_cell_prints_no_note(tmp_path, monkeypatch, capsys, corner, vectors):
+    good = tmp_path / "good.txt"
+    good.write_text(results_text(*ideal(vectors)))
+    fake_ngspice(tmp_path, monkeypatch, f"cp {good} plain.txt\ncp {good} stressed.txt\n")
+    assert bench.main([CELL], root=ROOT) == 0
+    assert "note" not in capsys.readouterr().out
+
+
+def test_held_cell_without_its_stressed_results_fails(tmp_path, monkeypatch, capsys, corner, vectors):
+    good = tmp_path / "good.txt"
+    good.write_text(results_text(*ideal(vectors)))
+    fake_ngspice(tmp_path, monkeypatch, f"cp {good} plain.txt\n")
+    assert bench.main([CELL], root=ROOT) == 1
+    assert "stressed.txt: no such file" in capsys.readouterr().err

@@ -6,7 +6,8 @@ import pytest
 
 from sarail.layout.__main__ import draw_cell, main as layout_main
 from sarail.layout.access import AccessError, Pin, access_points, check_access, read_pins
-from sarail.layout.cell import CellCanvas
+from sarail.layout.cell import CellCanvas, PadPlan
+from sarail.layout.layers import Layers
 from sarail.layout.lef import LefError, port_lines, write_lef
 from sarail.layout.template import ROW, Tracks
 from sarail.library import LibraryError, cells
@@ -285,3 +286,77 @@ def test_cell_list_refusals_name_file_and_line(case, where, reason):
 def test_missing_makefile_is_named(tmp_path):
     with pytest.raises(LibraryError, match=re.escape(str(tmp_path / "Makefile"))):
         cells(tmp_path / "Makefile")
+
+
+# ROUTING TRACKS
+
+@pytest.fixture(scope="module")
+def canvas():
+    return CellCanvas(load(EXAMPLE / "topology.toml"))
+
+
+@pytest.mark.parametrize(
+    "value, below, track",
+    [
+        (0.17, False, 0.17),
+        (0.339, False, 0.17),
+        (0.341, False, 0.51),
+        (0.339, True, 0.17),
+        (0.509, True, 0.17),
+        (0.51, True, 0.51),
+        (1.88, False, 1.87),
+        (1.86, False, 1.87),
+    ],
+)
+def test_routing_track(canvas, value, below, track):
+    # Just under half a pitch past a track stays on it, just over goes up; 'below' never goes up.
+    assert canvas.routing_track(value, below=below) == pytest.approx(track)
+
+
+def polygon_count(canvas):
+    return sum(len(shapes) for shapes in canvas.component.get_polygons().values())
+
+
+def test_reach_track_runs_li1_to_the_track_on_either_side(canvas):
+    before = polygon_count(canvas)
+    assert canvas.reach_track("track1", 0.60) == pytest.approx(0.51)
+    assert polygon_count(canvas) == before + 1
+    assert canvas.reach_track("track1", 0.75) == pytest.approx(0.85)
+    assert polygon_count(canvas) == before + 2
+
+
+def test_reach_track_draws_nothing_when_the_pad_covers_the_mcon(canvas):
+    before = polygon_count(canvas)
+    assert canvas.reach_track("track1", 0.51) == pytest.approx(0.51)
+    assert polygon_count(canvas) == before
+
+
+# CANVAS ADDITIONS OF THE REGISTER CELLS
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.5), (0.5, 1.0)])
+def test_pad_plan_keeps_the_greater_distance(first, second):
+    plan = PadPlan()
+    plan.keep(3, first)
+    plan.keep(3, second)
+    assert plan.least == {3: 1.0}
+
+
+def test_gate_contact_outside_refuses_a_column_with_both_strips(canvas):
+    shared = next(column for column in canvas.columns if column.n_device and column.p_device)
+    with pytest.raises(ValueError, match="has both strips"):
+        canvas.gate_contact_outside(shared, 0.0)
+
+
+@pytest.mark.parametrize("side", ["n", "p"])
+def test_thin_jumper_is_minimum_width_on_the_rail_side(side):
+    drawn = CellCanvas(load(EXAMPLE / "topology.toml"))
+    drawn.place(PadPlan())
+    rules, tracks = drawn.rules, drawn.tracks
+    drawn.jumper(side, f"{side}_hold", thin=True)
+    contact = tracks.n_mcon if side == "n" else tracks.p_mcon
+    bottom = contact - rules["m1.4"]
+    top = contact + rules["ct.1_a"] + rules["m1.4"]
+    expected = (bottom, bottom + rules["m1.1"]) if side == "n" else (top - rules["m1.1"], top)
+    boxes = drawn.component.get_polygons(by="tuple")[tuple(Layers.met1)]
+    spans = {(round(box.bbox().bottom * 0.001, 3), round(box.bbox().top * 0.001, 3)) for box in boxes}
+    assert tuple(round(value, 3) for value in expected) in spans

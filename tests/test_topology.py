@@ -21,6 +21,7 @@ from sarail.topology import (
     prime_implicants,
     write_cdl,
 )
+from sarail.library import cells
 from sarail.topology.__main__ import main
 from sarail.topology.model import NESTING_LIMIT
 
@@ -658,3 +659,68 @@ def test_shifted_strips_with_one_column_differing_are_refused(tmp_path):
     path.write_text(text)
     with pytest.raises(TopologyError, match="gate column 1 carries A on MN_HOLD1_A but Z on MP_HOLD0_Z"):
         load(path)
+
+
+# RESET IN THE NETWORK
+
+RESET_CELLS = ROOT / "cells"
+
+
+def without(topology, name, **rewired):
+    """The topology less one device, with other devices' terminals moved as given (device: {role: net})."""
+    devices = []
+    for device in topology.devices:
+        if device.name == name:
+            continue
+        devices.append(dataclasses.replace(device, **rewired.get(device.name, {})))
+    assert len(devices) == len(topology.devices) - 1, f"{topology.cell} has no device {name}"
+    return dataclasses.replace(topology, devices=devices)
+
+
+@pytest.mark.parametrize("cell", ["th22n_1", "th22d_1"])
+def test_reset_cells_pass_the_network_check(cell):
+    assert check_network(load(RESET_CELLS / cell / "topology.toml")) == []
+
+
+def test_output_stage_reset_without_its_pull_up_cut_is_fought():
+    topology = load(RESET_CELLS / "th22n_1" / "topology.toml")
+    problems = check_network(without(topology, "MP_RESET", MP_OUT={"source": "VPWR"}))
+    assert problems and all("RST=1" in problem for problem in problems)
+    assert "Z: at A=0 B=0 RST=1, output pin Z is pulled low and high with X_Z=0, so the reset does not act at the output stage" in problems
+
+
+def test_output_stage_reset_without_its_pull_down_leaves_z_unforced():
+    topology = load(RESET_CELLS / "th22n_1" / "topology.toml")
+    problems = check_network(without(topology, "MN_RESET"))
+    assert problems and all("RST=1" in problem for problem in problems)
+    # At A=0 B=0 the release network happens to set X_Z high as a storage reset would, so Z is right there.
+    assert not any(problem.startswith("Z: at A=0 B=0 RST=1") for problem in problems)
+    assert "Z: at A=1 B=1 RST=1, output pin Z floats with X_Z=0, so the reset does not act at the output stage" in problems
+
+
+def test_output_stage_reset_needs_a_storage_node_driven_one_way():
+    # Without MP_HOLD0_Z, X_Z floats at A=1 B=0 once reset has forced Z low.
+    topology = load(RESET_CELLS / "th22n_1" / "topology.toml")
+    problems = check_network(without(topology, "MP_HOLD0_Z"))
+    assert "Z: at A=1 B=0 RST=1, with Z at its reset value 0, storage X_Z floats, expected driven one way" in problems
+    assert not any("RST=1" in problem and "output pin" in problem for problem in problems)
+
+
+def test_storage_reset_without_its_pull_up_cut_is_fought():
+    topology = load(RESET_CELLS / "th22d_1" / "topology.toml")
+    rewired = {name: {"source": "VPWR"} for name in ("MP_RELEASE_A", "MP_HOLD0_A", "MP_HOLD0_B")}
+    problems = check_network(without(topology, "MP_RESET", **rewired))
+    assert "Z: at A=0 B=0 RST=1 with Z=0 held, storage X_Z is pulled low and high, expected pulled low only" in problems
+    assert all("RST=1" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("cell", sorted(set(cells()) | {"th22_1", "th22_2", "th22n_1", "th22d_1", "th12_1", "th44_1"}))
+def test_committed_cells_pass_the_network_check_and_their_cdl_is_current(cell, tmp_path):
+    topology = RESET_CELLS / cell / "topology.toml"
+    target = tmp_path / f"sarail__{cell}.cdl"
+    result = subprocess.run(
+        [sys.executable, "-m", "sarail.topology", str(topology), "--cdl", str(target), "--check-network"],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    assert target.read_text() == (RESET_CELLS / cell / f"sarail__{cell}.cdl").read_text()

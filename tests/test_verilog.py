@@ -8,7 +8,7 @@ import pytest
 from sarail.topology import Expression, Reset, legal_inputs, load, next_state
 from sarail.topology.invariants import VALUES, read_vectors
 from sarail.views.liberty import read
-from sarail.views.verilog import main, read_arcs, udp_pins, udp_rows, udp_text, verilog_text
+from sarail.views.verilog import VerilogError, main, read_arcs, udp_pins, udp_rows, udp_text, verilog_text
 
 ROOT = Path(__file__).resolve().parents[1]
 TOPOLOGY = ROOT / "cells" / "th22_1" / "topology.toml"
@@ -386,3 +386,121 @@ def test_icarus_walks_every_step(tmp_path, topology, liberty):
             wanted = start + int(delay * 1000 / PRECISION_PS + 0.5) * PRECISION_PS
             assert seen == [(wanted, expected[index])], f"{where}: {pin} moved at {seen}, expected once at {wanted} ps"
         previous_inputs, previous = step.inputs, expected
+
+
+# CELLS OF THE REGISTER RANK
+
+NEW_CELLS = ["th22_2", "th22n_1", "th22d_1", "th12_1", "th44_1"]
+
+
+def cell_topology(cell):
+    return load(ROOT / "cells" / cell / "topology.toml")
+
+
+def test_plain_function_lists_every_input_combination():
+    topology = cell_topology("th12_1")
+    text = udp_text(topology, "Z")
+    assert "reg Z" not in text and "?" not in text
+    # A = B = 1 is no legal input of the group, but the transistors give 1 there and so must the UDP.
+    assert table_rows(text, "sarail__th12_1__Z") == {(0, 0): "0", (0, 1): "1", (1, 0): "1", (1, 1): "1"}
+
+
+@pytest.mark.parametrize(
+    "release, fragment",
+    [
+        ("!A & !B", "Z holds at A=1 B=1, which no legal input reaches, so it has no plain function there"),
+        ("!A & !B | A & B", "set and release of Z are both true at A=1 B=1, so it has no plain function there"),
+    ],
+    ids=["holds", "both"],
+)
+def test_plain_function_undefined_at_an_illegal_combination_is_refused(release, fragment):
+    topology = cell_topology("th12_1")
+    set_only_one = "A & !B | B & !A" if release == "!A & !B" else "A | B"
+    output = dataclasses.replace(topology.outputs["Z"], set=Expression.parse(set_only_one), release=Expression.parse(release))
+    with pytest.raises(VerilogError, match=re.escape(f"{topology.path}: {fragment}")):
+        udp_rows(dataclasses.replace(topology, outputs={"Z": output}), "Z")
+
+
+@pytest.mark.parametrize("cell, value", [("th22n_1", "0"), ("th22d_1", "1")])
+def test_reset_rows_are_listed(cell, value):
+    topology = cell_topology(cell)
+    assert udp_pins(topology, "Z") == ["A", "B", "RST"]
+    rows = table_rows(udp_text(topology, "Z"), f"sarail__{cell}__Z")
+    assert {key: mark for key, mark in rows.items() if key[2] == 1} == {(a, b, 1): value for a in (0, 1) for b in (0, 1)}
+    assert {key: mark for key, mark in rows.items() if key[2] == 0} == {(0, 0, 0): "0", (0, 1, 0): "-", (1, 0, 0): "-", (1, 1, 0): "1"}
+
+
+def test_module_without_a_liberty_has_no_specify():
+    text = verilog_text(cell_topology("th12_1"), None)
+    assert "specify" not in text
+    assert text.splitlines()[0] == "// written by python -m sarail.views.verilog from cells/th12_1/topology.toml, without delays"
+    assert "module sarail__th12_1 (A, B, Z);" in text
+
+
+def simulate_without_delays(tmp_path, topology, vectors, extra=""):
+    model = tmp_path / f"{topology.cell}.v"
+    model.write_text(verilog_text(topology, None))
+    bench = tmp_path / "bench.v"
+    bench.write_text(bench_text(topology, vectors))
+    binary = compile_verilog(tmp_path, model, bench)
+    try:
+        result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=tmp_path)
+    except FileNotFoundError:
+        pytest.fail("vvp is not on the path")
+    assert result.returncode == 0, result.stderr + result.stdout
+    settled, changes = {}, []
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields[:1] == ["settled"]:
+            settled[int(fields[1])] = fields[2]
+        elif fields[:1] == ["change"]:
+            changes.append((int(fields[1]), fields[2], fields[3]))
+        elif "$finish called" not in line:
+            pytest.fail(f"unexpected line from vvp: {line!r}")
+    return settled, changes
+
+
+@pytest.mark.parametrize("cell", NEW_CELLS)
+def test_icarus_walks_the_stimulus_set_from_x(tmp_path, cell):
+    topology = cell_topology(cell)
+    path = ROOT / "tests" / "cases" / f"sarail__{cell}.vectors"
+    vectors = read_vectors(path)
+    settled, changes = simulate_without_delays(tmp_path, topology, vectors)
+    assert settled.get(0) == "x" * len(vectors.outputs), "the outputs must be x before the first step"
+    assert len(settled) == len(vectors.steps) + 1
+    previous = "x" * len(vectors.outputs)
+    for number, step in enumerate(vectors.steps, start=1):
+        where = f"{path}:{step.line}"
+        wanted = "".join(str(VALUES[step.outputs[pin]]) for pin in vectors.outputs)
+        assert settled[number] == wanted, f"{where}: settled {settled[number]}, expected {wanted}"
+        start = number * STEP_PS
+        for index, pin in enumerate(vectors.outputs):
+            seen = [(time, value) for time, name, value in changes if name == pin and start <= time < start + STEP_PS]
+            moves = [] if wanted[index] == previous[index] else [(start, wanted[index])]
+            assert seen == moves, f"{where}: {pin} moved at {seen}, expected {moves}"
+        previous = wanted
+
+
+def test_icarus_gives_one_at_both_rails_high(tmp_path):
+    topology = cell_topology("th12_1")
+    model = tmp_path / "sarail__th12_1.v"
+    model.write_text(verilog_text(topology, None))
+    bench = tmp_path / "bench.v"
+    bench.write_text(
+        "`timescale 1ps / 1ps\nmodule bench;\n    reg A, B;\n    wire Z;\n    sarail__th12_1 dut (.A(A), .B(B), .Z(Z));\n"
+        '    initial begin\n        A = 1; B = 1; #10 $display("both %b", Z);\n        A = 0; B = 0; #10 $display("none %b", Z);\n'
+        "        $finish;\n    end\nendmodule\n"
+    )
+    binary = compile_verilog(tmp_path, model, bench)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [line for line in result.stdout.splitlines() if "$finish" not in line] == ["both 1", "none 0"]
+
+
+@pytest.mark.parametrize("cell", NEW_CELLS)
+def test_delays_need_a_liberty_with_the_cell(tmp_path, capsys, cell):
+    # The case Liberty holds th22_1 alone, so the delayed model of a new cell is refused, naming the file.
+    out = tmp_path / "verilog" / f"sarail__{cell}.v"
+    assert main([str(ROOT / "cells" / cell / "topology.toml"), "--liberty", str(CASE_LIBERTY), "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"error: {CASE_LIBERTY}:1: library sarail__tt_025C_1v80 has no cell sarail__{cell}\n"
+    assert not out.parent.exists()

@@ -167,6 +167,10 @@ def stress_wave(vectors, output):
     return _pwl(points)
 
 
+def held_steps(vectors):
+    return [index for index, step in enumerate(vectors.steps) if any(letter in HELD for letter in step.outputs.values())]
+
+
 def probes(topology):
     names = []
     for name in topology.pins("output"):
@@ -197,20 +201,15 @@ def deck_text(topology, vectors, nodes, header, netlist, vdd, corner):
         ]
     transient = f"tran {PRINT_STEP_PS}p {stop}p 0 {MAX_STEP_PS}p"
     saved = " ".join(probes(topology))
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        transient,
-        f"wrdata {RUNS[0]}.txt {saved}",
-        *(f"alter @gstress_{name.lower()}[gain]={STRESS_AMPERES:g}" for name in outputs),
-        transient,
-        f"wrdata {RUNS[1]}.txt {saved}",
-        ".endc",
-        ".end",
-    ]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", transient, f"wrdata {RUNS[0]}.txt {saved}"]
+    # A set with no held step would repeat the plain run unchanged, so it gets no stressed run.
+    if held_steps(vectors):
+        lines += [
+            *(f"alter @gstress_{name.lower()}[gain]={STRESS_AMPERES:g}" for name in outputs),
+            transient,
+            f"wrdata {RUNS[1]}.txt {saved}",
+        ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -357,7 +356,9 @@ def main(argv=None, root=None):
         stop = seconds(len(vectors.steps) * STEP_PS)
         names = probes(topology)
         plain = judge(vectors, outputs, read_results(folder / f"{RUNS[0]}.txt", names, stop), vdd, held_only=False)
-        stressed = judge(vectors, outputs, read_results(folder / f"{RUNS[1]}.txt", names, stop), vdd, held_only=True)
+        stressed = []
+        if held_steps(vectors):
+            stressed = judge(vectors, outputs, read_results(folder / f"{RUNS[1]}.txt", names, stop), vdd, held_only=True)
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -369,6 +370,8 @@ def main(argv=None, root=None):
         print(line, file=sys.stderr)
     print(f"errors = {count_steps(plain)}")
     print(f"partial_null_errors = {count_steps(stressed)}")
+    if not held_steps(vectors):
+        print(f"note: {cell} has no held step, so no step was stressed and partial_null_errors is 0 by default")
     return 0
 
 

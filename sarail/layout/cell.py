@@ -41,9 +41,14 @@ class PadPlan:
 
     features: dict = field(default_factory=dict)
     bridges: list = field(default_factory=list)
+    least: dict = field(default_factory=dict)
 
     def add(self, index, feature):
         self.features.setdefault(index, []).append(feature)
+
+    def keep(self, index, distance):
+        """Hold a column at least this far from the column before it, for wiring that runs between them."""
+        self.least[index] = max(self.least.get(index, 0.0), distance)
 
 
 class CellCanvas:
@@ -165,6 +170,7 @@ class CellCanvas:
             bridged = any(index - 1 in bridge and index in bridge for bridge in plan.bridges)
             if not bridged:
                 needed = max(needed, self._feature_spacing(plan.features.get(index - 1, []), plan.features.get(index, []), before, after))
+            needed = max(needed, plan.least.get(index, 0.0))
             x += needed
             after.x = snap(x)
         last = self.columns[-1]
@@ -254,7 +260,12 @@ class CellCanvas:
         return [node for node in self.nodes[side] if node.net == net]
 
     # DRAWING
-    def draw_frame(self):
+    def draw_frame(self, well_label_x=None):
+        """The boundary, wells, implants and rails, with the supply and well labels.
+
+        A cell whose n strip starts well inside it puts the well labels over that strip with
+        well_label_x, so that Magic joins the p-well around the strip to the VNB label.
+        """
         rules, row, width = self.rules, self.row, self.width
         h = row.height
         half_rail = row.rail_width / 2
@@ -278,7 +289,7 @@ class CellCanvas:
             self.label(name, Layers.met1_label, pin_x, y)
         # WELL AND SUBSTRATE LABELS
         mcon = rules["ct.1_a"]
-        pin_x = row.rail_contact_pitch / 2
+        pin_x = row.rail_contact_pitch / 2 if well_label_x is None else well_label_x
         self.box(Layers.nwell_pin, pin_x - mcon / 2, h - mcon / 2, pin_x + mcon / 2, h + mcon / 2)
         self.label("VPB", Layers.nwell_label, pin_x, h)
         self.box(Layers.pwell_pin, pin_x - mcon / 2, -mcon / 2, pin_x + mcon / 2, mcon / 2)
@@ -338,6 +349,27 @@ class CellCanvas:
         li_pad = licon / 2 + rules["li.5"]
         self.box(Layers.li1, x - li_pad, y0, x + li_pad, y1)
 
+    def gate_contact_outside(self, column, y0):
+        """A poly contact beyond the strip that a column lacks, its licon's bottom at y0.
+
+        The column's poly is drawn on to the contact, which gets its own nitride poly cut because it
+        lies outside the band over tracks 1 and 2.
+        """
+        rules = self.rules
+        licon = rules["licon.3"]
+        x = column.x
+        if column.n_device and column.p_device:
+            raise ValueError(f"{self.topology.cell}: column {column.gate} at {x} has both strips, no room outside them")
+        self.box(Layers.licon, x - licon / 2, y0, x + licon / 2, y0 + licon)
+        pad = licon / 2 + rules["licon.8"]
+        self.box(Layers.poly, x - pad, y0 - rules["licon.8a"], x + pad, y0 + licon + rules["licon.8a"])
+        bottom, top = sorted((y0, self.tracks.track1[0] if column.p_device else self.tracks.track2[1]))
+        self.box(Layers.poly, x - column.length / 2, bottom, x + column.length / 2, top)
+        li_pad = licon / 2 + rules["li.5"]
+        self.box(Layers.li1, x - li_pad, y0, x + li_pad, y0 + licon)
+        grow = rules["npc.grow"]
+        self.box(Layers.npc, x - licon / 2 - grow, y0 - grow, x + licon / 2 + grow, y0 + licon + grow)
+
     def poly_bridge(self, first, last, track):
         """Join two neighbouring poly columns across the channel at a track height."""
         rules = self.rules
@@ -361,6 +393,31 @@ class CellCanvas:
         half = self.rules["li.1"] / 2
         self.box(Layers.li1, x - half, y0, x + half, y1)
 
+    def routing_track(self, value, below=False):
+        """The met1 routing track nearest to value, or the nearest at or below it.
+
+        The grid is square, so value may be an x or a y.
+        """
+        offset, pitch = self.row.met1_track_offset, self.row.met1_track_pitch
+        steps = round((value - offset) / pitch, 6)
+        step = math.floor(steps) if below else round(steps)
+        return snap(offset + step * pitch)
+
+    def reach_track(self, track, x):
+        """Run li1 along a track from a poly contact at x until an mcon fits on a met1 routing track.
+
+        Returns the x of that routing track, where the pin goes.
+        """
+        rules = self.rules
+        target = self.routing_track(x)
+        half_mcon = rules["ct.1_a"] / 2
+        pad = rules["licon.3"] / 2 + rules["li.5"]
+        if target - half_mcon < x - pad:
+            self.li1_track(track, target - half_mcon, x)
+        elif target + half_mcon > x + pad:
+            self.li1_track(track, x, target + half_mcon)
+        return target
+
     def mcon(self, x, y0, wide="x"):
         """An mcon at (x, y0 upwards) with its met1 pad: the long enclosure along `wide`."""
         rules = self.rules
@@ -375,8 +432,12 @@ class CellCanvas:
     def met1(self, x0, y0, x1, y1):
         self.box(Layers.met1, x0, y0, x1, y1)
 
-    def jumper(self, side, net):
-        """Join the diffusion contacts of one net on one side with met1 at contact height."""
+    def jumper(self, side, net, thin=False):
+        """Join the diffusion contacts of one net on one side with met1 at contact height.
+
+        A thin jumper runs at minimum width along the rail side of its contacts, which leaves room
+        for another net's mcon above an n jumper or below a p jumper.
+        """
         nodes = self.nodes_of(side, net)
         if len(nodes) < 2:
             return
@@ -385,7 +446,12 @@ class CellCanvas:
         y0 = self.tracks.n_mcon if side == "n" else self.tracks.p_mcon
         for node in nodes:
             self.mcon(node.x, y0, wide="x")
-        self.met1(nodes[0].x, y0 - rules["m1.4"], nodes[-1].x, y0 + size + rules["m1.4"])
+        bottom, top = y0 - rules["m1.4"], y0 + size + rules["m1.4"]
+        if thin and side == "n":
+            top = bottom + rules["m1.1"]
+        elif thin:
+            bottom = top - rules["m1.1"]
+        self.met1(nodes[0].x, bottom, nodes[-1].x, top)
 
     def finish(self):
         self.component.flatten()

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sarail.topology.loader import SourceLines
-from sarail.topology.model import input_pins, is_data, is_legal, is_null, prime_implicants
-from sarail.topology.stimulus import StimulusError, expected, reset_pins, walks
+from sarail.topology.model import input_pins, is_data, is_legal, is_null, legal_inputs, prime_implicants
+from sarail.topology.stimulus import StimulusError, expected, pulses, reset_pins, walks
 
 VALUES = {"0": 0, "1": 1, "L": 0, "H": 1}
 _STEP = re.compile(r"^([01]+) ([01LH]+)$")
@@ -28,6 +28,15 @@ class Vectors:
     inputs: list
     outputs: list
     steps: list
+
+
+@dataclass(frozen=True)
+class Checked:
+    """The problems of a stimulus set, the invariants judged on it, and why each other one does not apply."""
+
+    problems: list
+    invariants: tuple
+    not_applicable: dict
 
 
 # READER
@@ -87,21 +96,43 @@ def read_vectors(path):
 
 # CHECKS AGAINST THE FUNCTION MODEL
 
+INVARIANTS = ("input completeness", "hysteresis", "reset against every state")
+
+
+def applicable(topology):
+    """The invariants that apply to the cell, and the reason for each that does not."""
+    resets = set(reset_pins(topology))
+    skipped = {}
+    partly_null = any(_partly_null(topology, inputs) for inputs in legal_inputs(topology) if not any(inputs[pin] for pin in resets))
+    if not partly_null:
+        skipped["hysteresis"] = "a single group has no partly NULL input state"
+    if not resets:
+        skipped["reset against every state"] = "no output has a reset"
+    return tuple(name for name in INVARIANTS if name not in skipped), skipped
+
+
 def check(topology, vectors):
     """Every problem of a stimulus set against the cell's function model, each naming the file and line."""
     where = vectors.path
     pins = input_pins(topology)
     outputs = topology.pins("output")
+    invariants, skipped = applicable(topology)
     problems = []
     if vectors.inputs != pins:
         problems.append(f"{where}: inputs {' '.join(vectors.inputs)}, the topology's are {' '.join(pins)}")
     if vectors.outputs != outputs:
         problems.append(f"{where}: outputs {' '.join(vectors.outputs)}, the topology's are {' '.join(outputs)}")
     if problems:
-        return problems
+        return Checked(problems, invariants, skipped)
     problems += _check_steps(topology, vectors)
     problems += _check_walks(topology, vectors)
-    return problems
+    problems += _check_resets(topology, vectors)
+    return Checked(problems, invariants, skipped)
+
+
+def _partly_null(topology, inputs):
+    not_null = [group for group in topology.groups if not is_null(group, inputs)]
+    return bool(not_null) and len(not_null) < len(topology.groups)
 
 
 def _check_steps(topology, vectors):
@@ -130,12 +161,13 @@ def _check_steps(topology, vectors):
             letter = step.outputs[name]
             if letter != letters[name]:
                 problems.append(f"{at}: {name} is {letter} ({_meaning(letter)}), the model gives {letters[name]} ({_meaning(letters[name])}) at {state}")
+        # Reset may move the output at any input state, so a step with a reset pin high is judged by the model alone.
         if any(step.inputs[pin] for pin in resets):
             before = step
             continue
         waiting_data = [" ".join(group) for group in topology.groups if not is_data(group, step.inputs)]
         not_null = [" ".join(group) for group in topology.groups if not is_null(group, step.inputs)]
-        partly_null = bool(not_null) and len(not_null) < len(topology.groups)
+        partly_null = _partly_null(topology, step.inputs)
         for name in vectors.outputs:
             previous = 0 if before is None else VALUES[before.outputs[name]]
             value = VALUES[step.outputs[name]]
@@ -159,6 +191,37 @@ def _check_walks(topology, vectors):
         if f",{wanted}," not in f",{text},":
             problems.append(f"{vectors.path}: no cycle walks {walk.describe()}")
     return problems
+
+
+def _check_resets(topology, vectors):
+    """Each reset pin must rise and fall again from every state the model reaches with the reset pins low."""
+    resets = reset_pins(topology)
+    if not resets:
+        return []
+    steps = vectors.steps
+    after = []
+    state = {name: None for name in vectors.outputs}
+    for step in steps:
+        if is_legal(topology, step.inputs):
+            try:
+                state, _ = expected(topology, step.inputs, state)
+            except StimulusError:
+                # _check_steps names the step, and every later state is unknown.
+                break
+        after.append(state)
+    found = set()
+    for index, step in enumerate(after):
+        if index + 2 >= len(steps) or any(steps[index].inputs[pin] for pin in resets):
+            continue
+        before, rising, falling = (steps[index + offset].inputs for offset in range(3))
+        moved = [pin for pin in vectors.inputs if rising[pin] != before[pin]]
+        if len(moved) == 1 and moved[0] in resets and falling == before:
+            found.add((moved[0], tuple(before.values()), tuple(step.values())))
+    return [
+        f"{vectors.path}: no reset pulse {pulse.describe()}"
+        for pulse in pulses(topology)
+        if (pulse.pin, tuple(pulse.inputs.values()), tuple(pulse.outputs.values())) not in found
+    ]
 
 
 def _meaning(letter):

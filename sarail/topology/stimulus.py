@@ -1,10 +1,13 @@
 import itertools
+from collections import deque
 from dataclasses import dataclass
+
 from sarail.files import source_name
-from sarail.topology.model import input_pins, next_state
+from sarail.topology.model import input_pins, is_legal, legal_inputs, next_state
 
 GENERATOR = "python -m sarail.topology --vectors"
 LETTERS = {(False, 0): "0", (False, 1): "1", (True, 0): "L", (True, 1): "H"}
+RESET_SECTION = "# reset against every state"
 
 
 class StimulusError(Exception):
@@ -26,10 +29,24 @@ class Walk:
         return f"code {code}, rise {' '.join(self.rise)}, fall {' '.join(self.fall)}"
 
 
+@dataclass(frozen=True)
+class Pulse:
+    """A reset pin raised and lowered again from one reachable state with every reset pin low."""
+
+    pin: str
+    inputs: dict
+    outputs: dict
+
+    def describe(self):
+        inputs = " ".join(f"{pin}={value}" for pin, value in self.inputs.items() if pin != self.pin)
+        outputs = " ".join(f"{name}={value}" for name, value in self.outputs.items())
+        return f"on {self.pin} from {inputs} with {outputs}"
+
+
 # WALKS
 
 def reset_pins(topology):
-    return [output.reset.pin for output in topology.outputs.values() if output.reset is not None]
+    return list(dict.fromkeys(output.reset.pin for output in topology.outputs.values() if output.reset is not None))
 
 
 def _group_rails(topology):
@@ -42,21 +59,84 @@ def _group_rails(topology):
 
 
 def walks(topology):
+    """For each DATA code, one cycle per arrival order, leaving in the same order.
+
+    Every order appears once on the way up and once on the way down, so every partial wavefront is
+    visited in both directions with n! cycles a code instead of (n!)^2 (Design review findings, L5).
+    """
     grouped = set(_group_rails(topology))
     rails = tuple(pin for pin in input_pins(topology) if pin in grouped)
     null = {rail: 0 for rail in rails}
     for code in itertools.product(*topology.groups):
-        for rise in itertools.permutations(code):
-            for fall in itertools.permutations(code):
-                state = dict(null)
-                states = [dict(state)]
-                for rail in rise:
-                    state[rail] = 1
-                    states.append(dict(state))
-                for rail in fall:
-                    state[rail] = 0
-                    states.append(dict(state))
-                yield Walk(rails, code, rise, fall, states)
+        for order in itertools.permutations(code):
+            state = dict(null)
+            states = [dict(state)]
+            for rail in order:
+                state[rail] = 1
+                states.append(dict(state))
+            for rail in order:
+                state[rail] = 0
+                states.append(dict(state))
+            yield Walk(rails, code, order, order, states)
+
+
+# RESET AGAINST EVERY STATE
+
+def _key(inputs, outputs):
+    return tuple(inputs.values()), tuple(outputs.values())
+
+
+def _moves(topology, inputs, outputs):
+    """Each legal one-rail step from a state with every reset pin low, keeping them low."""
+    for rail in _group_rails(topology):
+        following = dict(inputs, **{rail: 1 - inputs[rail]})
+        if is_legal(topology, following):
+            yield following, next_state(topology, following, outputs)
+
+
+def _null(topology):
+    null = {pin: 0 for pin in input_pins(topology)}
+    return null, next_state(topology, null, {})
+
+
+def reset_low_states(topology):
+    """Every state reached from NULL by legal steps with the reset pins low, in input order then output values."""
+    start = _null(topology)
+    found = {_key(*start): start}
+    waiting = deque([start])
+    while waiting:
+        for following in _moves(topology, *waiting.popleft()):
+            key = _key(*following)
+            if key not in found:
+                found[key] = following
+                waiting.append(following)
+    order = [tuple(inputs.values()) for inputs in legal_inputs(topology)]
+    return [found[key] for key in sorted(found, key=lambda key: (order.index(key[0]), key[1]))]
+
+
+def pulses(topology):
+    resets = reset_pins(topology)
+    return [Pulse(pin, inputs, outputs) for pin in resets for inputs, outputs in reset_low_states(topology)]
+
+
+def route(topology, start, target):
+    """The shortest run of one-rail steps, reset pins low, from one state to another, without the start."""
+    before = {_key(*start): None}
+    waiting = deque([start])
+    goal = _key(*target)
+    while waiting:
+        state = waiting.popleft()
+        if _key(*state) == goal:
+            steps = []
+            while state is not None:
+                steps.append(state)
+                state = before[_key(*state)]
+            return steps[::-1][1:]
+        for following in _moves(topology, *state):
+            if _key(*following) not in before:
+                before[_key(*following)] = state
+                waiting.append(following)
+    raise StimulusError(f"{topology.path}: no legal steps lead from {_describe(start[0])} to {_describe(target[0])}")
 
 
 # EXPECTED VALUES
@@ -85,27 +165,34 @@ def _describe(inputs):
 def vectors_lines(topology):
     pins = input_pins(topology)
     outputs = topology.pins("output")
-    resets = reset_pins(topology)
     lines = [
         f"# written by {GENERATOR} from {source_name(topology.path)}",
         f"inputs {' '.join(pins)}",
         f"outputs {' '.join(outputs)}",
     ]
     state = {name: None for name in outputs}
+    inputs = None
 
-    def step(inputs):
-        nonlocal state
+    def step(following):
+        nonlocal state, inputs
+        inputs = following
         state, letters = expected(topology, inputs, state)
         bits = "".join(str(inputs[pin]) for pin in pins)
         lines.append(f"{bits} {''.join(letters[name] for name in outputs)}")
 
-    if resets:
-        lines.append(f"# reset pulse on {' '.join(dict.fromkeys(resets))}")
-        step({pin: int(pin in resets) for pin in pins})
     for walk in walks(topology):
         lines.append(f"# {walk.describe()}")
         for rails in walk.states:
             step({pin: rails.get(pin, 0) for pin in pins})
+    found = pulses(topology)
+    if found:
+        lines.append(RESET_SECTION)
+    for pulse in found:
+        lines.append(f"# reset {pulse.describe()}")
+        for following, _ in route(topology, (inputs, state), (pulse.inputs, pulse.outputs)):
+            step(following)
+        step(dict(pulse.inputs, **{pulse.pin: 1}))
+        step(dict(pulse.inputs))
     return lines
 
 

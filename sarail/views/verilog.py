@@ -1,4 +1,5 @@
 import argparse
+import itertools
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,7 +39,11 @@ def udp_pins(topology, name):
 
 
 def udp_rows(topology, name):
-    """Return each legal input state of the output's pins with its next value, None where the output holds."""
+    """Return each input state of the output's pins with its next value, None where the output holds.
+
+    A sequential UDP lists the legal states. An output that holds in none is a plain function and lists
+    every combination, illegal ones too, so that the UDP gives what the transistors give there.
+    """
     pins = udp_pins(topology, name)
     rows = {}
     for inputs in legal_inputs(topology):
@@ -46,7 +51,27 @@ def udp_rows(topology, name):
         value = next_state(topology, inputs, {})[name]
         if rows.setdefault(key, value) != value:
             raise VerilogError(f"{topology.path}: output {name} is not a function of {' '.join(pins)} alone")
-    return list(rows.items())
+    if holds_state(rows.items()):
+        return list(rows.items())
+    return _function_rows(topology, name, pins)
+
+
+def _function_rows(topology, name, pins):
+    output = topology.outputs[name]
+    rows = []
+    for key in itertools.product((0, 1), repeat=len(pins)):
+        inputs = dict(zip(pins, key))
+        described = " ".join(f"{pin}={value}" for pin, value in inputs.items())
+        if output.reset is not None and inputs[output.reset.pin]:
+            rows.append((key, output.reset.value))
+            continue
+        set_true, release_true = output.set.evaluate(inputs), output.release.evaluate(inputs)
+        if set_true and release_true:
+            raise VerilogError(f"{topology.path}: set and release of {name} are both true at {described}, so it has no plain function there")
+        if not set_true and not release_true:
+            raise VerilogError(f"{topology.path}: {name} holds at {described}, which no legal input reaches, so it has no plain function there")
+        rows.append((key, int(set_true)))
+    return rows
 
 
 def holds_state(rows):
@@ -168,16 +193,20 @@ def read_arcs(topology, library):
 # MODULE TEXT
 
 def verilog_text(topology, library):
-    arcs, grid = read_arcs(topology, library)
+    """The UDPs and the module, with specify delays from the Liberty, or with none where library is None."""
     signals = [name for name, direction in topology.ports.items() if direction in ("input", "output")]
-    first, second = GRID_POINT
-    lines = [
-        f"// written by {GENERATOR} from {source_name(topology.path)}, with delays from the typical Liberty {Path(library.path).name} "
-        f"at input slew point {first + 1} ({_number(grid.slew)} ns) and load point {second + 1} ({_number(grid.load)} pF) "
-        "of cell_rise and cell_fall, the greatest over each pin's timing groups",
-        "`timescale 1ns / 1ps",
-        "",
-    ]
+    if library is None:
+        arcs = []
+        lines = [f"// written by {GENERATOR} from {source_name(topology.path)}, without delays"]
+    else:
+        arcs, grid = read_arcs(topology, library)
+        first, second = GRID_POINT
+        lines = [
+            f"// written by {GENERATOR} from {source_name(topology.path)}, with delays from the typical Liberty {Path(library.path).name} "
+            f"at input slew point {first + 1} ({_number(grid.slew)} ns) and load point {second + 1} ({_number(grid.load)} pF) "
+            "of cell_rise and cell_fall, the greatest over each pin's timing groups",
+        ]
+    lines += ["`timescale 1ns / 1ps", ""]
     for name in topology.outputs:
         lines += [udp_text(topology, name), ""]
     lines += ["`celldefine", f"module {topology.cell} ({', '.join(signals)});"]
@@ -186,11 +215,13 @@ def verilog_text(topology, library):
     for name in topology.outputs:
         pins = udp_pins(topology, name)
         lines.append(f"    {udp_name(topology, name)} udp_{name} ({name}, {', '.join(pins)});")
-    # Delays are written to the 1 ps of the timescale, so that a rebuilt Liberty a few femtoseconds off gives the same text.
-    lines += ["", "    specify"]
-    for arc in arcs:
-        lines.append(f"        ({arc.pin} => {arc.output}) = ({arc.rise:.3f}, {arc.fall:.3f});")
-    lines += ["    endspecify", "endmodule", "`endcelldefine"]
+    if arcs:
+        # Delays are written to the 1 ps of the timescale, so that a rebuilt Liberty a few femtoseconds off gives the same text.
+        lines += ["", "    specify"]
+        for arc in arcs:
+            lines.append(f"        ({arc.pin} => {arc.output}) = ({arc.rise:.3f}, {arc.fall:.3f});")
+        lines.append("    endspecify")
+    lines += ["endmodule", "`endcelldefine"]
     return "\n".join(lines) + "\n"
 
 

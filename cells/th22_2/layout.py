@@ -1,0 +1,84 @@
+from sarail.layout.cell import CellCanvas, PadPlan
+from sarail.layout.layers import Layers
+
+
+def draw(topology):
+    cell = CellCanvas(topology)
+    rules = cell.rules
+    t = cell.tracks
+
+    hold = cell.column("Z")
+    set_b, hold_b = cell.column("B", 0), cell.column("B", 1)
+    set_a, hold_a = cell.column("A", 0), cell.column("A", 1)
+    fingers = [column for column in cell.columns if column.gate == "X_Z"]
+    index = {id(column): i for i, column in enumerate(cell.columns)}
+
+    # Track 2 carries the Z gate, the A bridge and the inverter's poly contact, track 1 the B line
+    # and the bridge across the inverter's four fingers.
+    plan = PadPlan(bridges=[(index[id(set_a)], index[id(hold_a)]), tuple(index[id(finger)] for finger in fingers)])
+    plan.add(index[id(hold)], cell.contact_feature("track2"))
+    plan.add(index[id(set_b)], cell.contact_feature("track1"))
+    plan.add(index[id(set_a)], cell.bridge_feature("track2", set_a))
+    plan.add(index[id(hold_a)], cell.bridge_feature("track2", hold_a))
+    plan.add(index[id(hold_b)], cell.contact_feature("track1"))
+    plan.add(index[id(fingers[0])], cell.contact_feature("track2"))
+    plan.add(index[id(fingers[0])], cell.strap_feature())
+    for finger in fingers:
+        plan.add(index[id(finger)], cell.bridge_feature("track1", finger))
+    cell.place(plan)
+    cell.draw_frame()
+    cell.draw_strips()
+
+    # SUPPLY CONTACTS
+    for node in cell.nodes_of("n", "VGND"):
+        cell.rail_tie("n", node)
+    for node in cell.nodes_of("p", "VPWR"):
+        cell.rail_tie("p", node)
+
+    # HOLD NODES
+    cell.jumper("n", "n_hold")
+    cell.jumper("p", "p_hold")
+
+    # INPUT B
+    cell.poly_contact(set_b.x, "track1")
+    cell.poly_contact(hold_b.x, "track1")
+    cell.li1_track("track1", set_b.x, hold_b.x)
+    cell.pin("B", (set_b.x + hold_b.x) / 2, sum(t.track1) / 2)
+
+    # INPUT A
+    cell.poly_bridge(set_a, hold_a, "track2")
+    a_x = (set_a.x + hold_a.x) / 2
+    cell.poly_contact(a_x, "track2")
+    cell.pin("A", a_x, sum(t.track2) / 2)
+
+    # STORAGE NODE
+    first = fingers[0]
+    cell.poly_bridge(first, fingers[-1], "track1")
+    cell.poly_contact(first.x, "track2")
+    cell.poly_fill(first.x, "track1", "track2")
+    cell.li1_vertical(first.x, t.n_jumper[0], t.p_jumper[1])
+    storage = cell.node("n", "X_Z")
+    cell.li1_vertical(storage.x, t.n_pad[0], t.n_jumper[1])
+    cell.li1_track("n_jumper", storage.x, first.x)
+    storage_p = cell.node("p", "X_Z")
+    cell.li1_vertical(storage_p.x, t.p_jumper[0], t.p_pad[1])
+    cell.li1_track("p_jumper", storage_p.x, first.x)
+    cell.label("X_Z", Layers.li1_label, first.x, sum(t.track1) / 2)
+
+    # OUTPUT Z
+    # The strap joins the first n and p output contacts, and a jumper on each side joins the second.
+    cell.poly_contact(hold.x, "track2")
+    cell.mcon(hold.x, t.track2[0], wide="x")
+    band_top = t.p_mcon - rules["m1.4"] - rules["m1.2"]
+    band_bottom = band_top - rules["m1.1"]
+    m1_half = rules["ct.1_a"] / 2 + rules["m1.5"]
+    output_n = cell.node("n", "Z")
+    output_p = cell.node("p", "Z")
+    cell.met1(hold.x - m1_half, t.track2[0] - rules["m1.4"], hold.x + m1_half, band_top)
+    cell.met1(hold.x - m1_half, band_bottom, output_n.x + m1_half, band_top)
+    cell.met1(output_n.x - m1_half, t.n_mcon - rules["m1.4"], output_n.x + m1_half, t.p_mcon + rules["ct.1_a"] + rules["m1.4"])
+    cell.jumper("n", "Z")
+    cell.jumper("p", "Z")
+    cell.pin("Z", output_n.x, sum(t.n_pad) / 2)
+
+    return cell.finish()
