@@ -1,4 +1,4 @@
-CELLS := th22_1
+CELLS := th22_1 th22_2 th22n_1 th22d_1 th12_1 th44_1
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -78,8 +78,12 @@ constraints: $(VENV)/installed
 check: $(VENV)/installed
 	$(STAGE) views $(MAKE) --no-print-directory built-views
 	$(STAGE) characterisation $(MAKE) --no-print-directory built-models
+	$(STAGE) block $(MAKE) --no-print-directory block
 	$(STAGE) pytest $(MAKE) --no-print-directory test
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# ROUTED BLOCK
+include block/block.mk

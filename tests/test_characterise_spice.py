@@ -6,9 +6,12 @@ from pathlib import Path
 
 import pytest
 
+from sarail.characterise.arcs import arcs
 from sarail.characterise.config import load_config
-from sarail.characterise.session import LOADS_PF, SLEWS_NS, Job, run
-from sarail.topology import load
+from sarail.characterise.liberty import Measured, arc_energy_pj
+from sarail.characterise.schematic import write_schematic_spice
+from sarail.characterise.session import LOADS_PF, SETTLE_BOUND, SLEWS_NS, Job, run
+from sarail.topology import cdl_text, load
 from sarail.views.liberty import read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -199,3 +202,122 @@ def test_liberty_leakage_is_the_operating_point_at_the_configured_gmin(simulatio
     assert stated[0] == pytest.approx(low, rel=0.02)
     # ngspice's default gmin reads at least half as much again, so a Liberty made at it would fail above.
     assert default > 1.5 * low
+
+
+# A NEGATIVE ARC ON THE SCHEMATIC
+
+RESET_CELL = "sarail__th22n_1"
+RESET_TOPOLOGY = load(ROOT / "cells" / "th22n_1" / "topology.toml")
+RESET_ARC = next(index for index, arc in enumerate(arcs(RESET_TOPOLOGY)) if arc.pin == "RST")
+# Input levels and held values at the start and the end of the output rise that RST falling gives.
+RISE_ENDS = {"start": {"a": 1, "b": 1, "rst": 1, "z": 0, "x_z": 0}, "end": {"a": 1, "b": 1, "rst": 0, "z": 1, "x_z": 0}}
+
+
+def schematic_capacitances(netlist, folder, options, levels):
+    """Device capacitance on each net of the schematic at one operating point, in F."""
+    instances = []
+    lines = []
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if line.startswith("X"):
+            instance = f"m.xdut.{words[0].lower()}.m{words[5]}"
+            instances.append((instance, words[1].lower(), words[2].lower(), words[3].lower()))
+            lines += [f"print @{instance}[{name}]" for name in ("cgg", "cdd", "css", "capbd", "capbs")]
+    vdd = 1.8
+    output = ngspice(folder, f"""* {RESET_CELL} capacitances
+.lib "{MODELS}" tt
+.include "{netlist}"
+.options {options}
+.temp 25
+vpwr vpwr 0 {vdd}
+va a 0 {vdd * levels["a"]}
+vb b 0 {vdd * levels["b"]}
+vrst rst 0 {vdd * levels["rst"]}
+xdut a b rst 0 0 vpwr vpwr z {RESET_CELL}
+.nodeset v(z)={vdd * levels["z"]} v(xdut.x_z)={vdd * levels["x_z"]}
+.control
+set num_threads=1
+op
+print v(z)
+{chr(10).join(lines)}
+.endc
+.end
+""")
+    assert printed(output, "v(z)") == pytest.approx(vdd * levels["z"], abs=0.1 * vdd)
+    capacitance = {}
+    for instance, drain, gate, source in instances:
+        def value(name):
+            return printed(output, f"@{instance}[{name}]")
+        for net, share in ((gate, value("cgg")), (drain, value("cdd") + value("capbd")), (source, value("css") + value("capbs"))):
+            capacitance[net] = capacitance.get(net, 0.0) + share
+    return capacitance
+
+
+@pytest.fixture(scope="module")
+def reset_run(tmp_path_factory):
+    """th22n_1 at tt on its schematic at the fastest slew and 22.9 fF, and its capacitances at both ends of the output rise."""
+    folder = tmp_path_factory.mktemp("reset")
+    cdl = folder / f"{RESET_CELL}.cdl"
+    cdl.write_text(cdl_text(RESET_TOPOLOGY))
+    netlist = write_schematic_spice(cdl, folder / f"{RESET_CELL}.spice").resolve()
+    corners, options = load_config(CONFIG)
+    job = Job(RESET_CELL, corners["tt_025C_1v80"], RESET_TOPOLOGY, netlist, folder / "session", options,
+              slews=SLEWS_NS[:1], loads=LOADS_PF[2:3])
+    points, leakage = run(job)
+    # The session ran one grid point, so its figures are filed under the writer's index of 22.9 fF.
+    measured = Measured(RESET_TOPOLOGY, corners["tt_025C_1v80"], {(RESET_ARC, 0, 2): points[(RESET_ARC, 0, 0)]}, leakage, 1.0)
+    capacitance = {end: schematic_capacitances(netlist, folder / end, options, levels) for end, levels in RISE_ENDS.items()}
+    return measured, capacitance
+
+
+def test_negative_arc_is_measured_on_its_own_edges(reset_run):
+    measured, _ = reset_run
+    values = measured.points[(RESET_ARC, 0, 2)]
+    # A measure on the wrong edge would wait for the next phase, 2.4 ns later.
+    for name in ("delay_rise", "delay_fall", "transition_rise", "transition_fall"):
+        assert 0 < values[name] < 1e-9, (name, values[name])
+    # RST rising pulls Z low through one nfet, and RST falling lets two pfets in series pull it high.
+    assert values["delay_fall"] < values["delay_rise"]
+
+
+def test_energy_of_a_negative_arc_is_the_output_nodes_c_vdd_squared(reset_run):
+    measured, capacitance = reset_run
+    vdd = 1.8
+    arc = arcs(RESET_TOPOLOGY)[RESET_ARC]
+    rise = arc_energy_pj(measured, arc, RESET_ARC, 0, 2, "rise") * 1e-12
+    fall = arc_energy_pj(measured, arc, RESET_ARC, 0, 2, "fall") * 1e-12
+    # RST falling turns MP_RESET on, which charges p_out and, through MP_OUT, Z from VPWR. Both pfets go from
+    # off to strong inversion on this edge, so the capacitance at one end alone is far off: the hand figure
+    # takes the mean of both ends, a trapezoid over the swing.
+    switched = [capacitance[end]["z"] + capacitance[end]["p_out"] for end in RISE_ENDS]
+    rise_hand = sum(switched) / len(switched) * vdd ** 2
+    assert 1.0 < rise / rise_hand < 1.6, (rise, rise_hand, switched)
+    # RST rising charges no node from VPWR, so only short-circuit charge is left. The load's 74 fJ taken
+    # off this edge instead of the rise would leave it far below zero.
+    assert abs(fall) < 0.5 * rise_hand, (fall, rise_hand)
+
+
+# SETTLING AT THE SLOWEST POINT
+
+@pytest.fixture(scope="module")
+def slowest_reset_point(tmp_path_factory):
+    """th22n_1 at ss on its schematic at the slowest slew and the largest load, where its output rise is the weakest."""
+    folder = tmp_path_factory.mktemp("settle")
+    cdl = folder / f"{RESET_CELL}.cdl"
+    cdl.write_text(cdl_text(RESET_TOPOLOGY))
+    netlist = write_schematic_spice(cdl, folder / f"{RESET_CELL}.spice").resolve()
+    corners, options = load_config(CONFIG)
+    job = Job(RESET_CELL, corners["ss_125C_1v60"], RESET_TOPOLOGY, netlist, folder / "session", options,
+              slews=SLEWS_NS[-1:], loads=LOADS_PF[-1:], leakage=False)
+    points, _ = run(job)
+    return points
+
+
+@pytest.mark.parametrize("arc", [arc.name for arc in arcs(RESET_TOPOLOGY)])
+def test_weakest_output_settles_well_inside_its_window(slowest_reset_point, arc):
+    index = [entry.name for entry in arcs(RESET_TOPOLOGY)].index(arc)
+    values = slowest_reset_point[(index, 0, 0)]
+    vdd = 1.6
+    # The reader refuses more than the bound. A tenth of it leaves room for the extracted netlist's capacitance.
+    assert abs(vdd - values["settle_rise"]) < SETTLE_BOUND / 10 * vdd, values["settle_rise"]
+    assert abs(values["settle_fall"]) < SETTLE_BOUND / 10 * vdd, values["settle_fall"]

@@ -1,8 +1,14 @@
 import os
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from sarail.characterise.arcs import arcs, states
+from sarail.characterise.config import Corner
+from sarail.characterise.liberty import Measured, library_text
+from sarail.characterise.session import LOADS_PF, SLEWS_NS
+from sarail.topology import load
 from sarail.views.liberty import LibertyError, parse, read, unit_scale
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -298,3 +304,134 @@ def test_kit_tt_library():
                 tables += len(group.tables)
     assert len(library.cell_names) == 428
     assert tables > 10000
+
+
+# LIBRARIES OF THE SIX CELLS
+
+SIX = ("th22_1", "th22_2", "th22n_1", "th22d_1", "th12_1", "th44_1")
+TYPICAL = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
+
+
+def synthetic(topology, corner=TYPICAL):
+    """Measured figures that follow the grid: delay and slew grow with slew and load, each arc a little slower."""
+    points = {}
+    for number, arc in enumerate(arcs(topology)):
+        for slew_index, slew in enumerate(SLEWS_NS):
+            for load_index, load_value in enumerate(LOADS_PF):
+                delay = (0.05 + 0.01 * number + 0.3 * slew + 4.0 * load_value) * 1e-9
+                transition = (0.03 + 0.2 * slew + 6.0 * load_value) * 1e-9
+                points[(number, slew_index, load_index)] = {
+                    "delay_rise": delay, "transition_rise": transition,
+                    "delay_fall": 1.2 * delay, "transition_fall": 0.8 * transition,
+                    "supply_rise": -(8e-15 + load_value * 1e-12 * corner.vdd), "bulk_rise": 0.0,
+                    "supply_fall": -1.3e-14, "bulk_fall": 0.0,
+                    "pin_rise": -2.9e-15, "pin_fall": 2.7e-15, "window_rise": 2e-9, "window_fall": 2e-9,
+                }
+    leakage = {}
+    for number, state in enumerate(states(topology)):
+        leakage[number] = {"supply": -1e-13, "bulk": -2e-12}
+        leakage[number].update({f"level_{name.lower()}": corner.vdd * value for name, value in state.outputs})
+    return Measured(topology, corner, points, leakage, 10.0096)
+
+
+def six_cell_library(folder):
+    measured = [synthetic(load(ROOT / "cells" / name / "topology.toml")) for name in SIX]
+    path = folder / "sarail__tt_025C_1v80.lib"
+    path.write_text(library_text(TYPICAL, measured, "test"))
+    return path
+
+
+@pytest.fixture(scope="module")
+def six(tmp_path_factory):
+    return six_cell_library(tmp_path_factory.mktemp("six"))
+
+
+def test_reset_low_cell_reads_back(six):
+    cell = read(six).cell("sarail__th22n_1")
+    assert cell.statetable.inputs == ("A", "B", "RST")
+    assert "H H L : - : H" in cell.statetable.table
+    assert "H H H : - : L" in cell.statetable.table
+    assert cell.pin("RST").capacitance == pytest.approx(2.8e-15 / 1.8 * 1e12, rel=1e-5)
+    z = cell.pin("Z")
+    assert z.function == "IQ"
+    reset = z.timing_from("RST")
+    assert len(reset) == 1
+    assert (reset[0].timing_sense, reset[0].timing_type, reset[0].when) == ("negative_unate", "combinational", "A&B")
+    assert set(reset[0].tables) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+    assert reset[0].table("cell_rise").at(0, 0) == pytest.approx(0.075)
+    assert [(timing.when, timing.timing_sense) for timing in z.timing_from("A")] == [
+        ("B&!RST", "positive_unate"), ("!B&!RST", "positive_unate")]
+    power = [group for group in z.internal_power if group.related_pin == "RST"]
+    assert [(group.when, sorted(group.tables)) for group in power] == [("A&B", ["fall_power", "rise_power"])]
+    whens = [leakage.when for leakage in cell.leakage_power]
+    assert "A&B&RST" in whens and "A&!B&!RST&Z" in whens and len(whens) == 10
+
+
+def test_reset_high_cell_has_a_positive_reset_arc(six):
+    z = read(six).cell("sarail__th22d_1").pin("Z")
+    reset = z.timing_from("RST")
+    assert [(timing.timing_sense, timing.when) for timing in reset] == [("positive_unate", "!A&!B")]
+
+
+def test_cell_without_state_has_a_plain_function(six):
+    cell = read(six).cell("sarail__th12_1")
+    assert cell.statetable is None
+    assert list(cell.pins) == ["A", "B", "Z"]
+    z = cell.pin("Z")
+    assert z.function == "(A | B)"
+    assert [(timing.related_pin, timing.when, timing.timing_sense) for timing in z.timing] == [
+        ("A", "!B", "positive_unate"), ("B", "!A", "positive_unate")]
+    assert [leakage.when for leakage in cell.leakage_power] == ["!A&!B", "!A&B", "A&!B"]
+
+
+@pytest.mark.parametrize("name", SIX)
+def test_every_input_of_the_six_cells_has_a_capacitance(six, name):
+    topology = load(ROOT / "cells" / name / "topology.toml")
+    cell = read(six).cell(topology.cell)
+    for pin in topology.pins("input"):
+        assert cell.pin(pin).capacitance > 0, pin
+        assert cell.pin(pin).rise_capacitance > 0, pin
+
+
+def tool(command, folder):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output[-3000:]
+    return output
+
+
+STA_SCRIPT = """read_liberty {library}
+read_verilog {netlist}
+link_design top
+report_checks -unconstrained -from [get_ports rst] -to [get_ports zn] -format full
+report_checks -unconstrained -from [get_ports rst] -to [get_ports zd] -format full
+report_checks -unconstrained -from [get_ports a] -to [get_ports zo] -format full
+"""
+
+STA_NETLIST = """module top (a, b, rst, zn, zd, zo);
+  input a, b, rst;
+  output zn, zd, zo;
+  sarail__th22n_1 reset_low (.A(a), .B(b), .RST(rst), .Z(zn));
+  sarail__th22d_1 reset_high (.A(a), .B(b), .RST(rst), .Z(zd));
+  sarail__th12_1 either (.A(a), .B(b), .Z(zo));
+endmodule
+"""
+
+
+def test_opensta_reads_the_six_cells_without_warning_and_times_the_reset(six, tmp_path):
+    (tmp_path / "top.v").write_text(STA_NETLIST)
+    (tmp_path / "read.tcl").write_text(STA_SCRIPT.format(library=six, netlist=tmp_path / "top.v"))
+    output = tool(["sta", "-no_init", "-no_splash", "-exit", "read.tcl"], tmp_path)
+    assert "warning" not in output.lower(), output
+    assert "error" not in output.lower(), output
+    # Each report is a path, so the reset arcs take part in timing as OpenSTA runs by default.
+    assert output.count("data arrival time") == 3, output
+    assert "No paths found" not in output, output
+
+
+def test_yosys_reads_the_six_cells_without_warning(six, tmp_path):
+    (tmp_path / "top.v").write_text(STA_NETLIST)
+    script = f"read_liberty -lib {six}; read_verilog top.v; hierarchy -check -top top"
+    output = tool(["yosys", "-q", "-p", script], tmp_path)
+    assert "warning" not in output.lower(), output
+    assert "error" not in output.lower(), output

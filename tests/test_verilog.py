@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import re
 import subprocess
 from pathlib import Path
@@ -8,7 +9,7 @@ import pytest
 from sarail.topology import Expression, Reset, legal_inputs, load, next_state
 from sarail.topology.invariants import VALUES, read_vectors
 from sarail.views.liberty import read
-from sarail.views.verilog import VerilogError, main, read_arcs, udp_pins, udp_rows, udp_text, verilog_text
+from sarail.views.verilog import VerilogError, main, read_arcs, udp_pins, udp_rows, udp_text, verilog_text, widened
 
 ROOT = Path(__file__).resolve().parents[1]
 TOPOLOGY = ROOT / "cells" / "th22_1" / "topology.toml"
@@ -79,7 +80,10 @@ def table_rows(text, primitive):
         if line.strip().startswith("//"):
             continue
         fields = line.replace(";", "").split(":")
-        rows[tuple(int(bit) for bit in fields[0].split())] = fields[-1].strip()
+        entry = [(0, 1) if bit == "?" else (int(bit),) for bit in fields[0].split()]
+        for key in itertools.product(*entry):
+            mark = fields[-1].strip()
+            assert rows.setdefault(key, mark) == mark, f"{primitive}: rows disagree at {key}"
     return rows
 
 
@@ -145,7 +149,6 @@ def test_stateless_output_gets_combinational_udp(tmp_path, topology):
     variant = dataclasses.replace(topology, outputs={"Z": output})
     text = verilog_text(variant, read(CASE_LIBERTY))
     assert "reg Z" not in text
-    assert "?" not in text.split("endprimitive")[0]
     assert table_rows(text, "sarail__th22_1__Z") == {(0, 0): "0", (0, 1): "0", (1, 0): "0", (1, 1): "1"}
     source = tmp_path / "and.v"
     source.write_text(text)
@@ -400,7 +403,7 @@ def cell_topology(cell):
 def test_plain_function_lists_every_input_combination():
     topology = cell_topology("th12_1")
     text = udp_text(topology, "Z")
-    assert "reg Z" not in text and "?" not in text
+    assert "reg Z" not in text
     # A = B = 1 is no legal input of the group, but the transistors give 1 there and so must the UDP.
     assert table_rows(text, "sarail__th12_1__Z") == {(0, 0): "0", (0, 1): "1", (1, 0): "1", (1, 1): "1"}
 
@@ -504,3 +507,47 @@ def test_delays_need_a_liberty_with_the_cell(tmp_path, capsys, cell):
     assert main([str(ROOT / "cells" / cell / "topology.toml"), "--liberty", str(CASE_LIBERTY), "--out", str(out)]) == 1
     assert capsys.readouterr().err == f"error: {CASE_LIBERTY}:1: library sarail__tt_025C_1v80 has no cell sarail__{cell}\n"
     assert not out.parent.exists()
+
+
+# INPUTS AT X
+
+def test_widened_rows_cover_only_listed_states_of_one_value():
+    rows = [((0, 0), 0), ((0, 1), None), ((1, 0), None), ((1, 1), 1)]
+    assert widened(rows) == rows
+    assert widened([((0, 0), 0), ((0, 1), 1), ((1, 0), 1), ((1, 1), 1)]) == [((0, 0), 0), (("?", 1), 1), ((1, "?"), 1)]
+    # (1, 1) is left out, as an illegal state is, so neither 1 may widen over it.
+    assert widened([((0, 0), 0), ((0, 1), 1), ((1, 0), 1)]) == [((0, 0), 0), ((0, 1), 1), ((1, 0), 1)]
+
+
+@pytest.mark.parametrize("cell, value", [("th22n_1", "0"), ("th22d_1", "1")])
+def test_reset_row_is_one_entry_over_every_other_input(cell, value):
+    text = udp_text(cell_topology(cell), "Z")
+    assert re.search(rf"^\s+\?\s+\?\s+1\s+:\s+\?\s+:\s+{value}\s*;$", text, re.M), text
+
+
+@pytest.mark.parametrize(
+    "cell, drive, expected",
+    [
+        ("th22n_1", "A = 1'bx; B = 1'bx; RST = 1;", "0"),
+        ("th22d_1", "A = 1'bx; B = 1'bx; RST = 1;", "1"),
+        ("th12_1", "A = 1; B = 1'bx;", "1"),
+        ("th12_1", "A = 0; B = 1'bx;", "x"),
+        ("th22_1", "A = 1; B = 1'bx;", "x"),
+    ],
+)
+def test_x_inputs_that_cannot_matter_give_no_x(tmp_path, cell, drive, expected):
+    topology = cell_topology(cell)
+    pins = [pin for pin in topology.pins("input")]
+    model = tmp_path / f"sarail__{cell}.v"
+    model.write_text(verilog_text(topology, None))
+    bench = tmp_path / "bench.v"
+    connections = ", ".join(f".{pin}({pin})" for pin in pins + ["Z"])
+    bench.write_text(
+        "`timescale 1ps / 1ps\nmodule bench;\n"
+        f"    reg {', '.join(pins)};\n    wire Z;\n    sarail__{cell} dut ({connections});\n"
+        f'    initial begin\n        {drive} #10 $display("out %b", Z);\n        $finish;\n    end\nendmodule\n'
+    )
+    binary = compile_verilog(tmp_path, model, bench)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert [line for line in result.stdout.splitlines() if "$finish" not in line] == [f"out {expected}"]

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from sarail.characterise.config import CharacteriseError, load_config
 from sarail.characterise.liberty import Measured, lef_area, library_text
+from sarail.characterise.schematic import write_schematic_spice
 from sarail.characterise.session import LOADS_PF, SLEWS_NS, Job, run
 from sarail.files import write_text
 from sarail.topology.loader import TopologyError, load
@@ -30,11 +31,18 @@ def extract(config, cell):
     return netlist.resolve()
 
 
-def jobs_for(cells, corners, config, work, options, per_point):
+def jobs_for(cells, corners, config, work, options, per_point, schematic=None):
     jobs = []
     for name in cells:
         topology = load(Path("cells") / name / "topology.toml")
-        netlist = extract(config, topology.cell)
+        if schematic is None:
+            netlist = extract(config, topology.cell)
+        else:
+            try:
+                cdl = Path(schematic.format(name=name, cell=topology.cell))
+            except (KeyError, IndexError, ValueError):
+                raise CharacteriseError(f"--schematic {schematic}: only {{name}} and {{cell}} may stand in the path") from None
+            netlist = write_schematic_spice(cdl, work / topology.cell / f"{topology.cell}.spice").resolve()
         for corner in corners:
             folder = work / topology.cell / corner.name
             if not per_point:
@@ -66,6 +74,11 @@ def main(argv=None):
     parser.add_argument("--work", type=Path, default=Path("build/char"))
     parser.add_argument("--jobs", type=int, default=cores(), help="parallel ngspice processes, at most the cores")
     parser.add_argument("--per-point", action="store_true", help="one ngspice process per grid point, to time against; writes no Liberty")
+    parser.add_argument(
+        "--schematic",
+        help="a trial on the CDL schematic at this path instead of the extracted netlist, with {name} for the cell folder "
+        "and {cell} for the cell's name, e.g. cells/{name}/{cell}.cdl; writes no Liberty",
+    )
     arguments = parser.parse_args(argv)
     try:
         corners, options = load_config(arguments.config)
@@ -74,7 +87,7 @@ def main(argv=None):
         if chosen is None:
             unknown = [name for name in arguments.corners if name not in corners]
             raise CharacteriseError(f"{arguments.config}: no corner {', '.join(unknown)}")
-        jobs = jobs_for(arguments.cells, chosen, arguments.config, arguments.work, options, arguments.per_point)
+        jobs = jobs_for(arguments.cells, chosen, arguments.config, arguments.work, options, arguments.per_point, arguments.schematic)
         workers = max(1, min(arguments.jobs, cores(), len(jobs)))
         start = time.monotonic()
         with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -84,10 +97,13 @@ def main(argv=None):
         for job, _, seconds in finished:
             by_corner.setdefault(job.corner.name, 0.0)
             by_corner[job.corner.name] += seconds
+        for job, _, seconds in finished:
+            print(f"{job.cell} at {job.corner.name}: {seconds / 60:.2f} ngspice minutes")
         for name, seconds in by_corner.items():
             print(f"{name}: {seconds / 60:.2f} ngspice minutes")
         print(f"all: {wall / 60:.2f} min on {workers} workers, {len(jobs)} ngspice processes")
-        if arguments.per_point:
+        # Signoff judges the Liberty against the extracted netlist, so a schematic trial writes none.
+        if arguments.per_point or arguments.schematic:
             return 0
         arguments.out.mkdir(parents=True, exist_ok=True)
         for corner in chosen:

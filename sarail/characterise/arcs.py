@@ -2,19 +2,33 @@ import itertools
 from dataclasses import dataclass
 
 from sarail.characterise.config import CharacteriseError
-from sarail.topology.model import input_pins, is_legal, reachable
+from sarail.topology.model import input_pins, is_legal, next_state, reachable
+
+POSITIVE = "positive_unate"
+NEGATIVE = "negative_unate"
+OTHER_EDGE = {"rise": "fall", "fall": "rise"}
 
 
 @dataclass(frozen=True)
 class Arc:
+    """One pin to one output. The side states are named by the pin's edge: rise_side holds while the pin rises."""
     output: str
     pin: str
     rise_side: tuple
     fall_side: tuple
+    sense: str = POSITIVE
 
     @property
     def name(self):
         return f"{self.pin}_{self.output}_{side_name(self.rise_side)}_{side_name(self.fall_side)}"
+
+    def pin_edge(self, edge):
+        """The pin's edge that gives this edge of the output."""
+        return edge if self.sense == POSITIVE else OTHER_EDGE[edge]
+
+    def side(self, edge):
+        """The side state under which the output makes this edge."""
+        return self.rise_side if self.pin_edge(edge) == "rise" else self.fall_side
 
 
 @dataclass(frozen=True)
@@ -79,6 +93,51 @@ def fall_sides(topology, output, pin):
     return found
 
 
+def holds(topology, output):
+    """Whether some legal input state, with any reset released, leaves the output holding its value."""
+    expression = topology.outputs[output]
+    pins = input_pins(topology)
+    for bits in itertools.product((0, 1), repeat=len(pins)):
+        inputs = dict(zip(pins, bits))
+        if expression.reset is not None and inputs[expression.reset.pin]:
+            continue
+        if is_legal(topology, inputs) and not expression.set.evaluate(inputs) and not expression.release.evaluate(inputs):
+            return True
+    return False
+
+
+# RESET SIDE STATES
+
+def reset_sides(topology, output, pin):
+    """Legal states of the other pins in which raising the reset moves the output and lowering it moves it back."""
+    value = topology.outputs[output].reset.value
+    others = [name for name in input_pins(topology) if name != pin]
+    resets = _reset_pins(topology) - {pin}
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if any(side[name] for name in resets if name in side):
+            continue
+        if not is_legal(topology, _with(side, pin, 0)):
+            continue
+        released = next_state(topology, _with(side, pin, 0), {output: value})[output]
+        if released == 1 - value:
+            found.append(tuple(side.items()))
+    return found
+
+
+def _reset_arcs(topology, output):
+    reset = topology.outputs[output].reset
+    if reset is None:
+        return []
+    sides = reset_sides(topology, output, reset.pin)
+    if not sides:
+        raise CharacteriseError(f"{topology.cell}: reset {reset.pin} can move {output} one way only")
+    # Reset to 0 makes the pin's rise the output's fall.
+    sense = NEGATIVE if reset.value == 0 else POSITIVE
+    return [Arc(output, reset.pin, side, side, sense) for side in sides]
+
+
 def _holds_through(topology, output, pin, start, end):
     release = topology.outputs[output].release
     moving = [name for name, value in start if dict(end)[name] != value]
@@ -93,7 +152,11 @@ def _holds_through(topology, output, pin, start, end):
 def arcs(topology):
     found = []
     for output in topology.outputs:
+        reset_arcs = _reset_arcs(topology, output)
         for pin in input_pins(topology):
+            if reset_arcs and pin == reset_arcs[0].pin:
+                found += reset_arcs
+                continue
             if pin in _reset_pins(topology):
                 continue
             rises = rise_sides(topology, output, pin)

@@ -3,12 +3,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from sarail.characterise.arcs import arcs, condition, state_condition, states
+from sarail.characterise.arcs import arcs, condition, holds, state_condition, states
 from sarail.characterise.config import CharacteriseError
 from sarail.characterise.session import LOADS_PF, NOTED_LOAD, NOTED_SLEW, SLEW_HIGH, SLEW_LOW, SLEWS_NS
 from sarail.topology.model import input_pins, next_state
 
 LIBRARY_PREFIX = "sarail"
+EDGES = ("rise", "fall")
 DEFAULT_MAX_TRANSITION_NS = 1.5
 
 
@@ -30,13 +31,13 @@ def leakage_nw(measured, index):
 
 
 def arc_energy_pj(measured, arc, arc_index, slew_index, load_index, edge):
-    """Internal energy of one edge: supply energy less leakage over the window and the load's C VDD^2."""
+    """Internal energy of one output edge: supply energy less leakage over the window and, on a rise, the load's C VDD^2."""
     vdd = measured.corner.vdd
     values = measured.points[(arc_index, slew_index, load_index)]
     charge = -(values[f"supply_{edge}"] + values[f"bulk_{edge}"])
     energy = charge * vdd
-    side = dict(arc.rise_side if edge == "rise" else arc.fall_side)
-    inputs = {**side, arc.pin: 1 if edge == "rise" else 0}
+    # The edge is the output's, so a negative arc ends with its pin at the other level.
+    inputs = {**dict(arc.side(edge)), arc.pin: 1 if arc.pin_edge(edge) == "rise" else 0}
     outputs = {arc.output: 1 if edge == "rise" else 0}
     cell_states = states(measured.topology)
     matching = [
@@ -92,6 +93,14 @@ def _grid(function):
     return [[function(slew_index, load_index) for load_index in range(len(LOADS_PF))] for slew_index in range(len(SLEWS_NS))]
 
 
+def _unique(sides):
+    found = []
+    for side in sides:
+        if side not in found:
+            found.append(side)
+    return found
+
+
 def _when(sides):
     terms = [condition(side) for side in sides]
     if len(terms) == 1:
@@ -100,8 +109,11 @@ def _when(sides):
 
 
 def statetable_lines(topology, indent):
+    """The statetable of the outputs that hold, and the internal node of each."""
     pins = input_pins(topology)
-    outputs = list(topology.outputs)
+    outputs = [name for name in topology.outputs if holds(topology, name)]
+    if not outputs:
+        return [], {}
     nodes = [f"IQ_{name}" if len(outputs) > 1 else "IQ" for name in outputs]
     pad = " " * indent
     rows = []
@@ -116,6 +128,17 @@ def statetable_lines(topology, indent):
     lines.append(f'{pad}    table : "' + (", \\\n" + pad + "        ").join(rows) + '";')
     lines.append(f"{pad}}}")
     return lines, dict(zip(outputs, nodes))
+
+
+def output_function(topology, output, nodes):
+    """The output's internal node if it holds, else its set expression."""
+    if output in nodes:
+        return nodes[output]
+    expression = topology.outputs[output]
+    # Without a hold the set expression is the whole function, unless a reset overrides it.
+    if expression.reset is not None:
+        raise CharacteriseError(f"{topology.cell}: output {output} holds no state but has reset {expression.reset.pin}")
+    return f"({expression.set.text})"
 
 
 def cell_lines(measured):
@@ -180,7 +203,7 @@ def cell_lines(measured):
         lines += [
             f'        pin ("{output}") {{',
             '            direction : "output";',
-            f'            function : "{nodes[output]}";',
+            f'            function : "{output_function(topology, output, nodes)}";',
             f"            max_capacitance : {_number(LOADS_PF[-1])};",
             f'            related_power_pin : "{power}";',
             f'            related_ground_pin : "{ground}";',
@@ -189,34 +212,37 @@ def cell_lines(measured):
             group = [(index, arc) for index, arc in enumerate(cell_arcs) if arc.output == output and arc.pin == pin]
             if not group:
                 continue
-            for edge in ("rise", "fall"):
-                sides = []
-                for _, arc in group:
-                    side = arc.rise_side if edge == "rise" else arc.fall_side
-                    if side not in sides:
-                        sides.append(side)
-                when = _when(sides)
-                chosen = slowest(measured, group, edge)
-                delay = _grid(lambda i, j: measured.points[(chosen[(i, j)][0], i, j)][f"delay_{edge}"] * 1e9)
-                transition = _grid(lambda i, j: measured.points[(chosen[(i, j)][0], i, j)][f"transition_{edge}"] * 1e9)
-                energy = _grid(lambda i, j: arc_energy_pj(measured, chosen[(i, j)][1], chosen[(i, j)][0], i, j, edge))
+            whens = {edge: _when(_unique(arc.side(edge) for _, arc in group)) for edge in EDGES}
+            # One timing group carries both edges where they share a side state, as a reset arc does.
+            edge_sets = [EDGES] if whens["rise"] == whens["fall"] else [(edge,) for edge in EDGES]
+            for edges in edge_sets:
+                when = whens[edges[0]]
+                # A reset arc is combinational too. OpenSTA leaves clear and preset arcs out of timing unless
+                # sta_preset_clear_arcs_enabled is set and keeps only their asserting edge, and RST falling moves Z as well.
                 lines += [
                     "            timing () {",
                     f'                related_pin : "{pin}";',
-                    '                timing_sense : "positive_unate";',
+                    f'                timing_sense : "{group[0][1].sense}";',
                     '                timing_type : "combinational";',
                     f'                when : "{when}";',
                     f'                sdf_cond : "{when}";',
                 ]
-                lines += _table(f"cell_{edge}", "delay_5x5", delay, 16)
-                lines += _table(f"{edge}_transition", "delay_5x5", transition, 16)
+                for edge in edges:
+                    chosen = slowest(measured, group, edge)
+                    delay = _grid(lambda i, j: measured.points[(chosen[(i, j)][0], i, j)][f"delay_{edge}"] * 1e9)
+                    transition = _grid(lambda i, j: measured.points[(chosen[(i, j)][0], i, j)][f"transition_{edge}"] * 1e9)
+                    lines += _table(f"cell_{edge}", "delay_5x5", delay, 16)
+                    lines += _table(f"{edge}_transition", "delay_5x5", transition, 16)
                 lines.append("            }")
                 lines += [
                     "            internal_power () {",
                     f'                related_pin : "{pin}";',
                     f'                when : "{when}";',
                 ]
-                lines += _table(f"{edge}_power", "energy_5x5", energy, 16)
+                for edge in edges:
+                    chosen = slowest(measured, group, edge)
+                    energy = _grid(lambda i, j: arc_energy_pj(measured, chosen[(i, j)][1], chosen[(i, j)][0], i, j, edge))
+                    lines += _table(f"{edge}_power", "energy_5x5", energy, 16)
                 lines.append("            }")
         lines.append("        }")
     lines.append("    }")

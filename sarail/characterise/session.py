@@ -9,6 +9,7 @@ from sarail.characterise.arcs import arcs, states
 from sarail.characterise.config import CharacteriseError
 from sarail.topology.cdl import port_order
 from sarail.topology.model import input_pins
+from sarail.topology.network import _components
 
 # GRID
 # Five of the kit's seven index points of sky130_fd_sc_hd X1 cells, first, third, fifth, sixth and seventh.
@@ -21,7 +22,11 @@ NOTED_SLEW, NOTED_LOAD = 1, 1
 LEAD_NS = 0.2
 SETTLE_NS = 1.0
 SETTLE_RAMPS = 2.0
-SETTLE_NS_PER_PF = 60.0
+# th22n_1 rises through two pfets in series and needs about 90 ns per pF on its schematic at ss, so 200 leaves
+# room for the junction and wiring capacitance of the extracted netlist.
+SETTLE_NS_PER_PF = 200.0
+# At 0.2 % of VDD the charge left on the largest load is under about 1 fJ, small against the internal energies.
+SETTLE_BOUND = 0.002
 STEP_PER_EDGE = 0.1
 EDGE_NS_PER_PF = 5.0
 STEP_LIMIT_PS = 10.0
@@ -32,9 +37,11 @@ MODELS = "libs.tech/combined/sky130.lib.spice"
 RESULT_NAMES = (
     "delay_rise", "transition_rise", "delay_fall", "transition_fall",
     "supply_rise", "bulk_rise", "supply_fall", "bulk_fall",
-    "pin_rise", "pin_fall", "window_rise", "window_fall",
+    "pin_rise", "pin_fall", "window_rise", "window_fall", "settle_rise", "settle_fall",
 )
 LEAKAGE_NAMES = ("supply", "bulk")
+# The pin rises at t2 and falls at t4, and each edge has its phase to settle.
+PIN_WINDOWS = {"rise": ("t2", "t3"), "fall": ("t4", "t5")}
 
 
 def ramp_ns(slew_ns):
@@ -137,10 +144,14 @@ def deck_text(job):
     for output in outputs:
         lines.append(f"c_{output.lower()} {output.lower()} 0 1f")
     lines.append(f"xdut {' '.join(port.lower() for port in ports)} {job.cell}")
-    for output, entry in topology.outputs.items():
+    # Every inner net gets a nodeset too. With only Z and X_Z set, th22n_1's operating point at ff -40 C
+    # fell into the latch's metastable point (Z at 0.77 V, 31 uA) through its weak series pull-up.
+    for output in outputs:
         lines.append(f".param guess_{output.lower()}=0")
-        storage = entry.storage.lower()
-        lines.append(f".nodeset v({output.lower()})={{guess_{output.lower()}}} v(xdut.{storage})={{{vdd:g}-guess_{output.lower()}}}")
+        lines.append(f".nodeset v({output.lower()})={{guess_{output.lower()}}}")
+    for net in inner_nets(topology):
+        lines.append(f".param guess_{net.lower()}=0")
+        lines.append(f".nodeset v(xdut.{net.lower()})={{guess_{net.lower()}}}")
     lines += [".control", "set num_threads=1", "set noaskquit", "echo > results.txt"]
     lines.append(_vector("slews", [slew * 1e-9 for slew in job.slews]))
     lines.append(_vector("loads", [load * 1e-12 for load in job.loads]))
@@ -176,20 +187,28 @@ def deck_text(job):
         events = _arc_events(topology, arc)
         for name in pins:
             lines += _pwl(name, events[name], vdd)
+        # Run one step past t5, since ngspice may stop a hair short of its stop time and a measure at t5 then fails.
+        lines += ["let stop = t5 + step", "tran $&step $&stop 0 $&step"]
+        # Delay, slew, supply, settle and window are named by the output's edge, the pin charge by the pin's own.
+        for edge in ("rise", "fall"):
+            start, end = PIN_WINDOWS[arc.pin_edge(edge)]
+            first, last = (low, high) if edge == "rise" else (high, low)
+            lines += [
+                f"meas tran delay_{edge} trig v({pin}) val={half:g} td=$&{start} {arc.pin_edge(edge)}=1 "
+                f"targ v({out}) val={half:g} td=$&{start} {edge}=1",
+                f"meas tran transition_{edge} trig v({out}) val={first:g} td=$&{start} {edge}=1 "
+                f"targ v({out}) val={last:g} td=$&{start} {edge}=1",
+                f"meas tran supply_{edge} integ i(v_vpwr) from=$&{start} to=$&{end}",
+                f"meas tran bulk_{edge} integ i(v_vpb) from=$&{start} to=$&{end}",
+                f"meas tran settle_{edge} find v({out}) at=$&{end}",
+            ]
+        for edge in ("rise", "fall"):
+            start, end = PIN_WINDOWS[edge]
+            lines.append(f"meas tran pin_{edge} integ i({_source(arc.pin)}) from=$&{start} to=$&{end}")
+        for edge in ("rise", "fall"):
+            start, end = PIN_WINDOWS[arc.pin_edge(edge)]
+            lines.append(f"let window_{edge} = {end} - {start}")
         lines += [
-            "tran $&step $&t5 0 $&step",
-            f"meas tran delay_rise trig v({pin}) val={half:g} td=$&t2 rise=1 targ v({out}) val={half:g} td=$&t2 rise=1",
-            f"meas tran transition_rise trig v({out}) val={low:g} td=$&t2 rise=1 targ v({out}) val={high:g} td=$&t2 rise=1",
-            f"meas tran delay_fall trig v({pin}) val={half:g} td=$&t4 fall=1 targ v({out}) val={half:g} td=$&t4 fall=1",
-            f"meas tran transition_fall trig v({out}) val={high:g} td=$&t4 fall=1 targ v({out}) val={low:g} td=$&t4 fall=1",
-            "meas tran supply_rise integ i(v_vpwr) from=$&t2 to=$&t3",
-            "meas tran bulk_rise integ i(v_vpb) from=$&t2 to=$&t3",
-            "meas tran supply_fall integ i(v_vpwr) from=$&t4 to=$&t5",
-            "meas tran bulk_fall integ i(v_vpb) from=$&t4 to=$&t5",
-            f"meas tran pin_rise integ i({_source(arc.pin)}) from=$&t2 to=$&t3",
-            f"meas tran pin_fall integ i({_source(arc.pin)}) from=$&t4 to=$&t5",
-            "let window_rise = t3 - t2",
-            "let window_fall = t5 - t4",
             f'echo "arc {number} $&i $&j '
             + " ".join(f"{name} $&{name}" for name in RESULT_NAMES)
             + '" >> results.txt',
@@ -207,8 +226,8 @@ def deck_text(job):
     if job.leakage:
         for number, state in enumerate(states(topology)):
             lines.append(f"* state {state.name}")
-            for output, value in state.outputs:
-                lines.append(f"alterparam guess_{output.lower()}={vdd * value:g}")
+            for net, value in state_levels(topology, state).items():
+                lines.append(f"alterparam guess_{net.lower()}={vdd * value:g}")
             lines.append("reset")
             for name, value in state.inputs:
                 lines.append(f"alter @{_source(name)}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]")
@@ -225,6 +244,40 @@ def deck_text(job):
             ]
     lines += ["echo done >> results.txt", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# HELD LEVELS
+
+def inner_nets(topology):
+    ports = set(topology.ports)
+    nets = []
+    for device in topology.devices:
+        for net in (device.drain, device.gate, device.source):
+            if net not in ports and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def state_levels(topology, state):
+    """The switch-level value of each output and inner net in a static state, 0 where a net floats.
+
+    The outputs are held at the state's values. Each storage node then takes the value that its networks
+    drive, which under a reset at the output stage need not be the output's inverse.
+    """
+    power, ground = topology.port("power"), topology.port("ground")
+    values = {**dict(state.inputs), **dict(state.outputs), power: 1, ground: 0}
+    for output, value in state.outputs:
+        values[topology.outputs[output].storage] = 1 - value
+    levels = {}
+    for _ in range(2):
+        component = _components(topology.devices, values)
+        for net in inner_nets(topology):
+            high = component(net) == component(power)
+            low = component(net) == component(ground)
+            levels[net] = 1 if high and not low else 0
+        for entry in topology.outputs.values():
+            values[entry.storage] = levels[entry.storage]
+    return {**dict(state.outputs), **levels}
 
 
 # RESULTS
@@ -256,6 +309,17 @@ def _fields(tokens, names, where):
     if missing:
         raise CharacteriseError(f"{where}: no {', '.join(missing)} (a failed measure)")
     return values
+
+
+def _check_settled(values, arc, vdd, where):
+    """Refuse an output that is not at its rail when its window ends, since the energy would miss its tail."""
+    for edge, rail in (("rise", vdd), ("fall", 0.0)):
+        level = values[f"settle_{edge}"]
+        if abs(level - rail) > SETTLE_BOUND * vdd:
+            raise CharacteriseError(
+                f"{where}: {arc.output} is {level:g} V at the end of its {edge} window, "
+                f"{abs(level - rail) / vdd * 100:.2f} % of VDD from {rail:g} V, so it has not settled"
+            )
 
 
 def read_results(path, job):
@@ -294,7 +358,9 @@ def read_results(path, job):
                 f"{job.where}, arc {arc.name}, slew {job.slews[slew_index]} ns, "
                 f"load {job.loads[load_index]} pF ({path}:{number})"
             )
-            points[(arc_index, slew_index, load_index)] = _fields(tokens[4:], RESULT_NAMES, where)
+            values = _fields(tokens[4:], RESULT_NAMES, where)
+            _check_settled(values, arc, job.corner.vdd, where)
+            points[(arc_index, slew_index, load_index)] = values
         elif tokens[0] == "state":
             try:
                 state_index = int(tokens[1])

@@ -5,6 +5,7 @@ import json
 import sys
 from pathlib import Path
 
+from sarail.characterise.arcs import arcs, holds
 from sarail.files import write_text
 from sarail.topology.loader import TopologyError, load
 from sarail.topology.model import input_pins, next_state
@@ -18,6 +19,7 @@ SPEC_ROWS = (
     ("invariant_errors", "invariant errors", "", "input completeness and hysteresis over the stimulus set"),
     ("partial_null_errors", "partial-NULL errors", "", "each held state 10 ns with 1 uA against it"),
 )
+HOLD_ROWS = ("hold_margin", "partial_null_errors")
 
 
 class DatasheetError(Exception):
@@ -79,17 +81,73 @@ def _table(header, rows):
     return lines
 
 
+def _arc_rows(topology, libraries):
+    """Delay and energy rows of every pin and output edge that the topology has an arc for."""
+    cell_name = topology.cell
+    wanted = []
+    for arc in arcs(topology):
+        for edge in ("rise", "fall"):
+            if (arc.output, arc.pin, edge) not in wanted:
+                wanted.append((arc.output, arc.pin, edge))
+    delay_rows = []
+    energy_rows = []
+    for output, pin, edge in wanted:
+        delay_cells = []
+        energy_cells = []
+        when = None
+        for corner in CORNERS:
+            library = libraries[corner]
+            cell = library.cell(cell_name)
+            timings = [timing for timing in cell.pin(output).timing_from(pin) if f"cell_{edge}" in timing.tables]
+            powers = [power for power in cell.pin(output).internal_power
+                      if power.related_pin == pin and f"{edge}_power" in power.tables]
+            if not timings or not powers:
+                kind = f"cell_{edge}" if not timings else f"{edge}_power"
+                raise DatasheetError(f"{library.path}: {cell_name} has no {kind} from {pin} to {output}")
+            when = timings[0].when
+            delay_cells.append(f"{max(timing.table(f'cell_{edge}').at(*POINT) for timing in timings) * 1000:.1f}")
+            energy_cells.append(f"{max(power.tables[f'{edge}_power'].at(*POINT) for power in powers) * 1000:.1f}")
+        arc = f"{pin} to {output} {edge}, when {when}"
+        delay_rows.append([arc] + delay_cells)
+        energy_rows.append([arc] + energy_cells)
+    return delay_rows, energy_rows
+
+
+def _spec_rows(cell_name, values, holding):
+    short = cell_name.removeprefix("sarail__")
+    rows = []
+    for row, label, unit, about in SPEC_ROWS:
+        key = f"{row}_{short}"
+        if not any((key, corner) in values for corner in CORNERS):
+            continue
+        if row in HOLD_ROWS and not holding:
+            raise DatasheetError(f"{key} is given, but {cell_name} holds no state")
+        cells = []
+        for corner in CORNERS:
+            if (key, corner) not in values:
+                raise DatasheetError(f"spec row {key} has no figure at {corner}")
+            value = values[(key, corner)]
+            cells.append(f"{value:.1f}" if unit else f"{value:g}")
+        rows.append([f"{label}{f' ({unit})' if unit else ''}", *cells])
+    if not rows:
+        raise DatasheetError(f"no spec figure of {cell_name} in the values")
+    return rows
+
+
 def page(topology, libraries, values, description):
     cell_name = topology.cell
     typical = libraries[CORNERS[0]].cell(cell_name)
     pins, function_rows = _function_rows(topology)
     outputs = list(topology.outputs)
+    holding = any(holds(topology, output) for output in outputs)
     first_timing = typical.pin(outputs[0]).timing[0].table("cell_rise")
     slew_ps = first_timing.index_1[POINT[0]] * 1000
     load_ff = first_timing.index_2[POINT[1]] * 1000
     lines = [f"# {cell_name}", "", description, ""]
 
-    lines += ["## Function", "", "A held output keeps the value it had before the inputs moved.", ""]
+    lines += ["## Function", ""]
+    if holding:
+        lines += ["A held output keeps the value it had before the inputs moved.", ""]
     lines += _table(pins + outputs, function_rows)
 
     lines += ["", "## Pins", "", f"Capacitance is read from lib/sarail__{CORNERS[0]}.lib.", ""]
@@ -114,29 +172,7 @@ def page(topology, libraries, values, description):
         "The delay is the slowest side state's, and the energy is internal, less leakage and the load's C VDD^2.",
         "",
     ]
-    delay_rows = []
-    energy_rows = []
-    for output in outputs:
-        for pin in pins:
-            for edge in ("rise", "fall"):
-                delay_cells = []
-                energy_cells = []
-                when = None
-                for corner in CORNERS:
-                    cell = libraries[corner].cell(cell_name)
-                    timings = [timing for timing in cell.pin(output).timing_from(pin) if f"cell_{edge}" in timing.tables]
-                    if not timings:
-                        break
-                    when = timings[0].when
-                    delay_cells.append(f"{max(timing.table(f'cell_{edge}').at(*POINT) for timing in timings) * 1000:.1f}")
-                    powers = [power for power in cell.pin(output).internal_power
-                              if power.related_pin == pin and f"{edge}_power" in power.tables]
-                    energy_cells.append(f"{max(power.tables[f'{edge}_power'].at(*POINT) for power in powers) * 1000:.1f}")
-                if not delay_cells:
-                    continue
-                arc = f"{pin} to {output} {edge}, when {when}"
-                delay_rows.append([arc] + delay_cells)
-                energy_rows.append([arc] + energy_cells)
+    delay_rows, energy_rows = _arc_rows(topology, libraries)
     lines += _table(["arc", *(f"{corner} (ps)" for corner in CORNERS)], delay_rows)
     lines += [""]
     lines += _table(["arc", *(f"{corner} (fJ)" for corner in CORNERS)], energy_rows)
@@ -146,27 +182,12 @@ def page(topology, libraries, values, description):
         f"{corner} {value}" for corner, value in zip(CORNERS, leakage)) + ".", ""]
 
     lines += [
-        "## Hold margin and invariants",
+        "## Hold margin and invariants" if holding else "## Invariants",
         "",
         "These are spec figures of the last whole `signoff run signoff/sarail.toml`, kept in doc/datasheets/spec_values.csv.",
         "",
     ]
-    short = cell_name.removeprefix("sarail__")
-    rows = []
-    for row, label, unit, about in SPEC_ROWS:
-        key = f"{row}_{short}"
-        if not any((key, corner) in values for corner in CORNERS):
-            continue
-        cells = []
-        for corner in CORNERS:
-            if (key, corner) not in values:
-                raise DatasheetError(f"spec row {key} has no figure at {corner}")
-            value = values[(key, corner)]
-            cells.append(f"{value:.1f}" if unit else f"{value:g}")
-        rows.append([f"{label}{f' ({unit})' if unit else ''}", *cells])
-    if not rows:
-        raise DatasheetError(f"no spec figure of {cell_name} in the values")
-    lines += _table(["figure", *CORNERS], rows)
+    lines += _table(["figure", *CORNERS], _spec_rows(cell_name, values, holding))
     return "\n".join(lines) + "\n"
 
 
@@ -215,6 +236,30 @@ DESCRIPTIONS = {
     "sarail__th22_1": (
         "A two-input C-element (TH22) with a static hold network, twelve transistors on 8 sites. "
         "Z rises once A and B are both high and falls once both are low. "
+        "X_Z, the storage node, is the input of the output inverter."
+    ),
+    "sarail__th22_2": (
+        "A two-input C-element (TH22) with the hold network of sarail__th22_1 and four fingers a side in the output inverter, "
+        "for twice the drive. Z rises once A and B are both high and falls once both are low. "
+        "X_Z, the storage node, is the input of the output inverter."
+    ),
+    "sarail__th22n_1": (
+        "A two-input C-element (TH22) with an active-high reset to 0. The output stage is a NOR of X_Z and RST, "
+        "so RST high forces Z low whatever A and B are. Once RST falls, Z rises at once if A and B are both high, "
+        "and otherwise holds low until they are."
+    ),
+    "sarail__th22d_1": (
+        "A two-input C-element (TH22) with an active-high reset to 1. RST high pulls the storage node X_Z low "
+        "and cuts its pull-up, so Z goes high whatever A and B are. Once RST falls, Z falls at once if A and B are both low, "
+        "and otherwise holds high until they are."
+    ),
+    "sarail__th12_1": (
+        "A TH12, the OR of a dual-rail pair: a NOR of A and B into the output inverter, with no hold network. "
+        "Z is high while either input is high."
+    ),
+    "sarail__th44_1": (
+        "A four-input C-element (TH44) with a static hold network. "
+        "Z rises once A, B, C and D are all high and falls once all four are low. "
         "X_Z, the storage node, is the input of the output inverter."
     ),
 }

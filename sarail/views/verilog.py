@@ -74,6 +74,26 @@ def _function_rows(topology, name, pins):
     return rows
 
 
+def widened(rows):
+    """Each row with every input it does not depend on written as ?, so that x there gives no x out.
+
+    An input is widened only where every row the wider entry covers is listed with the same value, so
+    an input state the table leaves out (an illegal one) keeps its x.
+    """
+    table = dict(rows)
+    found = []
+    for key, value in rows:
+        entry = list(key)
+        for index in range(len(entry)):
+            trial = entry[:index] + ["?"] + entry[index + 1:]
+            covered = itertools.product(*[(0, 1) if item == "?" else (item,) for item in trial])
+            if all(cover in table and table[cover] == value for cover in covered):
+                entry = trial
+        if (tuple(entry), value) not in found:
+            found.append((tuple(entry), value))
+    return found
+
+
 def holds_state(rows):
     return any(value is None for _, value in rows)
 
@@ -104,7 +124,7 @@ def udp_text(topology, name):
     else:
         heading = f"    //  {columns(pins)} : {name}"
     lines += ["", "    table", heading]
-    for key, value in rows:
+    for key, value in widened(rows):
         mark = "-" if value is None else str(value)
         if sequential:
             lines.append(f"        {columns(key)} : {'?'.ljust(state_width)} : {mark.ljust(next_width)};")
