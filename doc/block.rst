@@ -118,7 +118,7 @@ A stall, where neither side can act, or a time-out ends the bench and fails the 
 Runs
 ----
 
-Each run is ``make block`` with ``NUM_CORES=1`` on the shared two-core machine, then ``signoff run signoff/sarail.toml --only routed``. The trial ran before the register rank cells were drawn, on a netlist outside the repository with a TH22_1 in every rank position and kit OR2 and AND4 gates for completion. Area and utilisation come from the LEF sizes, so the trial Liberty of the new cells, which gives area 0, does not change them.
+Each run is ``make block`` with ``NUM_CORES=1`` on the shared two-core machine, then ``signoff run signoff/sarail.toml --only routed``. The trial ran before the register rank cells were drawn, on a netlist outside the repository with a TH22_1 in every rank position and kit OR2 and AND4 gates for completion. The block run first used a trial Liberty of the new cells taken on their schematics, with area 0, and the last run the Liberty of this landing. Area and utilisation come from the LEF sizes, so the Liberty does not change them.
 
 .. list-table::
    :header-rows: 1
@@ -145,10 +145,17 @@ Each run is ``make block`` with ``NUM_CORES=1`` on the shared two-core machine, 
      - 0
      - 1.4
      - six cells as drawn, LVS 340 devices, Magic and KLayout DRC clean
+   * - block, with the Liberty of this landing
+     - 45 (15)
+     - 319
+     - 22.8 %
+     - 0
+     - 1.1
+     - in the whole ``signoff run`` of Characterisation, with the same figures
 
 The flow added no buffer, and the routed netlist has the generator's 30 instances with their names and nets. The floorplan step warns of 9 combinational loops although every TH22 cell has a statetable, because its arcs to Z are combinational. With no clock this changes nothing.
 
-Open
-----
+Reset and x
+-----------
 
-The Icarus test fails on the routed and on the generated netlist. The UDP tables list only 0 and 1 on every input, so a TH22N_1 or TH22D_1 with RST high and its request at x gives x. The loop from R1 through R2's completion back to R1's request starts at x and stays x through reset, and the bench stalls after step 2. We added the row ``? ? 1 : ? : 0`` to a copy of the TH22N_1 model and ``? ? 1 : ? : 1`` to a copy of the TH22D_1 model. With those copies the bench passes all 101 steps and 17 captures of the routed netlist, and the tied-high copy fails at its first ``ki_low`` step and stalls. The rows belong in the UDP writer, for every output with a reset.
+Before this landing's UDP change the bench stalled after step 2 on the routed and on the generated netlist. The UDP tables listed only 0 and 1 on every input, so a TH22N_1 or TH22D_1 with RST high and its request at x gave x, and the loop from R1 through R2's completion back to R1's request stayed x through reset. The UDP writer now puts ``?`` on every input that a row does not depend on (Characterisation, section Verilog), so RST high gives the reset value whatever the request holds. With the committed models the bench passes all 101 steps and 17 captures of the routed netlist, and the copy with R2's request tied high fails at its first ``ki_low`` step and stalls.

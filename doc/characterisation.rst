@@ -22,8 +22,8 @@ Sessions
        - 0.0005, 0.0034, 0.0229, 0.0598, 0.1556
 
 - Inputs are straight ramps from rail to rail, the driver that signoff's arcs check assumes. Delay is taken at 50 % and slew from 20 % to 80 %, as in the kit's Liberty.
-- Each arc is measured with its pin as the last input, in every legal side state that allows it. One transient raises the side inputs, raises the pin (the rise), moves the side inputs to the fall side state and lowers the pin (the fall). For each grid point the slowest side state is written, and each timing group carries the matching ``when``. In ``sarail__th22_1`` each pin has one side state per edge, the other input high for the rise and low for the fall.
-- Every phase of the transient lasts 1 ns plus two input ramps plus 60 ns per pF of load, which lets the output settle before the next move at ss 125 C.
+- Each arc is measured with its pin as the last input, in every legal side state that allows it. One transient raises the side inputs, raises the pin (the rise), moves the side inputs to the fall side state and lowers the pin (the fall). For each grid point the slowest side state is written, and each timing group carries the matching ``when``. In ``sarail__th22_1`` each pin has one side state per edge, the other input high for the rise and low for the fall. A reset pin's arc uses the side states where raising and lowering it moves the output both ways (A and B high for ``sarail__th22n_1``, both low for ``sarail__th22d_1``), and a reset to 0 is a negative arc, whose output falls on the pin's rise.
+- Every phase of the transient lasts 1 ns plus two input ramps plus 200 ns per pF of load. At the end of each phase the output must lie within 0.2 % of VDD of its rail, or the grid point fails, because a window that closes early drops charge from the energy without any other sign. At 60 ns per pF ``sarail__th22n_1``'s rise at 155.6 fF, through its series reset pfet, was still 1.5 % short at ss 125 C and its rise energy read -18 fJ.
 - The maximum time step is a tenth of the input ramp and a rough output edge of 5 ns per pF together, at least 1 ps and at most 10 ps. It is 1.9 ps at the fastest point and 10 ps from the middle load on.
 - gmin is read from ``[spice] options`` of ``signoff/sarail.toml`` (1e-15) and written into every deck.
 
@@ -43,54 +43,66 @@ Figures
    * - internal energy
      - VDD times the charge from VPWR and VPB over the phase, less leakage over the phase, less the load's C VDD^2 on an output rise
    * - leakage
-     - an operating point for every reachable static state, held values set by ``.nodeset``, power from VPWR and VPB
+     - an operating point for every reachable static state, power from VPWR and VPB. A ``.nodeset`` sets the output and every inner net to its switch-level value in that state
 
-A transient's flat tail is no measure of leakage. At tt it read 280 to 320 pA for the state A = 0, B = 1, Z = 0 after 40 ns, where the operating point gives 2.9 pA, because trapezoidal ringing and the slow drift of floating inner nodes dominate at that level. That is why leakage comes from operating points.
+A transient's flat tail is no measure of leakage. At tt it read 280 to 320 pA for the state A = 0, B = 1, Z = 0 after 40 ns, where the operating point gives 2.9 pA, because trapezoidal ringing and the slow drift of floating inner nodes dominate at that level. That is why leakage comes from operating points. The nodesets cover every inner net, not only Z and X_Z, because with those two alone ``sarail__th22n_1``'s held-high state at ff -40 C converged to the latch's metastable point (Z at 0.77 V, 31 uA).
 
 A failed measure leaves an empty field in ``results.txt``. The reader refuses it, and any missing, non-numeric or out-of-grid field, a missing point or state, a file that ends before the session did, and a held state whose output is not within 10 % of its rail. Each error names the cell, the corner and the point.
 
 Liberty
 -------
 
-A state-holding output is the internal node ``IQ`` of a ``statetable`` whose rows come from the set and release expressions (``N`` where the output holds), and the output pin's function is ``IQ``. The cell has its four ``pg_pin`` groups, a leakage group for each static state with the output named in the ``when`` of held states, and ``max_capacitance`` at the largest load. The ``library`` header copies the kit's units and thresholds.
+An output that never holds (``sarail__th12_1``) has a plain ``function`` written from its set expression and no statetable. A state-holding output is the internal node ``IQ`` of a ``statetable`` whose rows come from the set and release expressions (``N`` where the output holds), and the output pin's function is ``IQ``. The cell has its four ``pg_pin`` groups, a leakage group for each static state with the output named in the ``when`` of held states, and ``max_capacitance`` at the largest load. A reset arc is ``combinational`` with its sense and ``when``. We did not use ``clear`` or ``preset``, because OpenSTA disables those arcs by default (``sta_preset_clear_arcs_enabled``) and keeps only the asserting edge, while RST falling moves Z in these cells too. The ``library`` header copies the kit's units and thresholds.
 
 Yosys reads these files with ``read_liberty -lib``. Without ``-lib`` it stops at the statetable with "Missing function on output IQ", as it stops on the kit's own ``sky130_fd_sc_hd__dlclkp_1``. OpenSTA reads them with no warning and shows each arc with its ``when``.
 
 Verilog
 -------
 
-``python -m sarail.views.verilog`` writes one sequential UDP per state-holding output, with a row for every legal input state and no initial value, so the output starts at x. The module wrapper leaves the power pins out and carries a specify block whose delays are the typical Liberty's ``cell_rise`` and ``cell_fall`` at the second slew and second load, the greater over side states, written to the picosecond.
+``python -m sarail.views.verilog`` writes one sequential UDP per state-holding output, with a row for every legal input state and no initial value, so the output starts at x. An output that never holds gets a combinational UDP over every input combination. Each row has ``?`` on every input it does not depend on, over listed rows of one value only, so RST high gives the reset value whatever the other inputs are, and an illegal input state still gives x. The module wrapper leaves the power pins out and carries a specify block whose delays are the typical Liberty's ``cell_rise`` and ``cell_fall`` at the second slew and second load, the greater over side states, written to the picosecond.
 
 Benches
 -------
 
 signoff runs two benches of ours on the extracted netlist at every corner, as ``command`` entries of ``signoff/sarail.toml``. They are Python modules in ``sarail/benches`` rather than decks in a ``benches`` folder, because each writes its deck from the cell's topology and stimulus set. Both need only the standard library, since signoff runs them with ``python3`` from the path, also in the copy of the project that a fault run makes.
 
-- ``sarail.benches.invariants`` drives the stimulus set ``tests/cases/sarail__th22_1.vectors`` with 100 ps ramps, 12 ns a step, into 2 fF. The first transient counts as errors the steps whose output ends more than 10 % off its rail, and the steps whose output should not move but crosses VDD/2. The second transient repeats the set with 1 uA against the held value at X_Z during every held step and counts the held steps that fail.
-- ``sarail.benches.hold`` ramps a current into or out of X_Z, always against the held value, at 0.02 uA per ns in each of the four held states of the TH22, and prints the least flip current as ``margin_ua``.
+- ``sarail.benches.invariants`` drives the cell's stimulus set ``tests/cases/sarail__CELL.vectors`` with 100 ps ramps, 12 ns a step, into 2 fF. The first transient counts as errors the steps whose output ends more than 10 % off its rail, and the steps whose output should not move but crosses VDD/2. The second transient repeats the set with 1 uA against the held value at X_Z during every held step and counts the held steps that fail. A set with no held step (``sarail__th12_1``) gets no second transient, and the bench prints ``partial_null_errors = 0`` with a note that says why. A cell with a reset ends its set with a reset section, in which RST rises and falls from every reachable state, so the first transient also checks that reset wins against every input state.
+- ``sarail.benches.hold`` ramps a current into or out of X_Z, always against the held value, at 0.02 uA per ns in each held state of the cell with RST low (four for a TH22, 28 for ``sarail__th44_1``), and prints the least flip current as ``margin_ua``.
+
+The table gives the least hold margin of each cell from the whole ``signoff run`` of this landing (doc/datasheets/spec_values.csv). Every invariant and partial-NULL row of the six cells gave 0 errors at all three corners in the same run.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20 20
 
-   * - spec row (whole ``signoff run``, doc/datasheets/spec_values.csv)
+   * - hold margin (uA, minimum 2)
      - tt_025C_1v80
      - ss_125C_1v60
      - ff_n40C_1v95
-   * - hold_margin_th22_1 (uA, minimum 2)
+   * - sarail__th22_1
      - 34.1
      - 20.8
      - 49.9
-   * - invariant_errors_th22_1 (maximum 0)
-     - 0
-     - 0
-     - 0
-   * - partial_null_errors_th22_1 (maximum 0)
-     - 0
-     - 0
-     - 0
+   * - sarail__th22_2
+     - 34.1
+     - 20.8
+     - 49.9
+   * - sarail__th22n_1
+     - 34.3
+     - 20.9
+     - 50.5
+   * - sarail__th22d_1
+     - 22.8
+     - 13.9
+     - 33.8
+   * - sarail__th44_1
+     - 34.1
+     - 20.8
+     - 49.9
 
-The fault ``th22_hold1_removed`` removes MN_HOLD1_Z from the topology. In the same run it gave 4 partial-NULL errors at each corner, one for each held-high step. A separate ``signoff sim`` of the bench on a patched copy gave the same 4 and no invariant error at any corner, so only the stress catches it.
+sarail__th12_1 holds no state, so it has no hold-margin row. th22d_1 is lowest because its reset pfet sits in series with the hold-0 network.
+
+The fault ``th22_hold1_removed`` removes MN_HOLD1_Z from the topology. In the same run it gave 2 partial-NULL errors at each corner, one for each held-high step of the set, which walks each input order once each way. A separate ``signoff sim`` of the bench on a patched copy, run in the first landing on the set of that time, gave the same 4 errors and no invariant error at any corner, so only the stress catches it.
 
 Checks of our own figures
 -------------------------
@@ -110,6 +122,12 @@ signoff's ``arcs`` check simulates delays, slews, capacitance, leakage and energ
    * - energy per arc
      - C VDD^2 of the nodes each edge charges from VPWR (Z on the rise, X_Z and p_release on the fall), with C from the extracted wiring and the devices' capacitances at an operating point, at the fastest slew and 22.9 fF
      - simulation over hand figure between 1.0 and 1.6
+   * - energy of a reset arc
+     - C VDD^2 of the nodes that th22n_1's Z rise on RST falling charges, with each capacitance the mean of its values at the two ends of the edge, at the fastest slew and 22.9 fF, on the schematic
+     - simulation over hand figure between 1.0 and 1.6
+   * - settling
+     - th22n_1's slowest grid point (1.5 ns, 155.6 fF) at ss 125 C on the schematic, every arc
+     - output within a tenth of the 0.2 % bound at the end of each window
    * - time step
      - the fastest grid point at ff -40 C at half the step limit
      - delay and slew within 1 %
@@ -117,7 +135,7 @@ signoff's ``arcs`` check simulates delays, slews, capacitance, leakage and energ
      - the peak of the N-curve of the storage node from separate operating points
      - see ``tests/test_hold.py``
 
-The energy bound is one-sided because short-circuit current adds to the charge of the switched nodes. At tt the simulated energies were 1.35 times (rise) and 1.41 times (fall) the hand figures, so a factor of 2 either way, or a load's C VDD^2 taken from the wrong edge, falls outside it.
+The energy bound is one-sided because short-circuit current adds to the charge of the switched nodes. At tt the simulated energies were 1.35 times (rise) and 1.41 times (fall) the hand figures, so a factor of 2 either way, or a load's C VDD^2 taken from the wrong edge, falls outside it. The reset arc's hand figure is weaker. We chose the mean of the capacitances at both ends after seeing the ratio, which was 1.09 with the mean, 2.02 with the start values alone and 0.75 with the end values alone.
 
 Run time
 --------

@@ -1,7 +1,7 @@
 Round counter
 =============
 
-This is the plan for the round counter block, which is not built yet. Nothing in this note has been simulated.
+This is the plan for the round counter block, which is not built yet. Its start, the first two ranks with their completion, is the routed block of the note Register rank block, whose Icarus test drives KI with the polarity of the port table below. Nothing else in this note has been simulated.
 
 The counter is a 4-bit dual-rail ring for the round count of the clock-free AES key expander. It is built from the library's threshold gates and the kit's tap, tie and inverter cells (the architecture, section 8).
 

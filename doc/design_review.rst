@@ -3,7 +3,7 @@ Design review findings
 
 We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
 
-The states are those of the landing of issue 8, the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 are in the architecture. The fixes of C1 to C3 are not in the architecture yet, so this table carries them, and the note Round counter also carries those of C2 and C3.
+The states are those of the landing of issue 4, the register cells and the first routed block, whose findings are the last section. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 are in the architecture. The fixes of C1 to C3 are not in the architecture yet, so this table carries them, and the note Round counter also carries those of C2 and C3.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ The states are those of the landing of issue 8, the repairs of the section Findi
      - The partial-NULL stress drew current out of a storage node that is already low, so a TH22 without its Z-gated hold-1 nfet still held and the planted fault could not fail.
      - high
      - Stress acts against the held value for a fixed time (the architecture, section 6). This landing labels X_Z in the top cell of ``sarail__th22_1`` and plants the fault in its topology, so the CDL and the layout agree.
-     - The spec row ``partial_null_errors_th22_1`` (the bench ``sarail/benches/invariants.py`` holds every held step 12 ns with 1 uA against the held value) passes at tt, ss and ff in the whole ``signoff run``. In the same run the fault ``th22_hold1_removed`` (``tests/faults/th22_hold1_removed.patch``) fails that row, with 4 of 4 held-high steps flipped at every corner.
+     - The spec row ``partial_null_errors_th22_1`` (the bench ``sarail/benches/invariants.py`` holds every held step 12 ns with 1 uA against the held value) passes at tt, ss and ff in the whole ``signoff run``. In the same run the fault ``th22_hold1_removed`` (``tests/faults/th22_hold1_removed.patch``) fails that row, with 2 of 2 held-high steps flipped at every corner (4 of 4 before row L5 halved the set).
      - closed
    * - R2
      - With the extra ``sarail_dbl`` site, the platform's PDN script set each met1 followpin from its row's orientation and put VPWR on rails that must be VGND. Kit taps and double-height cells then short the supplies.
@@ -164,11 +164,11 @@ The work of issue 3 found these cases. None changes the architecture. Each was f
      - The fault ``th22_hold1_removed`` in every whole ``signoff run``.
      - closed
    * - L5
-     - A stimulus set grows as the square of the factorial of the group count for each code. TH44_1, with four single-rail groups, has 576 cycles and 5,184 steps, about 62 us a transient at 12 ns a step, which the CI budget of the architecture (section 9) does not count.
+     - A stimulus set grew as the square of the factorial of the group count for each code. TH44_1, with four single-rail groups, had 576 cycles and 5,184 steps, about 62 us a transient at 12 ns a step, which the CI budget of the architecture (section 9) does not count.
      - medium
-     - Not fixed in this landing. It has to be settled before TH44_1 is characterised (issue 4).
-     - Will be covered by the stage minutes of that landing.
-     - open
+     - Each code now has one cycle per input order, rising and falling in that order, so every order is walked once up and once down. TH44_1 has 24 cycles and 216 steps, th22_1 2 cycles. Every partial wavefront and held state of the old set is still visited.
+     - ``test_paired_orders_visit_every_state_of_every_pairing`` in ``tests/test_stimulus.py`` finds the same visited states in the old and the new sets of th22_1 and th44_1, and ``test_dropping_a_rise_order_loses_a_state`` shows that the comparison can fail. The stage minutes are in Characterisation.
+     - closed
    * - L6
      - The observability rule for cells whose outputs form complete dual-rail groups is not written in ``sarail/topology/invariants.py``, which fails such a cell rather than pass it.
      - medium
@@ -293,3 +293,74 @@ A review of the first landing read the tests and the code they test, and probed 
      - None needed now. ``tests/faults/th22_hold1_removed.patch`` has existed since issue 3, so the sentence is true.
      - Reading the README and ``tests/faults``.
      - closed
+
+Findings of the register cells landing
+--------------------------------------
+
+The work of issue 4 drew and characterised ``sarail__th22_2``, ``sarail__th22n_1``, ``sarail__th22d_1``, ``sarail__th12_1`` and ``sarail__th44_1``, and routed the first block. It found these cases, each by the run or the test named in its row. None changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30 7
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - G1
+     - The loader refused th22d_1's strips, which are equal in length but share their columns only after a shift of two, although the canvas draws such strips correctly.
+     - medium
+     - Equal strips are read when they agree column for column, or after a shift whose overlap is their longest common sequence of gates, which is the alignment the canvas draws.
+     - ``test_strips_shifted_by_two_columns_are_read`` and ``test_shifted_strips_with_one_column_differing_are_refused`` in ``tests/test_topology.py``. The second failed to refuse a one-column overlap until the rule asked for the longest common sequence.
+     - closed
+   * - G2
+     - The switch-level check took each storage node as the inverse of its output. th22n_1 resets at its output stage, a NOR of X_Z and RST, so the check refused a correct cell at every state with RST high.
+     - medium
+     - Where the output pin is forced to its reset value for both values of the storage node, the check takes the reset at the output stage and asks that the storage node be driven one way only.
+     - ``test_reset_cells_pass_the_network_check`` and the three ``test_output_stage_reset_*`` cases in ``tests/test_topology.py``, which fail th22n_1 copies without MP_RESET, without MN_RESET and without MP_HOLD0_Z.
+     - closed
+   * - G3
+     - The characteriser skipped reset pins, so RST had no arc and no capacitance, and the Liberty writer stopped.
+     - high
+     - Each reset pin gets an arc to its output under the side states where raising and lowering it moves the output both ways, negative_unate for a reset to 0. The arc is combinational, because OpenSTA disables ``clear`` and ``preset`` arcs by default and would time only one edge.
+     - ``tests/test_characterise.py`` and ``tests/test_liberty.py``, and signoff's ``liberty`` and ``arcs`` checks on th22n_1 and th22d_1 in the whole run of Characterisation.
+     - closed
+   * - G4
+     - A UDP listed only 0 and 1 on every input, so a TH22N_1 or TH22D_1 with RST high and an input at x gave x. In the routed block the loop through R2's completion back to R1's request stayed x through reset and the bench stalled.
+     - high
+     - The UDP writer widens every input that a row does not depend on to ``?``, over listed rows of one value only, so a reset row covers every other input and an illegal input state keeps its x.
+     - ``test_x_inputs_that_cannot_matter_give_no_x`` and ``test_widened_rows_cover_only_listed_states_of_one_value`` in ``tests/test_verilog.py``, and ``tests/test_block.py`` on the routed netlist.
+     - closed
+   * - G5
+     - th22n_1's output rises through one MP_RESET finger in series with the two MP_OUT fingers. At 155.6 fF the rise took 3.05 ns with a 4.0 ns slew at tt on the schematic, and the characterisation window closed before Z settled. The rise energy then read 3.5 fJ instead of about 8 fJ at tt, and -18 fJ at ss, with no error.
+     - high
+     - Every window now ends with a settle check, within 0.2 % of VDD of the output's rail, and the windows are longer (Characterisation).
+     - ``tests/test_characterise.py`` cases just inside and just past the settle bound, on a rising, a falling and a reset arc.
+     - closed
+   * - G6
+     - The same series pull-up makes th22n_1's rise slower than th22_1's at every load.
+     - medium
+     - Not fixed here. The sizing of the TH22 family against the kit's C-element is issue 10, and the datasheet of th22n_1 gives its figures.
+     - The tt and ss Liberty of this landing.
+     - open
+   * - G7
+     - th22d_1's MP_RESET sits in series with its hold-0 network, so its held-low margin is the lowest of the library.
+     - low
+     - None needed. Its least margin is 13.9 uA at ss_125C_1v60 against the minimum of 2 uA.
+     - ``hold_margin_th22d_1`` in every whole ``signoff run``.
+     - closed
+   * - G8
+     - Walking each order once each way halves the held-high steps of th22_1's set, so the fault ``th22_hold1_removed`` now fails 2 of 2 held-high steps rather than 4 of 4.
+     - low
+     - None needed. The fault still fails the row it names at every corner.
+     - The fault run of every whole ``signoff run``.
+     - closed
+   * - G9
+     - The architecture (section 8) expects the statetable to keep the acknowledge loops from showing as combinational loops. OpenROAD's floorplan step of the routed block still warns of 9 combinational loops, because the arcs from A and B to Z are combinational arcs of the statetable cell.
+     - low
+     - None needed for this block, which has no clock and no timing constraint. A later block that is timed needs its loops broken for STA, for example at the request nets.
+     - The floorplan log of ``make block``.
+     - open
+

@@ -246,12 +246,15 @@ DESCRIPTIONS = {
     "sarail__th22n_1": (
         "A two-input C-element (TH22) with an active-high reset to 0. The output stage is a NOR of X_Z and RST, "
         "so RST high forces Z low whatever A and B are. Once RST falls, Z rises at once if A and B are both high, "
-        "and otherwise holds low until they are."
+        "and otherwise holds low until they are. "
+        "Z rises through the reset pfet in series with the two output pfets, so its rise is slower than sarail__th22_1's "
+        "in the tables below. The TH22 family is to be resized against the kit's C-element."
     ),
     "sarail__th22d_1": (
         "A two-input C-element (TH22) with an active-high reset to 1. RST high pulls the storage node X_Z low "
         "and cuts its pull-up, so Z goes high whatever A and B are. Once RST falls, Z falls at once if A and B are both low, "
-        "and otherwise holds high until they are."
+        "and otherwise holds high until they are. "
+        "The reset pfet sits in series with the pull-up network, so its hold margin is the lowest of the library."
     ),
     "sarail__th12_1": (
         "A TH12, the OR of a dual-rail pair: a NOR of A and B into the output inverter, with no hold network. "

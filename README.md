@@ -8,14 +8,14 @@ On a fresh machine two commands do everything, including the Python environment 
 
 ```
 make          # all views of all drawn cells: tech tables, CDL, stimulus sets, GDS in build/gds, LEF, Liberty, Verilog
-make check    # the test command: rebuilt views and models, pytest, then signoff run whole
+make check    # the test command: rebuilt views and models, the routed block, pytest, then signoff run whole
 ```
 
 Two more targets serve the documents. `make datasheets` writes `doc/datasheets/` from the Liberty and the spec figures of the last whole sign-off run, and refuses a run that left checks out. `make char-timing` times the characteriser against one ngspice process per grid point (doc/characterisation.rst).
 
 Python 3.11 must be `python3` (gdsfactory is pinned at 9.45.0, the last release that runs on Python 3.11). The other Python packages are pinned in `constraints.txt`, which `make constraints` writes from the venv. The kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
-The project also needs these tools on the path, as the machine provides them: `signoff`, `magic`, `netgen`, `ngspice`, `klayout` and `iverilog` with `vvp`. The sign-off benches run with `python3` from the path, which must be 3.11 or later and needs no package.
+The project also needs these tools on the path, as the machine provides them: `signoff`, `magic`, `netgen`, `ngspice`, `klayout`, `iverilog` with `vvp`, and OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for `make block`. The sign-off benches run with `python3` from the path, which must be 3.11 or later and needs no package.
 
 ## Sign-off
 
@@ -23,9 +23,16 @@ The project also needs these tools on the path, as the machine provides them: `s
 
 ## Cells
 
-| cell | function | size (um) | state |
-|---|---|---|---|
-| sarail__th22_1 | TH22, a two-input C-element, static 12 transistors | 3.68 x 2.72 | drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95. Passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and its spec rows. Datasheet in doc/datasheets |
+| cell | function | size (um) |
+|---|---|---|
+| sarail__th22_1 | TH22, a two-input C-element, static, 12 transistors | 3.68 x 2.72 |
+| sarail__th22_2 | TH22 with twice the output drive | 4.60 x 2.72 |
+| sarail__th22n_1 | TH22 whose RST high forces Z low, at a NOR output stage | 4.14 x 2.72 |
+| sarail__th22d_1 | TH22 whose RST high forces Z high, at the storage node | 5.06 x 2.72 |
+| sarail__th12_1 | Z = A + B, no state, for completion | 2.30 x 2.72 |
+| sarail__th44_1 | TH44, a four-input C-element, static | 5.52 x 2.72 |
+
+Each is drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with a datasheet in doc/datasheets. The block `register_rank` (doc/block.rst) places and routes them with the kit's tap and inverter cells.
 
 The rest of the library is planned in the architecture and listed in `signoff/pending`.
 
@@ -38,8 +45,10 @@ The rest of the library is planned in the architecture and listed in `signoff/pe
 | sarail/layout | gdsfactory primitives, the row template, Magic LEF writer |
 | sarail/characterise | ngspice sessions on the extracted netlists, Liberty writer |
 | sarail/views | Liberty reader, Verilog UDP writer, datasheets |
+| sarail/counter | the block's description, netlist generator, Python model and Icarus bench |
 | sarail/benches | the invariant and hold-margin benches that signoff runs as commands |
 | cells/NAME | topology.toml, layout.py and the generated CDL |
+| block | the generated netlist of the routed block, its ORFS configuration, constraints and make target |
 | lef, lib, verilog, tech | committed views, equal to the rebuilt ones |
 | signoff | sign-off configuration and the pending list |
 | doc | design review table, design notes and datasheets |

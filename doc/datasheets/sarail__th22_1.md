@@ -38,17 +38,17 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B | 153.3 | 303.2 | 100.4 |
-| A to Z fall, when !B | 263.6 | 420.3 | 180.9 |
+| A to Z rise, when B | 153.4 | 303.4 | 100.4 |
+| A to Z fall, when !B | 263.8 | 420.7 | 181.0 |
 | B to Z rise, when A | 160.3 | 318.1 | 103.9 |
 | B to Z fall, when !A | 267.2 | 428.5 | 181.9 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
-| A to Z rise, when B | 11.8 | 9.7 | 13.7 |
-| A to Z fall, when !B | 23.9 | 18.6 | 29.0 |
-| B to Z rise, when A | 12.9 | 10.6 | 15.1 |
-| B to Z fall, when !A | 24.1 | 18.9 | 29.0 |
+| A to Z rise, when B | 11.9 | 9.7 | 13.7 |
+| A to Z fall, when !B | 23.9 | 18.6 | 29.1 |
+| B to Z rise, when A | 13.0 | 10.6 | 15.1 |
+| B to Z fall, when !A | 24.2 | 19.0 | 29.1 |
 
 Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 4.88, ss_125C_1v60 30.74, ff_n40C_1v95 13.45.
 

@@ -1,0 +1,85 @@
+<!-- written by python -m sarail.views.datasheet -->
+# sarail__th44_1
+
+A four-input C-element (TH44) with a static hold network. Z rises once A, B, C and D are all high and falls once all four are low. X_Z, the storage node, is the input of the output inverter.
+
+## Function
+
+A held output keeps the value it had before the inputs moved.
+
+| A | B | C | D | Z |
+|---|---|---|---|---|
+| 0 | 0 | 0 | 0 | 0 |
+| 0 | 0 | 0 | 1 | holds |
+| 0 | 0 | 1 | 0 | holds |
+| 0 | 0 | 1 | 1 | holds |
+| 0 | 1 | 0 | 0 | holds |
+| 0 | 1 | 0 | 1 | holds |
+| 0 | 1 | 1 | 0 | holds |
+| 0 | 1 | 1 | 1 | holds |
+| 1 | 0 | 0 | 0 | holds |
+| 1 | 0 | 0 | 1 | holds |
+| 1 | 0 | 1 | 0 | holds |
+| 1 | 0 | 1 | 1 | holds |
+| 1 | 1 | 0 | 0 | holds |
+| 1 | 1 | 0 | 1 | holds |
+| 1 | 1 | 1 | 0 | holds |
+| 1 | 1 | 1 | 1 | 1 |
+
+## Pins
+
+Capacitance is read from lib/sarail__tt_025C_1v80.lib.
+
+| pin | direction | capacitance (fF) |
+|---|---|---|
+| A | input | 2.84 |
+| B | input | 3.20 |
+| C | input | 3.37 |
+| D | input | 3.25 |
+| Z | output |  |
+| VGND | ground |  |
+| VNB | pwell |  |
+| VPB | nwell |  |
+| VPWR | power |  |
+
+## Area
+
+15.0144 um2, the LEF size, as lib/sarail__tt_025C_1v80.lib states it.
+
+## Delay and energy
+
+Each figure is read from lib/sarail__CORNER.lib, written by `make models` from the extracted netlist, at an input slew of 53.1 ps and a load of 3.4 fF. The delay is the slowest side state's, and the energy is internal, less leakage and the load's C VDD^2.
+
+| arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
+|---|---|---|---|
+| A to Z rise, when B&C&D | 233.7 | 532.9 | 136.6 |
+| A to Z fall, when !B&!C&!D | 528.0 | 843.9 | 353.7 |
+| B to Z rise, when A&C&D | 231.9 | 528.7 | 135.8 |
+| B to Z fall, when !A&!C&!D | 526.8 | 834.5 | 353.8 |
+| C to Z rise, when A&B&D | 232.1 | 524.8 | 137.2 |
+| C to Z fall, when !A&!B&!D | 510.2 | 800.3 | 343.5 |
+| D to Z rise, when A&B&C | 233.7 | 534.0 | 137.2 |
+| D to Z fall, when !A&!B&!C | 476.4 | 776.4 | 311.3 |
+
+| arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
+|---|---|---|---|
+| A to Z rise, when B&C&D | 12.7 | 10.4 | 14.7 |
+| A to Z fall, when !B&!C&!D | 26.3 | 20.2 | 33.4 |
+| B to Z rise, when A&C&D | 12.7 | 10.2 | 15.0 |
+| B to Z fall, when !A&!C&!D | 25.6 | 19.4 | 32.6 |
+| C to Z rise, when A&B&D | 12.6 | 9.9 | 15.1 |
+| C to Z fall, when !A&!B&!D | 25.6 | 19.2 | 32.6 |
+| D to Z rise, when A&B&C | 13.7 | 11.2 | 15.9 |
+| D to Z fall, when !A&!B&!C | 24.8 | 19.2 | 31.1 |
+
+Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 4.72, ss_125C_1v60 34.60, ff_n40C_1v95 12.97.
+
+## Hold margin and invariants
+
+These are spec figures of the last whole `signoff run signoff/sarail.toml`, kept in doc/datasheets/spec_values.csv.
+
+| figure | tt_025C_1v80 | ss_125C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| hold margin (uA) | 34.1 | 20.8 | 49.9 |
+| invariant errors | 0 | 0 | 0 |
+| partial-NULL errors | 0 | 0 | 0 |
