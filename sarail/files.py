@@ -1,5 +1,6 @@
 import os
 import re
+import tomllib
 from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -30,3 +31,20 @@ def toml_error_line(error, text):
     """The line of a tomllib error, which gives it only in its message and says "at end of document" for the last."""
     found = re.search(r"at line (\d+)", str(error))
     return int(found.group(1)) if found else max(1, len(text.splitlines()))
+
+
+def read_toml(path, error):
+    """The text and the table of a TOML file. Every failure raises `error` with the file, and the line where known."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except UnicodeDecodeError as problem:
+        raise error(f"{path}: not UTF-8 text ({problem.reason})") from None
+    except OSError as problem:
+        raise error(f"{path}: {problem.strerror}") from None
+    try:
+        return text, tomllib.loads(text)
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}:{toml_error_line(problem, text)}: TOML syntax error, {problem}") from None

@@ -360,3 +360,30 @@ def test_thin_jumper_is_minimum_width_on_the_rail_side(side):
     boxes = drawn.component.get_polygons(by="tuple")[tuple(Layers.met1)]
     spans = {(round(box.bbox().bottom * 0.001, 3), round(box.bbox().top * 0.001, 3)) for box in boxes}
     assert tuple(round(value, 3) for value in expected) in spans
+
+
+def labels_of(canvas):
+    found = {}
+    for label in canvas.component.get_labels(Layers.li1_label):
+        found[label.string] = (round(label.x, 3), round(label.y, 3))
+    return found
+
+
+@pytest.mark.parametrize("method, track", [("joined_pin", "track1"), ("bridged_pin", "track2")])
+def test_input_pin_lies_between_its_two_columns_on_its_track(method, track):
+    drawn = CellCanvas(load(EXAMPLE / "topology.toml"))
+    drawn.place(PadPlan())
+    first, second = drawn.column("A", 0), drawn.column("A", 1)
+    getattr(drawn, method)("A", first, second, track)
+    x, y = labels_of(drawn)["A"]
+    assert x == pytest.approx((first.x + second.x) / 2, abs=0.0051)
+    assert y == pytest.approx(sum(drawn.tracks.track(track)) / 2, abs=0.0051)
+
+
+def test_tie_rails_ties_every_supply_contact():
+    drawn = CellCanvas(load(EXAMPLE / "topology.toml"))
+    drawn.place(PadPlan())
+    before = sum(len(shapes) for shapes in drawn.component.get_polygons().values())
+    drawn.tie_rails()
+    after = sum(len(shapes) for shapes in drawn.component.get_polygons().values())
+    assert after - before == len(drawn.nodes_of("n", "VGND")) + len(drawn.nodes_of("p", "VPWR"))

@@ -25,10 +25,7 @@ def draw(topology):
     cell.draw_strips()
 
     # SUPPLY CONTACTS
-    for node in cell.nodes_of("n", "VGND"):
-        cell.rail_tie("n", node)
-    for node in cell.nodes_of("p", "VPWR"):
-        cell.rail_tie("p", node)
+    cell.tie_rails()
 
     # INPUT B
     cell.poly_contact(input_b.x, "track1")

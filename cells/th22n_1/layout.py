@@ -34,26 +34,15 @@ def draw(topology):
     cell.draw_strips()
 
     # SUPPLY CONTACTS
-    for node in cell.nodes_of("n", "VGND"):
-        cell.rail_tie("n", node)
-    for node in cell.nodes_of("p", "VPWR"):
-        cell.rail_tie("p", node)
+    cell.tie_rails()
 
     # HOLD NODES
     cell.jumper("n", "n_hold")
     cell.jumper("p", "p_hold")
 
-    # INPUT B
-    cell.poly_contact(set_b.x, "track1")
-    cell.poly_contact(hold_b.x, "track1")
-    cell.li1_track("track1", set_b.x, hold_b.x)
-    cell.pin("B", (set_b.x + hold_b.x) / 2, sum(t.track1) / 2)
-
-    # INPUT A
-    cell.poly_bridge(set_a, hold_a, "track2")
-    a_x = (set_a.x + hold_a.x) / 2
-    cell.poly_contact(a_x, "track2")
-    cell.pin("A", a_x, sum(t.track2) / 2)
+    # INPUTS
+    cell.joined_pin("B", set_b, hold_b, "track1")
+    cell.bridged_pin("A", set_a, hold_a, "track2")
 
     # INPUT RST
     # Run RST along track 1 to the next met1 grid line where its contact's pad misses the grid.

@@ -37,10 +37,7 @@ def draw(topology):
     cell.draw_strips()
 
     # SUPPLY CONTACTS
-    for node in cell.nodes_of("n", "VGND"):
-        cell.rail_tie("n", node)
-    for node in cell.nodes_of("p", "VPWR"):
-        cell.rail_tie("p", node)
+    cell.tie_rails()
 
     # HOLD NODES
     cell.jumper("n", "n_hold")

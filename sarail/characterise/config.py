@@ -1,8 +1,7 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from sarail.files import toml_error_line
+from sarail.files import read_toml
 
 
 class CharacteriseError(Exception):
@@ -19,14 +18,7 @@ class Corner:
 
 def load_config(path):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise CharacteriseError(f"{path}: no such file") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}:{toml_error_line(error, text)}: TOML syntax error, {error}") from None
+    text, data = read_toml(path, CharacteriseError)
     corners = {}
     for index, entry in enumerate(data.get("corner", []), 1):
         try:

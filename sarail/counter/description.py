@@ -1,9 +1,8 @@
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from sarail.files import REPOSITORY, toml_error_line
+from sarail.files import REPOSITORY, read_toml
 from sarail.topology.loader import SourceLines, TopologyError
 from sarail.topology.loader import load as load_topology
 
@@ -78,18 +77,7 @@ class Description:
 
 def load_description(path, cells=CELLS):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise DescriptionError(f"{path}: no such file") from None
-    except UnicodeDecodeError as error:
-        raise DescriptionError(f"{path}: not UTF-8 text ({error.reason})") from None
-    except OSError as error:
-        raise DescriptionError(f"{path}: {error.strerror}") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DescriptionError(f"{path}:{toml_error_line(error, text)}: TOML syntax error, {error}") from None
+    text, data = read_toml(path, DescriptionError)
     return _Reader(path, text, data, Path(cells)).read()
 
 

@@ -329,6 +329,27 @@ class CellCanvas:
             top = t.p_diff[1] + extension if column.p_device else t.track2[1] + rules["licon.8a"]
             self.box(Layers.poly, column.x - column.length / 2, bottom, column.x + column.length / 2, top)
 
+    def tie_rails(self):
+        """Tie every VGND contact of the n strip and every VPWR contact of the p strip to its rail."""
+        for node in self.nodes_of("n", "VGND"):
+            self.rail_tie("n", node)
+        for node in self.nodes_of("p", "VPWR"):
+            self.rail_tie("p", node)
+
+    def joined_pin(self, name, first, second, track):
+        """Two columns of one input, each with a poly contact on a track, joined by li1, the pin between them."""
+        self.poly_contact(first.x, track)
+        self.poly_contact(second.x, track)
+        self.li1_track(track, first.x, second.x)
+        self.pin(name, (first.x + second.x) / 2, sum(self.tracks.track(track)) / 2)
+
+    def bridged_pin(self, name, first, second, track):
+        """Two neighbouring columns of one input joined by a poly bridge, with the pin's contact between them."""
+        self.poly_bridge(first, second, track)
+        x = (first.x + second.x) / 2
+        self.poly_contact(x, track)
+        self.pin(name, x, sum(self.tracks.track(track)) / 2)
+
     def rail_tie(self, side, node):
         """Connect a diffusion contact to its rail in li1."""
         t = self.tracks

@@ -1,10 +1,9 @@
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from sarail.files import toml_error_line
+from sarail.files import read_toml
 from sarail.topology.model import Expression, ExpressionError, is_data, is_null, legal_inputs
 
 
@@ -182,18 +181,7 @@ class SourceLines:
 
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise TopologyError(f"{path}: no such file") from None
-    except UnicodeDecodeError as error:
-        raise TopologyError(f"{path}: not UTF-8 text ({error.reason})") from None
-    except OSError as error:
-        raise TopologyError(f"{path}: {error.strerror}") from None
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise TopologyError(f"{path}:{toml_error_line(error, text)}: TOML syntax error, {error}") from None
+    text, data = read_toml(path, TopologyError)
     return _Reader(path, text, data).read()
 
 
