@@ -211,3 +211,59 @@ We ran ``.ci/run`` on fresh clones of the first commit of this landing, with HOM
      - 61
 
 The 2-core total is far under the 50 minutes of the architecture's rule (section 9), so the ff_n40C_1v95 Liberty is built and judged in CI. pytest is over its 8-core budget. Most of its time is ``tests/test_hold.py`` (about 40 s, the forced-node sweep and the half-rate ramp) and the ngspice runs of ``tests/test_characterise_spice.py`` and ``tests/test_extracted_op.py``.
+
+CI minutes of the register cells
+--------------------------------
+
+With six cells and the routed block, we ran ``.ci/run`` on fresh clones with HOME an empty folder, once with all the machine's cores on commit c8583d6 and once under ``taskset -c 0,1`` on commit c427148, which only shares code between the layouts and the TOML readers. The minutes are those that ``.ci/run`` printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - stage
+     - all cores
+     - 2 cores
+     - budget, 8 cores
+     - budget, 2 cores
+   * - apt and venv
+     - 2.0
+     - 1.9
+     - 3
+     - 3
+   * - views
+     - 0.2
+     - 0.1
+     - 1
+     - 2
+   * - characterisation, three corners
+     - 3.3
+     - 10.0
+     - 7
+     - 28
+   * - block (ORFS)
+     - 1.6
+     - 1.5
+     - 3
+     - 6
+   * - pytest
+     - 3.1
+     - 2.9
+     - 1
+     - 2
+   * - signoff run with faults
+     - 6.4
+     - 14.6
+     - 12
+     - 20
+   * - whole run (wall clock)
+     - 16.5
+     - 31.0
+     - 27
+     - 61
+
+The 2-core total of 31.0 minutes is under the 50 minutes of the architecture's rule (section 9), and under the 60-minute limit, so the ff_n40C_1v95 Liberty stays in CI.
+
+- Characterisation grew from 0.7 to 10.0 minutes on 2 cores. It has six cells instead of one, and windows of 200 ns per pF instead of 60, which made a th22_1 session at tt about 1.5 times longer.
+- In the 2-core signoff run, ``arcs`` took 9.0 minutes and ``spec`` 14.0, side by side. The hold bench of ``sarail__th44_1``, with 28 held states, is the longest spec command, 220 s at tt on its schematic alone.
+- pytest is over its budget on either machine. It runs 632 tests, and the ngspice tests of the characteriser and the hold bench take most of its time.

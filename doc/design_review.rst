@@ -3,7 +3,7 @@ Design review findings
 
 We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
 
-The states are those of the landing of issue 4, the register cells and the first routed block, whose findings are the last section. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 are in the architecture. The fixes of C1 to C3 are not in the architecture yet, so this table carries them, and the note Round counter also carries those of C2 and C3.
+The states are those of the landing of issue 4, the register cells and the first routed block, whose findings are the last section. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The states are those of the landing of issue 4, the register cells and the first
      - With the extra ``sarail_dbl`` site, the platform's PDN script set each met1 followpin from its row's orientation and put VPWR on rails that must be VGND. Kit taps and double-height cells then short the supplies.
      - high
      - The block draws its own met1 rails as stripes at the row pitch (the architecture, section 8).
-     - Will be covered by the rail listing of the placed block and the routed LVS of ``signoff run``. Belongs to the block (issue 4 and later).
+     - Will be covered by the rail listing of the placed counter and the routed LVS of ``signoff run``. The register rank block of issue 4 has single-height rows only and keeps the platform's PDN script, and its routed LVS passes (Register rank block). The own script comes with the ``sarail_dbl`` rows of the incrementer bits.
      - open
    * - R3
      - The dual-rail observability rule fails a lone THAND0_1 under any grouping, because at one code two inputs are high and Z stays low.
