@@ -203,4 +203,4 @@ We chose this order over Z, D, C, B, A, A, B, C, D. In that order X_Z and the fo
 
 The cell is 12 sites wide (5.52 um by 2.72 um). Its eleven columns need 5.12 um at the plain spacings, so 11 sites cannot hold them.
 
-The register cells added a few canvas methods and options. ``PadPlan.keep`` holds a column a given distance from the one before it, ``draw_frame(well_label_x=...)`` moves the well labels, ``gate_contact_outside`` contacts a one-sided column beyond the strip it lacks, and a thin ``jumper`` leaves room for another net's mcon. ``routing_track`` gives the met1 routing track nearest a coordinate, or the nearest at or below it, and ``reach_track`` runs li1 along a poly-contact track until an mcon fits on a routing track.
+The register cells added a few canvas methods and options. ``PadPlan.keep`` holds a column a given distance from the one before it, ``draw_frame(well_label_x=...)`` moves the well labels, ``gate_contact_outside`` contacts a one-sided column beyond the strip it lacks, and a thin ``jumper`` leaves room for another net's mcon. ``tie_rails``, ``joined_pin``, ``bridged_pin`` and ``storage_to_inverter`` draw the rail ties, the two input pins and the X_Z route that several cells share. ``routing_track`` gives the met1 routing track nearest a coordinate, or the nearest at or below it, and ``reach_track`` runs li1 along a poly-contact track until an mcon fits on a routing track.

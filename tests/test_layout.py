@@ -387,3 +387,14 @@ def test_tie_rails_ties_every_supply_contact():
     drawn.tie_rails()
     after = sum(len(shapes) for shapes in drawn.component.get_polygons().values())
     assert after - before == len(drawn.nodes_of("n", "VGND")) + len(drawn.nodes_of("p", "VPWR"))
+
+
+@pytest.mark.parametrize("strap_index", [0, 1])
+def test_storage_label_sits_on_the_strap_column(strap_index):
+    drawn = CellCanvas(load(EXAMPLE / "topology.toml"))
+    drawn.place(PadPlan())
+    fingers = [drawn.column("X_Z", 0), drawn.column("X_Z", 1)]
+    drawn.storage_to_inverter(fingers[0], fingers[1], fingers[strap_index])
+    x, y = labels_of(drawn)["X_Z"]
+    assert x == pytest.approx(fingers[strap_index].x, abs=0.0051)
+    assert y == pytest.approx(sum(drawn.tracks.track1) / 2, abs=0.0051)

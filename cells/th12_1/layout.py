@@ -1,5 +1,4 @@
 from sarail.layout.cell import CellCanvas, PadPlan
-from sarail.layout.layers import Layers
 
 
 def draw(topology):
@@ -38,19 +37,7 @@ def draw(topology):
     cell.pin("A", a_x, sum(t.track2) / 2)
 
     # STORAGE NODE
-    cell.poly_bridge(out_1, out_2, "track1")
-    cell.poly_contact(out_2.x, "track2")
-    cell.poly_fill(out_2.x, "track1", "track2")
-    cell.li1_vertical(out_2.x, t.n_jumper[0], t.p_jumper[1])
-    storage_n = cell.node("n", "X_Z")
-    if storage_n:
-        cell.li1_vertical(storage_n.x, t.n_pad[0], t.n_jumper[1])
-        cell.li1_track("n_jumper", storage_n.x, out_2.x)
-    storage_p = cell.node("p", "X_Z")
-    if storage_p:
-        cell.li1_vertical(storage_p.x, t.p_jumper[0], t.p_pad[1])
-        cell.li1_track("p_jumper", storage_p.x, out_2.x)
-    cell.label("X_Z", Layers.li1_label, out_2.x, sum(t.track1) / 2)
+    cell.storage_to_inverter(out_1, out_2, out_2)
 
     # OUTPUT Z
     m1_half = rules["ct.1_a"] / 2 + rules["m1.5"]

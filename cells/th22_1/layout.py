@@ -40,17 +40,7 @@ def draw(topology):
     cell.bridged_pin("A", set_a, hold_a, "track2")
 
     # STORAGE NODE
-    cell.poly_bridge(out_1, out_2, "track1")
-    cell.poly_contact(out_1.x, "track2")
-    cell.poly_fill(out_1.x, "track1", "track2")
-    cell.li1_vertical(out_1.x, t.n_jumper[0], t.p_jumper[1])
-    storage = cell.node("n", "X_Z")
-    cell.li1_vertical(storage.x, t.n_pad[0], t.n_jumper[1])
-    cell.li1_track("n_jumper", storage.x, out_1.x)
-    storage_p = cell.node("p", "X_Z")
-    cell.li1_vertical(storage_p.x, t.p_jumper[0], t.p_pad[1])
-    cell.li1_track("p_jumper", storage_p.x, out_1.x)
-    cell.label("X_Z", cell_layers().li1_label, out_1.x, sum(t.track1) / 2)
+    cell.storage_to_inverter(out_1, out_2, out_1)
 
     # OUTPUT Z
     cell.poly_contact(hold.x, "track2")
@@ -68,9 +58,3 @@ def draw(topology):
     cell.pin("Z", output_n.x, sum(t.n_pad) / 2)
 
     return cell.finish()
-
-
-def cell_layers():
-    from sarail.layout.layers import Layers
-
-    return Layers

@@ -1,5 +1,4 @@
 from sarail.layout.cell import CellCanvas, PadPlan
-from sarail.layout.layers import Layers
 
 
 def draw(topology):
@@ -41,18 +40,7 @@ def draw(topology):
     cell.bridged_pin("A", set_a, hold_a, "track2")
 
     # STORAGE NODE
-    first = fingers[0]
-    cell.poly_bridge(first, fingers[-1], "track1")
-    cell.poly_contact(first.x, "track2")
-    cell.poly_fill(first.x, "track1", "track2")
-    cell.li1_vertical(first.x, t.n_jumper[0], t.p_jumper[1])
-    storage = cell.node("n", "X_Z")
-    cell.li1_vertical(storage.x, t.n_pad[0], t.n_jumper[1])
-    cell.li1_track("n_jumper", storage.x, first.x)
-    storage_p = cell.node("p", "X_Z")
-    cell.li1_vertical(storage_p.x, t.p_jumper[0], t.p_pad[1])
-    cell.li1_track("p_jumper", storage_p.x, first.x)
-    cell.label("X_Z", Layers.li1_label, first.x, sum(t.track1) / 2)
+    cell.storage_to_inverter(fingers[0], fingers[-1], fingers[0])
 
     # OUTPUT Z
     # The strap joins the first n and p output contacts, and a jumper on each side joins the second.

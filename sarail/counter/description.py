@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sarail.files import REPOSITORY, read_toml
-from sarail.topology.loader import SourceLines, TopologyError
+from sarail.topology.loader import TableReader, TopologyError
 from sarail.topology.loader import load as load_topology
 
 CELLS = REPOSITORY / "cells"
@@ -81,34 +81,16 @@ def load_description(path, cells=CELLS):
     return _Reader(path, text, data, Path(cells)).read()
 
 
-class _Reader:
+class _Reader(TableReader):
+    error = DescriptionError
+
     def __init__(self, path, text, data, cells):
-        self.path = path
-        self.data = data
-        self.source = SourceLines(text)
+        super().__init__(path, text, data)
         self.cells_folder = cells
         self.cells = {}
         self.nets = {}
         self.instances = []
         self.name_lines = {}
-
-    def fail(self, line, message):
-        raise DescriptionError(f"{self.path}:{line}: {message}")
-
-    def take(self, table, key, kind, where):
-        if key not in table:
-            self.fail(self.source.line(*where, key="name"), f"missing key {key!r}")
-        value = table[key]
-        line = self.source.line(*where, key=key)
-        if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
-            self.fail(line, f"{key} must be a whole number, got {value!r}")
-        if kind is str and not isinstance(value, str):
-            self.fail(line, f"{key} must be a string, got {value!r}")
-        if kind is dict and not isinstance(value, dict):
-            self.fail(line, f"{key} must be a table, got {value!r}")
-        if kind is list and not isinstance(value, list):
-            self.fail(line, f"{key} must be an array, got {value!r}")
-        return value
 
     def take_name(self, table, key, where):
         value = self.take(table, key, str, where)
@@ -121,11 +103,6 @@ class _Reader:
         if len(value) != 2 or not all(isinstance(item, str) for item in value):
             self.fail(self.source.line(*where, key=key), f"{key} must name rail 0 and rail 1, got {value!r}")
         return value
-
-    def refuse_unknown_keys(self, table, allowed, where):
-        for key in table:
-            if key not in allowed:
-                self.fail(self.source.line(*where, key=key), f"unknown key {key!r}")
 
     def read(self):
         root = ("", None)

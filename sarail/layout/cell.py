@@ -350,6 +350,27 @@ class CellCanvas:
         self.poly_contact(x, track)
         self.pin(name, x, sum(self.tracks.track(track)) / 2)
 
+    def storage_to_inverter(self, first, last, strap):
+        """X_Z into an output inverter whose fingers run from first to last.
+
+        A poly bridge on track 1 joins the fingers, the strap column takes the poly contact on track 2, and
+        li1 runs from each X_Z diffusion contact along its jumper track to a strap on that column.
+        """
+        t = self.tracks
+        self.poly_bridge(first, last, "track1")
+        self.poly_contact(strap.x, "track2")
+        self.poly_fill(strap.x, "track1", "track2")
+        self.li1_vertical(strap.x, t.n_jumper[0], t.p_jumper[1])
+        storage_n = self.node("n", "X_Z")
+        if storage_n:
+            self.li1_vertical(storage_n.x, t.n_pad[0], t.n_jumper[1])
+            self.li1_track("n_jumper", storage_n.x, strap.x)
+        storage_p = self.node("p", "X_Z")
+        if storage_p:
+            self.li1_vertical(storage_p.x, t.p_jumper[0], t.p_pad[1])
+            self.li1_track("p_jumper", storage_p.x, strap.x)
+        self.label("X_Z", Layers.li1_label, strap.x, sum(t.track1) / 2)
+
     def rail_tie(self, side, node):
         """Connect a diffusion contact to its rail in li1."""
         t = self.tracks

@@ -185,14 +185,18 @@ def load(path):
     return _Reader(path, text, data).read()
 
 
-class _Reader:
+class TableReader:
+    """Typed keys of a TOML document, each refusal naming the file and line. Subclasses set `error`."""
+
+    error = TopologyError
+
     def __init__(self, path, text, data):
         self.path = path
         self.data = data
         self.source = SourceLines(text)
 
     def fail(self, line, message):
-        raise TopologyError(f"{self.path}:{line}: {message}")
+        raise self.error(f"{self.path}:{line}: {message}")
 
     def take(self, table, key, kind, where, required=True, default=None):
         if key not in table:
@@ -222,6 +226,8 @@ class _Reader:
             if key not in allowed:
                 self.fail(self.source.line(*where, key=key), f"unknown key {key!r}")
 
+
+class _Reader(TableReader):
     def read(self):
         root = ("", None)
         self.refuse_unknown_keys(self.data, ROOT_KEYS, root)
