@@ -118,7 +118,7 @@ A stall, where neither side can act, or a time-out ends the bench and fails the 
 Runs
 ----
 
-Each run is ``make block`` with ``NUM_CORES=1`` on the shared two-core machine, then ``signoff run signoff/sarail.toml --only routed``. The trial ran before the register rank cells were drawn, on a netlist outside the repository with a TH22_1 in every rank position and kit OR2 and AND4 gates for completion. The block run first used a trial Liberty of the new cells taken on their schematics, with area 0, and the last run the Liberty of this landing. Area and utilisation come from the LEF sizes, so the Liberty does not change them.
+Each run is ``make block`` with ``NUM_CORES=1`` on the shared two-core machine, then ``signoff run signoff/sarail.toml --only routed``. The trial ran before the register rank cells were drawn, on a netlist outside the repository with a TH22_1 in every rank position and kit OR2 and AND4 gates for completion. The block run first used a trial Liberty of the new cells taken on their schematics, with area 0, and the last run the Liberty of this landing. Area and utilisation come from the LEF sizes, so the Liberty does not change them. The run of the TH22 sizing landing (issue 10), whose TH22 cells use met1 only for their rails, ran with ``NUM_CORES=1`` on an eight-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +152,13 @@ Each run is ``make block`` with ``NUM_CORES=1`` on the shared two-core machine, 
      - 0
      - 1.1
      - in the whole ``signoff run`` of Characterisation, with the same figures
+   * - block, with the TH22 cells of the sizing landing
+     - 45 (15)
+     - 350
+     - 25.0 %
+     - 0
+     - 0.7
+     - LVS 376 devices, Magic and KLayout DRC clean, in the whole ``signoff run`` of that landing
 
 The flow added no buffer, and the routed netlist has the generator's 30 instances with their names and nets. The floorplan step warns of 9 combinational loops although every TH22 cell has a statetable, because its arcs to Z are combinational. With no clock this changes nothing.
 

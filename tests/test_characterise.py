@@ -17,6 +17,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "characterise"
 TOPOLOGY = load(ROOT / "cells" / "th22_1" / "topology.toml")
 CELLS = {name: load(ROOT / "cells" / name / "topology.toml") for name in ("th22_2", "th22n_1", "th22d_1", "th12_1", "th44_1")}
+# The first landing's th22n_1 has narrow special nfets and fingers, which the schematic reader must expand.
+FINGERED = load(ROOT / "tests" / "cases" / "topology" / "th22n_first" / "topology.toml")
 TYPICAL = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 
 
@@ -461,7 +463,7 @@ def test_library_text_reads_back(tmp_path):
 
 def test_schematic_takes_the_kit_prefix_and_one_instance_per_finger(tmp_path):
     path = tmp_path / "sarail__th22n_1.cdl"
-    path.write_text(cdl_text(CELLS["th22n_1"]))
+    path.write_text(cdl_text(FINGERED))
     lines = schematic_spice(path).splitlines()
     assert ".subckt sarail__th22n_1 A B RST VGND VNB VPB VPWR Z" in lines
     assert "XMN_RESET Z RST VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15" in lines
@@ -481,7 +483,7 @@ def test_schematic_takes_the_kit_prefix_and_one_instance_per_finger(tmp_path):
     (".ENDS", "", "sarail__th22n_1.cdl: .SUBCKT sarail__th22n_1 has no .ENDS"),
 ])
 def test_garbled_schematic_is_refused(tmp_path, old, new, message):
-    text = cdl_text(CELLS["th22n_1"])
+    text = cdl_text(FINGERED)
     assert old in text, old
     line = next(number for number, entry in enumerate(text.splitlines(), 1) if old in entry)
     path = tmp_path / "sarail__th22n_1.cdl"
@@ -536,7 +538,11 @@ def state_named(topology, name):
 def test_held_one_of_th22n_sets_every_inner_net():
     topology = CELLS["th22n_1"]
     levels = state_levels(topology, state_named(topology, "in010_out1"))
-    assert levels == {"Z": 1, "X_Z": 0, "n_set": 0, "n_hold": 0, "p_release": 1, "p_hold": 1, "p_out": 1}
+    # p_hold_b floats, with Z and B both high, and is set low like every floating net.
+    assert levels == {
+        "Z": 1, "X_Z": 0, "n_set": 0, "n_hold_a": 0, "n_hold_b": 0,
+        "p_release": 1, "p_hold_a": 1, "p_hold_b": 0, "p_out": 1,
+    }
 
 
 @pytest.mark.parametrize("cell, name, storage", [("th22n_1", "in111_out0", 0), ("th22n_1", "in001_out0", 1), ("th22d_1", "in001_out1", 0)])

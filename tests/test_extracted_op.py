@@ -17,6 +17,12 @@ GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 DRAW = [sys.executable, "-m", "sarail.layout", "th22_1", "--out", "build/gds"]
 EXTRACT = ["signoff", "extract", str(CONFIG.relative_to(ROOT)), CELL]
+# th12_1 still has nfet fingers of 0.36 um, which Magic extracts as special_nfet_01v8.
+NARROW = "sarail__th12_1"
+NARROW_GDS = ROOT / "build" / "gds" / f"{NARROW}.gds"
+NARROW_NETLIST = ROOT / "build" / "extracted" / f"{NARROW}.spice"
+NARROW_DRAW = [sys.executable, "-m", "sarail.layout", "th12_1", "--out", "build/gds"]
+NARROW_EXTRACT = ["signoff", "extract", str(CONFIG.relative_to(ROOT)), NARROW]
 MODELS = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "ss_125C_1v60": ("ss", 1.6, 125), "ff_n40C_1v95": ("ff", 1.95, -40)}
 STORAGE = "x_z"
@@ -173,7 +179,7 @@ def logical_lines(text):
 
 
 def without_hold_devices(netlist, target):
-    # Magic names the devices itself, so we find the hold pair by its gate on Z and a diffusion on X_Z.
+    # Magic names the devices itself, so we find the hold devices by their gate on Z and a diffusion on X_Z.
     kept, removed = [], []
     for line in logical_lines(netlist.read_text()):
         fields = line.lower().split()
@@ -200,10 +206,30 @@ def extracted():
     return draw_and_extract(DRAW, EXTRACT, GDS, NETLIST)
 
 
-def test_special_nfet_fingers_are_extracted(extracted):
-    text = extracted.read_text()
-    assert "sky130_fd_pr__special_nfet_01v8" in text
-    assert re.search(r"special_nfet_01v8 .*w=0\.36 ", text)
+def nfet_models(netlist):
+    """(model, width) of each extracted nfet."""
+    found = []
+    for line in logical_lines(netlist.read_text()):
+        fields = line.split()
+        width = re.search(r"\bw=([0-9.]+)", line)
+        if len(fields) > 5 and fields[0].lower().startswith("x") and "nfet" in fields[5]:
+            assert width, f"{netlist}: {line} has no w"
+            found.append((fields[5], float(width[1])))
+    return found
+
+
+def test_wide_nfet_fingers_are_extracted_as_nfet_01v8(extracted):
+    # th22_1 has no nfet narrower than 0.42 um since it was resized against the kit's C-element.
+    models = nfet_models(extracted)
+    assert len(models) == 7
+    assert all(model == "sky130_fd_pr__nfet_01v8" and width >= 0.42 for model, width in models), models
+
+
+def test_narrow_nfet_fingers_are_extracted_as_special_nfet():
+    netlist = draw_and_extract(NARROW_DRAW, NARROW_EXTRACT, NARROW_GDS, NARROW_NETLIST)
+    models = nfet_models(netlist)
+    assert models, f"{netlist} has no nfet"
+    assert all(model == "sky130_fd_pr__special_nfet_01v8" and width == 0.36 for model, width in models), models
 
 
 def test_operating_point_at_three_corners(extracted, tmp_path):
@@ -216,7 +242,7 @@ def test_operating_point_at_three_corners(extracted, tmp_path):
 def test_checks_fail_without_hold_devices(extracted, tmp_path):
     netlist = tmp_path / f"{CELL}_without_hold.spice"
     removed = without_hold_devices(extracted, netlist)
-    assert sorted(device_kind(line) for line in removed) == ["nfet", "pfet"], f"removed {removed}"
+    assert sorted(device_kind(line) for line in removed) == ["nfet", "nfet", "pfet", "pfet"], f"removed {removed}"
     # The run itself must be sound, so that only the held points can fail.
     for result in run_corners(netlist, tmp_path):
         failures = check_corner(*result)

@@ -8,7 +8,7 @@ from sarail.layout.__main__ import draw_cell, main as layout_main
 from sarail.layout.access import AccessError, Pin, access_points, check_access, read_pins
 from sarail.layout.cell import CellCanvas, PadPlan
 from sarail.layout.layers import Layers
-from sarail.layout.lef import LefError, port_lines, write_lef
+from sarail.layout.lef import LefError, port_lines, strip_header, write_lef
 from sarail.layout.template import ROW, Tracks
 from sarail.library import LibraryError, cells
 from sarail.tech import load_layers, load_rules
@@ -16,6 +16,9 @@ from sarail.topology import load
 
 ROOT = Path(__file__).resolve().parents[1]
 EXAMPLE = ROOT / "cells" / "th22_1"
+TOPOLOGY_CASES = ROOT / "tests" / "cases" / "topology"
+# The first landing's twelve-transistor TH22 on the track template, which th12_1 and th44_1 still use.
+CANVAS_EXAMPLE = TOPOLOGY_CASES / "th22_first"
 
 
 def texts(gds, layer):
@@ -55,17 +58,17 @@ def earlier_lef(tmp_path):
 
 
 def without_device(tmp_path, name):
-    """A copy of the TH22 topology with one device removed from its list and its strip."""
-    text = (EXAMPLE / "topology.toml").read_text()
+    """A copy of the track template's TH22 with one device removed from its list and its strip."""
+    text = (CANVAS_EXAMPLE / "topology.toml").read_text()
     blocks = text.split("[[device]]")
     kept = [blocks[0]] + [block for block in blocks[1:] if f'name = "{name}"' not in block]
     assert len(kept) == len(blocks) - 1
     text = "[[device]]".join(kept)
     text = re.sub(rf'"{name}", ', "", text)
-    folder = tmp_path / "cells" / "th22_1"
+    folder = tmp_path / "cells" / "th22_first"
     folder.mkdir(parents=True)
     (folder / "topology.toml").write_text(text)
-    (folder / "layout.py").write_text((EXAMPLE / "layout.py").read_text())
+    (folder / "layout.py").write_text((CANVAS_EXAMPLE / "layout.py").read_text())
     return tmp_path / "cells"
 
 
@@ -103,17 +106,17 @@ def test_tracks_refuse_n_end_caps_into_the_row_below():
 
 
 # PLACEMENT
-def test_example_is_eight_sites_wide():
-    component, _ = draw_cell("th22_1")
+def test_canvas_example_is_eight_sites_wide():
+    component, _ = draw_cell("th22_first", cells=TOPOLOGY_CASES)
     assert component.dbbox().width() == pytest.approx(8 * ROW.site + 2 * ROW.well_overhang)
-    canvas = CellCanvas(load(EXAMPLE / "topology.toml"))
+    canvas = CellCanvas(load(CANVAS_EXAMPLE / "topology.toml"))
     assert [column.gate for column in canvas.columns] == ["Z", "B", "A", "A", "B", "X_Z", "X_Z"]
 
 
 @pytest.mark.parametrize("missing, side", [("MN_HOLD1_Z", "n"), ("MP_HOLD0_Z", "p")])
 def test_layout_copes_with_one_device_missing(tmp_path, missing, side):
     cells = without_device(tmp_path, missing)
-    component, topology = draw_cell("th22_1", cells=cells)
+    component, topology = draw_cell("th22_first", cells=cells)
     assert component.dbbox().width() == pytest.approx(8 * ROW.site + 2 * ROW.well_overhang)
     canvas = CellCanvas(topology)
     key = "n_device" if side == "n" else "p_device"
@@ -122,7 +125,7 @@ def test_layout_copes_with_one_device_missing(tmp_path, missing, side):
 
 
 def test_strip_with_mixed_widths_is_refused(tmp_path):
-    text = (EXAMPLE / "topology.toml").read_text()
+    text = (CANVAS_EXAMPLE / "topology.toml").read_text()
     text = text.replace('name = "MN_SET_A"\nmodel = "sky130_fd_pr__special_nfet_01v8"', 'name = "MN_SET_A"\nmodel = "sky130_fd_pr__nfet_01v8"')
     text = text.replace('gate = "A"\nsource = "VGND"\nbulk = "VNB"\nw = 0.36', 'gate = "A"\nsource = "VGND"\nbulk = "VNB"\nw = 0.42', 1)
     path = tmp_path / "topology.toml"
@@ -172,6 +175,30 @@ def test_lef_port_order_follows_the_topology():
     names = [line.split()[0] for line in port_lines(topology).splitlines()]
     assert names == ["A", "B", "Z", "VGND", "VNB", "VPB", "VPWR"]
     assert "VGND inout ground abutment" in port_lines(topology)
+
+
+def test_written_lef_has_no_wire_extension_statement(tmp_path):
+    assert layout_main(["th22_1", "--out", str(tmp_path / "built")]) == 0
+    target = write_lef(tmp_path / "built" / "sarail__th22_1.gds", load(EXAMPLE / "topology.toml"), tmp_path / "sarail__th22_1.lef")
+    lines = target.read_text().splitlines()
+    assert lines[0].startswith("# sarail__th22_1 abstract, written by Magic's lef write")
+    assert "drops NOWIREEXTENSIONATPIN" in lines[0]
+    assert not [line for line in lines[1:] if "NOWIREEXTENSIONATPIN" in line]
+    assert lines[1] == "VERSION 5.7 ;"
+
+
+MAGIC_HEADER = 'VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n  DIVIDERCHAR "/" ;\n  BUSBITCHARS "[]" ;\nMACRO sarail__case_1\n'
+
+
+def test_header_loses_only_the_wire_extension_statement():
+    text = strip_header(MAGIC_HEADER + "END sarail__case_1\nEND LIBRARY\n", "cell.gds")
+    assert text == 'VERSION 5.7 ;\n  DIVIDERCHAR "/" ;\n  BUSBITCHARS "[]" ;\nMACRO sarail__case_1\nEND sarail__case_1\nEND LIBRARY\n'
+
+
+def test_unexpected_header_statement_is_refused():
+    text = MAGIC_HEADER.replace("MACRO", "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\nMACRO")
+    with pytest.raises(LefError, match=r"cell.gds: line 5 of magic's LEF header is unexpected: UNITS"):
+        strip_header(text, "cell.gds")
 
 
 # PIN ACCESS
@@ -292,7 +319,7 @@ def test_missing_makefile_is_named(tmp_path):
 
 @pytest.fixture(scope="module")
 def canvas():
-    return CellCanvas(load(EXAMPLE / "topology.toml"))
+    return CellCanvas(load(CANVAS_EXAMPLE / "topology.toml"))
 
 
 @pytest.mark.parametrize(
@@ -349,7 +376,7 @@ def test_gate_contact_outside_refuses_a_column_with_both_strips(canvas):
 
 @pytest.mark.parametrize("side", ["n", "p"])
 def test_thin_jumper_is_minimum_width_on_the_rail_side(side):
-    drawn = CellCanvas(load(EXAMPLE / "topology.toml"))
+    drawn = CellCanvas(load(CANVAS_EXAMPLE / "topology.toml"))
     drawn.place(PadPlan())
     rules, tracks = drawn.rules, drawn.tracks
     drawn.jumper(side, f"{side}_hold", thin=True)
@@ -371,7 +398,7 @@ def labels_of(canvas):
 
 @pytest.mark.parametrize("method, track", [("joined_pin", "track1"), ("bridged_pin", "track2")])
 def test_input_pin_lies_between_its_two_columns_on_its_track(method, track):
-    drawn = CellCanvas(load(EXAMPLE / "topology.toml"))
+    drawn = CellCanvas(load(CANVAS_EXAMPLE / "topology.toml"))
     drawn.place(PadPlan())
     first, second = drawn.column("A", 0), drawn.column("A", 1)
     getattr(drawn, method)("A", first, second, track)
@@ -381,7 +408,7 @@ def test_input_pin_lies_between_its_two_columns_on_its_track(method, track):
 
 
 def test_tie_rails_ties_every_supply_contact():
-    drawn = CellCanvas(load(EXAMPLE / "topology.toml"))
+    drawn = CellCanvas(load(CANVAS_EXAMPLE / "topology.toml"))
     drawn.place(PadPlan())
     before = sum(len(shapes) for shapes in drawn.component.get_polygons().values())
     drawn.tie_rails()
@@ -391,7 +418,7 @@ def test_tie_rails_ties_every_supply_contact():
 
 @pytest.mark.parametrize("strap_index", [0, 1])
 def test_storage_label_sits_on_the_strap_column(strap_index):
-    drawn = CellCanvas(load(EXAMPLE / "topology.toml"))
+    drawn = CellCanvas(load(CANVAS_EXAMPLE / "topology.toml"))
     drawn.place(PadPlan())
     fingers = [drawn.column("X_Z", 0), drawn.column("X_Z", 1)]
     drawn.storage_to_inverter(fingers[0], fingers[1], fingers[strap_index])

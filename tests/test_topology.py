@@ -26,9 +26,11 @@ from sarail.topology.__main__ import main
 from sarail.topology.model import NESTING_LIMIT
 
 ROOT = Path(__file__).resolve().parents[1]
-EXAMPLE = ROOT / "cells" / "th22_1" / "topology.toml"
-EXAMPLE_CDL = ROOT / "cells" / "th22_1" / "sarail__th22_1.cdl"
 CASES = ROOT / "tests" / "cases" / "topology"
+# The first landing's twelve-transistor TH22, kept as the loader's example because its hold network
+# shares one Z-gated device a side and so exercises more of the checks.
+EXAMPLE = CASES / "th22_first" / "topology.toml"
+EXAMPLE_CDL = CASES / "th22_first" / "sarail__th22_1.cdl"
 
 
 # HELPERS
@@ -517,15 +519,32 @@ def test_example_network_matches_function(example):
     assert check_network(example) == []
 
 
+def without_devices(text, *names):
+    for name in names:
+        start = text.index(f'[[device]]\nname = "{name}"')
+        text = text[:start] + text[text.index("[[device]]", start + 1):]
+    return text
+
+
 def test_hold_device_removed_floats_storage(tmp_path):
-    text = EXAMPLE.read_text()
-    start = text.index('[[device]]\nname = "MN_HOLD1_Z"')
-    text = text[:start] + text[text.index("[[device]]", start + 1):]
+    text = without_devices(EXAMPLE.read_text(), "MN_HOLD1_Z")
     text = edit(text, '"MN_HOLD1_Z", ', "")
     path = tmp_path / "topology.toml"
     path.write_text(text)
     problems = check_network(load(path))
     assert "Z: at A=1 B=0 with Z=1 held, storage X_Z floats, expected pulled low only" in problems
+    assert all("Z=1 held" in problem and "floats" in problem for problem in problems)
+
+
+def test_split_hold_branch_removed_floats_storage(tmp_path):
+    # sarail__th22_1 holds Z high through Z.A + Z.B, one Z-gated nfet a branch. Without the Z.B
+    # branch X_Z floats in the held state that B alone keeps.
+    text = without_devices((ROOT / "cells" / "th22_1" / "topology.toml").read_text(), "MN_HOLD1_ZB", "MN_HOLD1_B")
+    text = edit(text, '"MN_HOLD1_ZA", "MN_HOLD1_ZB", "MN_HOLD1_B", "MN_OUT"]', '"MN_HOLD1_ZA"]\n\n[[strip]]\nside = "n"\ndevices = ["MN_OUT"]')
+    path = tmp_path / "topology.toml"
+    path.write_text(text)
+    problems = check_network(load(path))
+    assert "Z: at A=0 B=1 with Z=1 held, storage X_Z floats, expected pulled low only" in problems
     assert all("Z=1 held" in problem and "floats" in problem for problem in problems)
 
 
@@ -596,7 +615,7 @@ def test_command_checks_network(tmp_path):
 
 def test_cdl_of_example(example):
     lines = cdl_text(example).splitlines()
-    assert lines[0] == "* sarail__th22_1 schematic, written by python -m sarail.topology from cells/th22_1/topology.toml"
+    assert lines[0] == "* sarail__th22_1 schematic, written by python -m sarail.topology from tests/cases/topology/th22_first/topology.toml"
     assert lines[1] == ".SUBCKT sarail__th22_1 A B VGND VNB VPB VPWR Z"
     assert lines[2] == "*.PININFO A:I B:I VGND:I VNB:I VPB:I VPWR:I Z:O"
     devices = [line for line in lines if line.startswith("M")]
@@ -639,7 +658,8 @@ def test_error_line_after_a_multi_line_string(tmp_path):
 
 # SHIFTED STRIPS
 
-SHIFTED = ROOT / "cells" / "th22d_1" / "topology.toml"
+# The first landing's TH22D, whose strips are shifted by two columns.
+SHIFTED = CASES / "th22d_first" / "topology.toml"
 
 
 def test_strips_shifted_by_two_columns_are_read():
@@ -664,6 +684,8 @@ def test_shifted_strips_with_one_column_differing_are_refused(tmp_path):
 # RESET IN THE NETWORK
 
 RESET_CELLS = ROOT / "cells"
+# The first landing's reset cells, with one Z-gated device a side in their hold networks.
+FIRST = {"th22n_1": CASES / "th22n_first" / "topology.toml", "th22d_1": CASES / "th22d_first" / "topology.toml"}
 
 
 def without(topology, name, **rewired):
@@ -680,17 +702,18 @@ def without(topology, name, **rewired):
 @pytest.mark.parametrize("cell", ["th22n_1", "th22d_1"])
 def test_reset_cells_pass_the_network_check(cell):
     assert check_network(load(RESET_CELLS / cell / "topology.toml")) == []
+    assert check_network(load(FIRST[cell])) == []
 
 
 def test_output_stage_reset_without_its_pull_up_cut_is_fought():
-    topology = load(RESET_CELLS / "th22n_1" / "topology.toml")
+    topology = load(FIRST["th22n_1"])
     problems = check_network(without(topology, "MP_RESET", MP_OUT={"source": "VPWR"}))
     assert problems and all("RST=1" in problem for problem in problems)
     assert "Z: at A=0 B=0 RST=1, output pin Z is pulled low and high with X_Z=0, so the reset does not act at the output stage" in problems
 
 
 def test_output_stage_reset_without_its_pull_down_leaves_z_unforced():
-    topology = load(RESET_CELLS / "th22n_1" / "topology.toml")
+    topology = load(FIRST["th22n_1"])
     problems = check_network(without(topology, "MN_RESET"))
     assert problems and all("RST=1" in problem for problem in problems)
     # At A=0 B=0 the release network happens to set X_Z high as a storage reset would, so Z is right there.
@@ -700,15 +723,24 @@ def test_output_stage_reset_without_its_pull_down_leaves_z_unforced():
 
 def test_output_stage_reset_needs_a_storage_node_driven_one_way():
     # Without MP_HOLD0_Z, X_Z floats at A=1 B=0 once reset has forced Z low.
-    topology = load(RESET_CELLS / "th22n_1" / "topology.toml")
+    topology = load(FIRST["th22n_1"])
     problems = check_network(without(topology, "MP_HOLD0_Z"))
     assert "Z: at A=1 B=0 RST=1, with Z at its reset value 0, storage X_Z floats, expected driven one way" in problems
     assert not any("RST=1" in problem and "output pin" in problem for problem in problems)
 
 
 def test_storage_reset_without_its_pull_up_cut_is_fought():
-    topology = load(RESET_CELLS / "th22d_1" / "topology.toml")
+    topology = load(FIRST["th22d_1"])
     rewired = {name: {"source": "VPWR"} for name in ("MP_RELEASE_A", "MP_HOLD0_A", "MP_HOLD0_B")}
+    problems = check_network(without(topology, "MP_RESET", **rewired))
+    assert "Z: at A=0 B=0 RST=1 with Z=0 held, storage X_Z is pulled low and high, expected pulled low only" in problems
+    assert all("RST=1" in problem for problem in problems)
+
+
+def test_storage_reset_at_the_pull_up_output_is_fought_without_its_pfet():
+    # sarail__th22d_1 cuts its pull-up networks from X_Z with MP_RESET between p_pull and X_Z.
+    topology = load(RESET_CELLS / "th22d_1" / "topology.toml")
+    rewired = {name: {"drain": "X_Z"} for name in ("MP_RELEASE_B", "MP_HOLD0_ZA", "MP_HOLD0_ZB")}
     problems = check_network(without(topology, "MP_RESET", **rewired))
     assert "Z: at A=0 B=0 RST=1 with Z=0 held, storage X_Z is pulled low and high, expected pulled low only" in problems
     assert all("RST=1" in problem for problem in problems)

@@ -25,8 +25,8 @@ module sarail__th22_1 (A, B, Z);
     sarail__th22_1__Z udp_Z (Z, A, B);
 
     specify
-        (A => Z) = (0.153, 0.264);
-        (B => Z) = (0.160, 0.267);
+        (A => Z) = (0.179, 0.376);
+        (B => Z) = (0.183, 0.390);
     endspecify
 endmodule
 `endcelldefine

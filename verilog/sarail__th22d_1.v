@@ -28,9 +28,9 @@ module sarail__th22d_1 (A, B, RST, Z);
     sarail__th22d_1__Z udp_Z (Z, A, B, RST);
 
     specify
-        (A => Z) = (0.170, 0.414);
-        (B => Z) = (0.177, 0.412);
-        (RST => Z) = (0.147, 0.464);
+        (A => Z) = (0.190, 0.501);
+        (B => Z) = (0.195, 0.532);
+        (RST => Z) = (0.133, 0.416);
     endspecify
 endmodule
 `endcelldefine

@@ -28,9 +28,9 @@ module sarail__th22n_1 (A, B, RST, Z);
     sarail__th22n_1__Z udp_Z (Z, A, B, RST);
 
     specify
-        (A => Z) = (0.257, 0.278);
-        (B => Z) = (0.262, 0.278);
-        (RST => Z) = (0.183, 0.068);
+        (A => Z) = (0.254, 0.386);
+        (B => Z) = (0.258, 0.397);
+        (RST => Z) = (0.171, 0.065);
     endspecify
 endmodule
 `endcelldefine

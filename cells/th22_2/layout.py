@@ -1,61 +1,49 @@
-from sarail.layout.cell import CellCanvas, PadPlan
+from sarail.layout.grid import GridCanvas
+
+# The two inverter fingers, then columns A, Z, Z, B, A, B, at grid positions. The logic stands a
+# little further out, so that the wider inverter diffusion overhangs its gate by poly.7.
+POSITIONS = [2, 4, 6.3, 8.3, 10.3, 12.3, 14.3, 17.3]
+SITES = 10
 
 
 def draw(topology):
-    cell = CellCanvas(topology)
-    rules = cell.rules
-    t = cell.tracks
+    cell = GridCanvas(topology, SITES, POSITIONS)
+    finger_1, finger_2, hold_a, hold_za, hold_zb, hold_b, set_a, set_b = range(8)
 
-    hold = cell.column("Z")
-    set_b, hold_b = cell.column("B", 0), cell.column("B", 1)
-    set_a, hold_a = cell.column("A", 0), cell.column("A", 1)
-    fingers = [column for column in cell.columns if column.gate == "X_Z"]
-    index = {id(column): i for i, column in enumerate(cell.columns)}
-
-    # Track 2 carries the Z gate, the A bridge and the inverter's poly contact, track 1 the B line
-    # and the bridge across the inverter's four fingers.
-    plan = PadPlan(bridges=[(index[id(set_a)], index[id(hold_a)]), tuple(index[id(finger)] for finger in fingers)])
-    plan.add(index[id(hold)], cell.contact_feature("track2"))
-    plan.add(index[id(set_b)], cell.contact_feature("track1"))
-    plan.add(index[id(set_a)], cell.bridge_feature("track2", set_a))
-    plan.add(index[id(hold_a)], cell.bridge_feature("track2", hold_a))
-    plan.add(index[id(hold_b)], cell.contact_feature("track1"))
-    plan.add(index[id(fingers[0])], cell.contact_feature("track2"))
-    plan.add(index[id(fingers[0])], cell.strap_feature())
-    for finger in fingers:
-        plan.add(index[id(finger)], cell.bridge_feature("track1", finger))
-    cell.place(plan)
-    cell.draw_frame()
-    cell.draw_strips()
-
-    # SUPPLY CONTACTS
-    cell.tie_rails()
-
-    # HOLD NODES
-    cell.jumper("n", "n_hold")
-    cell.jumper("p", "p_hold")
-
-    # INPUTS
-    cell.joined_pin("B", set_b, hold_b, "track1")
-    cell.bridged_pin("A", set_a, hold_a, "track2")
+    # DIFFUSION CONTACTS
+    for side in ("n", "p"):
+        for position in (1, 3, 5, 9.3, 13.3, 18.3):
+            cell.diffusion_contact(side, position)
 
     # STORAGE NODE
-    cell.storage_to_inverter(fingers[0], fingers[-1], fingers[0])
+    # The lines on levels 1 and 4 meet at the right edge. The inverter takes X_Z on a stub over its
+    # output, and a bridge joins the two fingers.
+    cell.bridge(finger_1, finger_2, 2)
+    cell.poly_contact(finger_1, 3, 2)
+    cell.route((3, 2), (3, 3), (5, 3), (5, 4), (20.3, 4), (20.3, 1), (11.3, 1), (11.3, 0), (9.3, 0))
+    cell.route((9.3, 5), (9.3, 4))
+    cell.route((18.3, 0), (18.3, 1))
+    cell.route((18.3, 5), (18.3, 4))
+    cell.storage_label("X_Z", 20.3, 2)
 
     # OUTPUT Z
-    # The strap joins the first n and p output contacts, and a jumper on each side joins the second.
-    cell.poly_contact(hold.x, "track2")
-    cell.mcon(hold.x, t.track2[0], wide="x")
-    band_top = t.p_mcon - rules["m1.4"] - rules["m1.2"]
-    band_bottom = band_top - rules["m1.1"]
-    m1_half = rules["ct.1_a"] / 2 + rules["m1.5"]
-    output_n = cell.node("n", "Z")
-    output_p = cell.node("p", "Z")
-    cell.met1(hold.x - m1_half, t.track2[0] - rules["m1.4"], hold.x + m1_half, band_top)
-    cell.met1(hold.x - m1_half, band_bottom, output_n.x + m1_half, band_top)
-    cell.met1(output_n.x - m1_half, t.n_mcon - rules["m1.4"], output_n.x + m1_half, t.p_mcon + rules["ct.1_a"] + rules["m1.4"])
-    cell.jumper("n", "Z")
-    cell.jumper("p", "Z")
-    cell.pin("Z", output_n.x, sum(t.n_pad) / 2)
+    # The n and p drains between the fingers meet round the left finger.
+    cell.route((3, 0), (3, 1), (1, 1), (1, 4), (3, 4), (3, 5))
+    cell.route((3, 1), (9.3, 1), (9.3, 2))
+    cell.bridge(hold_za, hold_zb, 2)
+    cell.poly_contact(hold_zb, 9.3, 2)
+    cell.pin_on_track("Z", 6.3, 1)
+
+    # INPUT A
+    cell.poly_contact(hold_a, 6.3, 2)
+    cell.poly_contact(set_a, 15.3, 3)
+    cell.route((6.3, 2), (7.3, 2), (7.3, 3), (15.3, 3))
+    cell.pin_on_track("A", 11.3, 3)
+
+    # INPUT B
+    cell.poly_contact(hold_b, 12.3, 2)
+    cell.poly_contact(set_b, 18.3, 2)
+    cell.route((12.3, 2), (18.3, 2))
+    cell.pin_on_track("B", 15.3, 2)
 
     return cell.finish()

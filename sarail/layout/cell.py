@@ -1,11 +1,9 @@
 import math
 from dataclasses import dataclass, field
 
-import gdsfactory as gf
-
-from sarail.layout.layers import Layers, activate
+from sarail.layout.canvas import Canvas, pair_gates
+from sarail.layout.layers import Layers
 from sarail.layout.template import ROW, Tracks, snap, snap_up
-from sarail.tech import load_rules
 
 
 @dataclass
@@ -51,35 +49,17 @@ class PadPlan:
         self.least[index] = max(self.least.get(index, 0.0), distance)
 
 
-class CellCanvas:
+class CellCanvas(Canvas):
     def __init__(self, topology, row=ROW):
-        activate()
-        self.topology = topology
-        self.row = row
-        self.rules = load_rules()
-        # Drop an earlier drawing of the same cell, since gdsfactory keeps one cell per name a process.
-        if gf.kcl.has_cell(topology.cell):
-            gf.kcl.delete_cell(gf.kcl[topology.cell].cell_index())
-        self.component = gf.Component(topology.cell)
+        super().__init__(topology, row)
         self.strips = {strip.side: strip for strip in topology.strips}
-        devices = {device.name: device for device in topology.devices}
-        self.devices = devices
         self.n_width = self._strip_width("n")
         self.p_width = self._strip_width("p")
         self.tracks = Tracks(self.n_width, self.p_width, self.rules, row)
         self.columns = self._align_columns()
         self.nodes = {"n": [], "p": []}
-        self.width = None
 
     # GEOMETRY
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.component.add_polygon([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer=layer)
-
-    def label(self, text, layer, x, y):
-        self.component.add_label(text, position=(snap(x), snap(y)), layer=layer)
-
     def pin(self, text, x, y, metal="li1"):
         half = self.rules["licon.3"] / 2
         if metal == "li1":
@@ -100,30 +80,8 @@ class CellCanvas:
         return widths.pop()
 
     def _align_columns(self):
-        n_gates = self.strips["n"].gates
-        p_gates = self.strips["p"].gates
-        # Align the strips by their gate nets so that a strip with a device missing keeps its
-        # remaining devices under the matching poly columns.
-        rows, cols = len(n_gates), len(p_gates)
-        table = [[0] * (cols + 1) for _ in range(rows + 1)]
-        for i in range(rows - 1, -1, -1):
-            for j in range(cols - 1, -1, -1):
-                if n_gates[i][1] == p_gates[j][1]:
-                    table[i][j] = table[i + 1][j + 1] + 1
-                else:
-                    table[i][j] = max(table[i + 1][j], table[i][j + 1])
-        columns, i, j = [], 0, 0
-        while i < rows or j < cols:
-            if i < rows and j < cols and n_gates[i][1] == p_gates[j][1]:
-                columns.append(Column(n_gates[i][1], n_gates[i][0], p_gates[j][0], self._length(n_gates[i][0], p_gates[j][0])))
-                i, j = i + 1, j + 1
-            elif j < cols and (i >= rows or table[i][j + 1] >= table[i + 1][j]):
-                columns.append(Column(p_gates[j][1], None, p_gates[j][0], self._length(None, p_gates[j][0])))
-                j += 1
-            else:
-                columns.append(Column(n_gates[i][1], n_gates[i][0], None, self._length(n_gates[i][0], None)))
-                i += 1
-        return columns
+        pairs = pair_gates(self.strips["n"].gates, self.strips["p"].gates)
+        return [Column(net, n_device, p_device, self._length(n_device, p_device)) for net, n_device, p_device in pairs]
 
     def _length(self, n_device, p_device):
         lengths = {self.devices[name].l for name in (n_device, p_device) if name}
@@ -261,42 +219,11 @@ class CellCanvas:
 
     # DRAWING
     def draw_frame(self, well_label_x=None):
-        """The boundary, wells, implants and rails, with the supply and well labels.
+        self.draw_rails_and_wells(well_label_x)
 
-        A cell whose n strip starts well inside it puts the well labels over that strip with
-        well_label_x, so that Magic joins the p-well around the strip to the VNB label.
-        """
-        rules, row, width = self.rules, self.row, self.width
-        h = row.height
-        half_rail = row.rail_width / 2
-        li_half = rules["li.1"] / 2
-        self.box(Layers.boundary, 0, 0, width, h)
-        self.box(Layers.areaid_sc, 0, 0, width, h)
-        self.box(Layers.nwell, -row.well_overhang, row.nwell_bottom, width + row.well_overhang, h + row.well_overhang)
-        self.box(Layers.nsdm, 0, -row.well_overhang, width, row.nsdm_top)
-        self.box(Layers.psdm, 0, row.psdm_bottom, width, h + row.well_overhang)
-        self.box(Layers.hvtp, 0, row.hvtp_bottom, width, h)
-        for y, name in ((0.0, "VGND"), (h, "VPWR")):
-            self.box(Layers.met1, 0, y - half_rail, width, y + half_rail)
-            self.box(Layers.li1, 0, y - li_half, width, y + li_half)
-            mcon = rules["ct.1_a"]
-            x = row.rail_contact_pitch / 2
-            while x + mcon / 2 <= width:
-                self.box(Layers.mcon, x - mcon / 2, y - mcon / 2, x + mcon / 2, y + mcon / 2)
-                x += row.rail_contact_pitch
-            pin_x = row.rail_contact_pitch / 2
-            self.box(Layers.met1_pin, pin_x - mcon / 2, y - mcon / 2, pin_x + mcon / 2, y + mcon / 2)
-            self.label(name, Layers.met1_label, pin_x, y)
-        # WELL AND SUBSTRATE LABELS
-        mcon = rules["ct.1_a"]
-        pin_x = row.rail_contact_pitch / 2 if well_label_x is None else well_label_x
-        self.box(Layers.nwell_pin, pin_x - mcon / 2, h - mcon / 2, pin_x + mcon / 2, h + mcon / 2)
-        self.label("VPB", Layers.nwell_label, pin_x, h)
-        self.box(Layers.pwell_pin, pin_x - mcon / 2, -mcon / 2, pin_x + mcon / 2, mcon / 2)
-        self.label("VNB", Layers.pwell_label, pin_x, 0)
         # NITRIDE POLY CUT OVER THE POLY CONTACTS
-        grow = rules["npc.grow"]
-        self.box(Layers.npc, 0, self.tracks.track1[0] - grow, width, self.tracks.track2[1] + grow)
+        grow = self.rules["npc.grow"]
+        self.box(Layers.npc, 0, self.tracks.track1[0] - grow, self.width, self.tracks.track2[1] + grow)
 
     def draw_strips(self):
         rules = self.rules

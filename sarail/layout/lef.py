@@ -23,6 +23,9 @@ KINDS = {
 }
 
 
+HEADER_KEYWORDS = ("VERSION", "DIVIDERCHAR", "BUSBITCHARS")
+
+
 class LefError(Exception):
     pass
 
@@ -52,6 +55,25 @@ def pin_problems(pins, topology):
     if extra:
         problems.append(f"pin {', '.join(extra)} is no port of the topology")
     return " and ".join(problems)
+
+
+def strip_header(text, gds):
+    """Magic's LEF without NOWIREEXTENSIONATPIN, which current LEF readers warn about and ignore.
+
+    A header statement other than the ones Magic writes by default is refused, so that none passes unread.
+    """
+    lines = text.splitlines(keepends=True)
+    kept = []
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if words[:1] == ["MACRO"]:
+            return "".join(kept + lines[number - 1:])
+        if words[:1] == ["NOWIREEXTENSIONATPIN"]:
+            continue
+        if words and words[0] not in HEADER_KEYWORDS:
+            raise LefError(f"{gds}: line {number} of magic's LEF header is unexpected: {line.strip()}")
+        kept.append(line)
+    raise LefError(f"{gds}: magic's LEF has no MACRO")
 
 
 def write_lef(gds, topology, target):
@@ -89,8 +111,11 @@ def write_lef(gds, topology, target):
         problems = pin_problems(pins, topology)
         if problems:
             raise LefError(f"{gds}: {problems}")
-    header = f"# {topology.cell} abstract, written by Magic's lef write through python -m sarail.layout.lef; do not edit.\n"
-    return write_text(target, header + text)
+    header = (
+        f"# {topology.cell} abstract, written by Magic's lef write through python -m sarail.layout.lef, "
+        "which drops NOWIREEXTENSIONATPIN; do not edit.\n"
+    )
+    return write_text(target, header + strip_header(text, gds))
 
 
 def main(argv=None):

@@ -1,0 +1,150 @@
+cell = "sarail__th22_1"
+groups = [["A"], ["B"]]
+
+[ports]
+A = "input"
+B = "input"
+Z = "output"
+VGND = "ground"
+VNB = "pwell"
+VPB = "nwell"
+VPWR = "power"
+
+[outputs.Z]
+set = "A & B"
+release = "!A & !B"
+storage = "X_Z"
+
+# SET AND HOLD-1 NETWORK
+[[device]]
+name = "MN_SET_A"
+model = "sky130_fd_pr__special_nfet_01v8"
+drain = "n_set"
+gate = "A"
+source = "VGND"
+bulk = "VNB"
+w = 0.36
+l = 0.15
+
+[[device]]
+name = "MN_SET_B"
+model = "sky130_fd_pr__special_nfet_01v8"
+drain = "X_Z"
+gate = "B"
+source = "n_set"
+bulk = "VNB"
+w = 0.36
+l = 0.15
+
+[[device]]
+name = "MN_HOLD1_Z"
+model = "sky130_fd_pr__special_nfet_01v8"
+drain = "X_Z"
+gate = "Z"
+source = "n_hold"
+bulk = "VNB"
+w = 0.36
+l = 0.15
+
+[[device]]
+name = "MN_HOLD1_A"
+model = "sky130_fd_pr__special_nfet_01v8"
+drain = "n_hold"
+gate = "A"
+source = "VGND"
+bulk = "VNB"
+w = 0.36
+l = 0.15
+
+[[device]]
+name = "MN_HOLD1_B"
+model = "sky130_fd_pr__special_nfet_01v8"
+drain = "n_hold"
+gate = "B"
+source = "VGND"
+bulk = "VNB"
+w = 0.36
+l = 0.15
+
+# RELEASE AND HOLD-0 NETWORK
+[[device]]
+name = "MP_RELEASE_A"
+model = "sky130_fd_pr__pfet_01v8_hvt"
+drain = "p_release"
+gate = "A"
+source = "VPWR"
+bulk = "VPB"
+w = 0.63
+l = 0.15
+
+[[device]]
+name = "MP_RELEASE_B"
+model = "sky130_fd_pr__pfet_01v8_hvt"
+drain = "X_Z"
+gate = "B"
+source = "p_release"
+bulk = "VPB"
+w = 0.63
+l = 0.15
+
+[[device]]
+name = "MP_HOLD0_Z"
+model = "sky130_fd_pr__pfet_01v8_hvt"
+drain = "X_Z"
+gate = "Z"
+source = "p_hold"
+bulk = "VPB"
+w = 0.63
+l = 0.15
+
+[[device]]
+name = "MP_HOLD0_A"
+model = "sky130_fd_pr__pfet_01v8_hvt"
+drain = "p_hold"
+gate = "A"
+source = "VPWR"
+bulk = "VPB"
+w = 0.63
+l = 0.15
+
+[[device]]
+name = "MP_HOLD0_B"
+model = "sky130_fd_pr__pfet_01v8_hvt"
+drain = "p_hold"
+gate = "B"
+source = "VPWR"
+bulk = "VPB"
+w = 0.63
+l = 0.15
+
+# OUTPUT INVERTER
+[[device]]
+name = "MN_OUT"
+model = "sky130_fd_pr__special_nfet_01v8"
+drain = "Z"
+gate = "X_Z"
+source = "VGND"
+bulk = "VNB"
+w = 0.36
+l = 0.15
+fingers = 2
+
+[[device]]
+name = "MP_OUT"
+model = "sky130_fd_pr__pfet_01v8_hvt"
+drain = "Z"
+gate = "X_Z"
+source = "VPWR"
+bulk = "VPB"
+w = 0.63
+l = 0.15
+fingers = 2
+
+# DIFFUSION STRIPS, LEFT TO RIGHT
+[[strip]]
+side = "n"
+devices = ["MN_HOLD1_Z", "MN_SET_B", "MN_SET_A", "MN_HOLD1_A", "MN_HOLD1_B", "MN_OUT"]
+
+[[strip]]
+side = "p"
+devices = ["MP_HOLD0_Z", "MP_RELEASE_B", "MP_RELEASE_A", "MP_HOLD0_A", "MP_HOLD0_B", "MP_OUT"]

@@ -25,14 +25,14 @@ The project also needs these tools on the path, as the machine provides them: `s
 
 | cell | function | size (um) |
 |---|---|---|
-| sarail__th22_1 | TH22, a two-input C-element, static, 12 transistors | 3.68 x 2.72 |
-| sarail__th22_2 | TH22 with twice the output drive | 4.60 x 2.72 |
-| sarail__th22n_1 | TH22 whose RST high forces Z low, at a NOR output stage | 4.14 x 2.72 |
+| sarail__th22_1 | TH22, a two-input C-element, static, 14 transistors | 4.14 x 2.72 |
+| sarail__th22_2 | TH22 with twice the output drive, at a two-finger inverter | 4.60 x 2.72 |
+| sarail__th22n_1 | TH22 whose RST high forces Z low, at a NOR output stage | 5.06 x 2.72 |
 | sarail__th22d_1 | TH22 whose RST high forces Z high, at the storage node | 5.06 x 2.72 |
 | sarail__th12_1 | Z = A + B, no state, for completion | 2.30 x 2.72 |
 | sarail__th44_1 | TH44, a four-input C-element, static | 5.52 x 2.72 |
 
-Each is drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with a datasheet in doc/datasheets. The block `register_rank` (doc/block.rst) places and routes them with the kit's tap and inverter cells.
+Each is drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with a datasheet in doc/datasheets. The TH22 cells use met1 only for their rails (doc/layout.rst), and the bench `c_element_kit` compares sarail__th22_1 with the kit's sky130_fd_sc_hd__maj3_1 wired as a C-element. The block `register_rank` (doc/block.rst) places and routes them with the kit's tap and inverter cells.
 
 The rest of the library is planned in the architecture and listed in `signoff/pending`.
 
@@ -42,11 +42,12 @@ The rest of the library is planned in the architecture and listed in `signoff/pe
 |---|---|
 | sarail/tech | generator and loader of tech/layers.toml and tech/rules.toml |
 | sarail/topology | topology loader, function model, switch-level network check, CDL writer, stimulus sets and their invariant checks |
-| sarail/layout | gdsfactory primitives, the row template, Magic LEF writer |
+| sarail/layout | gdsfactory primitives, the grid and track templates, Magic LEF writer, pin-access and met1 track readers of the LEF |
 | sarail/characterise | ngspice sessions on the extracted netlists, Liberty writer |
 | sarail/views | Liberty reader, Verilog UDP writer, datasheets |
 | sarail/counter | the block's description, netlist generator, Python model and Icarus bench |
 | sarail/benches | the invariant and hold-margin benches that signoff runs as commands |
+| benches | ngspice decks that signoff runs, such as the comparison with the kit's C-element |
 | cells/NAME | topology.toml, layout.py and the generated CDL |
 | block | the generated netlist of the routed block, its ORFS configuration, constraints and make target |
 | lef, lib, verilog, tech | committed views, equal to the rebuilt ones |
