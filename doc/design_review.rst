@@ -3,7 +3,7 @@ Design review findings
 
 We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
 
-The states are those of the landing of issue 4, the register cells and the first routed block, whose findings are the last section. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
+The states are those of the landing of issue 10, the TH22 family resized against the kit's C-element and redrawn with met1 only in its rails, whose findings are the last section. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The states are those of the landing of issue 4, the register cells and the first
      - ``nfet_01v8`` has no model for the narrow fingers the cells use, and Magic extracts them as ``special_nfet_01v8``, which netgen does not equate with it. Every narrow finger fails simulation or LVS.
      - medium
      - The model follows the finger width as in the kit's own cells (the architecture, section 2), and the loader rejects a model that does not match. Fixed in this landing.
-     - Loader tests at W = 0.36, 0.41 and 0.42 um under both nfet names, and ``special_nfet_01v8`` at L = 1 um, in ``tests/test_topology.py``. ``tests/test_extracted_op.py`` redraws the GDS, runs ``signoff extract signoff/sarail.toml sarail__th22_1`` on it and checks that the netlist is newer than the GDS. It then runs ngspice operating points on that netlist at tt, ss and ff, in which Z sets at A = B = 1 from Z = 0, releases at A = B = 0 from Z = 1 and keeps either preset value at A = 1, B = 0 and at A = 0, B = 1. It also shows that these checks fail on the netlist without the two Z-gated hold devices.
+     - Loader tests at W = 0.36, 0.41 and 0.42 um under both nfet names, and ``special_nfet_01v8`` at L = 1 um, in ``tests/test_topology.py``. ``tests/test_extracted_op.py`` redraws the GDS, runs ``signoff extract signoff/sarail.toml sarail__th22_1`` on it and checks that the netlist is newer than the GDS. It then runs ngspice operating points on that netlist at tt, ss and ff, in which Z sets at A = B = 1 from Z = 0, releases at A = B = 0 from Z = 1 and keeps either preset value at A = 1, B = 0 and at A = 0, B = 1. It also shows that these checks fail on the netlist without the Z-gated hold devices, four since the TH22 sizing landing. That landing left th22_1 without narrow nfets, so the same file now extracts ``sarail__th12_1`` and finds its 0.36 um fingers as ``special_nfet_01v8``, and th22_1's as ``nfet_01v8``.
      - closed
    * - R9
      - Ideal input ramps hide the charge into the bit's unequal input pins, about half the energy of a whole TH22 cycle, so the spread can rank the topologies wrongly.
@@ -342,8 +342,8 @@ The work of issue 4 drew and characterised ``sarail__th22_2``, ``sarail__th22n_1
    * - G6
      - The same series pull-up makes th22n_1's rise slower than th22_1's at every load.
      - medium
-     - Not fixed here. The sizing of the TH22 family against the kit's C-element is issue 10, and the datasheet of th22n_1 gives its figures.
-     - The tt and ss Liberty of this landing.
+     - Not fixed. Issue 10 made MP_RESET as wide as the output pfet (0.97 um), and Z's rise from B at the datasheet's grid point is still 258 ps at tt against 183 ps for th22_1, from the Liberty of that landing. A faster rise needs wider series pfets or an output stage without the series device, and either costs area that the family already lacks (row S3).
+     - The tt and ss Liberty of each landing, and the datasheet of th22n_1.
      - open
    * - G7
      - th22d_1's MP_RESET sits in series with its hold-0 network, so its held-low margin is the lowest of the library.
@@ -364,3 +364,72 @@ The work of issue 4 drew and characterised ``sarail__th22_2``, ``sarail__th22n_1
      - The floorplan log of ``make block``.
      - open
 
+Findings of the TH22 sizing landing
+-----------------------------------
+
+The work of issue 10 redrew ``sarail__th22_1``, ``sarail__th22_2``, ``sarail__th22n_1`` and ``sarail__th22d_1`` on the grid template (Cell layout), with li1 and poly for every inner net, and added the bench ``c_element_kit``. The figures below come from the whole ``signoff run`` of this landing unless the row names another run. The cell topology changes, and the architecture does not, since it fixes the template and the function of each cell but not its transistor count. The tests named here were written with or after the code they test, so none of them was seen to fail on the code before a fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30 7
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - S1
+     - The issue's table set an extracted ``sarail__th22_1`` against the kit's ``sky130_fd_sc_hd__maj3_1`` C-element without its parasitics. A scratch deck with the kit's schematic netlist gave the table's kit figures at tt (167.8 ps rise, 269.9 ps fall, 51.7 fJ), and the extracted kit cell gives 236.4 ps, 394.0 ps and 71.7 fJ. With both cells extracted, the first landing's th22_1 gave ratios of 0.86 rise, 0.73 fall and 0.97 energy at tt, and 1.05, 0.71 and 0.97 at ss.
+     - medium
+     - The bench ``c_element_kit`` takes both cells extracted, under the same drivers and loads, each on its own supply, so its ratios compare like with like.
+     - The spec rows ``c_element_kit_*_ratio``. The first landing's figures come from ``signoff sim`` of the bench on a scratch configuration with that landing's GDS, which is not committed.
+     - closed
+   * - S2
+     - A static TH22 whose hold network shares one Z-gated device a side could not be routed in li1 and poly within ten sites. Its two hold nodes must be joined across the storage node, and X_Z and Z each cross the channel in a way that blocks the other.
+     - high
+     - The hold networks are split into the branches Z·A and Z·B and their duals, each branch with its own Z-gated device, so no hold node needs a jumper. Each cell has 14 transistors where it had 12, or 16 with a reset.
+     - The scratch router of Cell layout, which found no routing of the 12-transistor cell, is not committed. ``drc``, ``lvs``, ``pex``, ``abutment`` and ``lef`` pass for all four cells, and ``test_committed_th22_cell_leaves_every_inner_track_free`` and ``test_committed_th22_cell_has_met1_only_in_its_rails`` in ``tests/test_tracks.py`` read the committed LEF. The routed block passes LVS with 376 devices and both DRC decks.
+     - closed
+   * - S3
+     - th22_1 grew from 8 to 9 sites (11.261 against 10.010 um2, the area of the kit's maj3_1), and th22n_1 from 9 to 11 sites (13.763 against 11.261 um2). th22_2 and th22d_1 kept their widths.
+     - high
+     - None in this landing. The two added transistors need a ninth site in th22_1. th22n_1 also carries the NOR's reset pair, and its reset pfet is as wide as the output pfet that it feeds.
+     - The spec rows ``area_th22_1`` and ``area_th22n_1``, pending.
+     - open
+   * - S4
+     - th22_1 misses the kit's C-element in rise at tt (1.018, 240.7 against 236.4 ps), in fall at tt (1.057, 416.4 against 394.0 ps) and in energy at both corners (1.076 at tt, 77.1 against 71.7 fJ, and 1.081 at ss). At ss rise and fall are 0.991 and 0.986. The split hold network puts three drains on X_Z and four gates on Z, and the li1 wires of a nine-site cell are longer than the first landing's met1 joins.
+     - high
+     - None found. A sweep of the logic widths (n 0.42 to 0.46 um, p 0.42 to 0.5 um) and the output widths (n 0.55 and 0.68 um, p 0.8 and 0.97 um), redrawn and run with ``signoff sim`` at tt and ss on an earlier draft of this layout, met no point with all three ratios at most 1.0. The narrowest devices brought energy to 1.005 while rise and fall rose to 1.11 and 1.15. The drawn sizes (logic 0.5 um, output n 0.68 um and p 0.97 um) hold the ss delays under 1.0.
+     - The spec rows ``c_element_kit_rise_ratio``, ``c_element_kit_fall_ratio`` and ``c_element_kit_energy_ratio``, pending, and the section Against the kit of th22_1's datasheet.
+     - open
+   * - S5
+     - A spec row's ``area_um2`` is the bounding box of the cell's GDS (14.464 um2 for th22_1), which takes in the n-well 0.19 um past each side and the outer halves of the rails, while signoff's figures line gives the cell's area (11.261 um2). Limits written as cell areas failed cells of equal width.
+     - low
+     - Each area limit is written as a bounding box. That of maj3_1 is 12.992 um2, read from the kit's GDS with KLayout, and those of the first landing follow from the same frame.
+     - The four ``area_th22*`` rows. A scratch configuration with limits equal to the present bounding boxes passed all four, so equality is not lost to rounding.
+     - closed
+   * - S6
+     - The hold margins at ss 125 C fell with the narrower hold devices, th22_1 from 20.8 to 16.0 uA and th22d_1 from 13.9 to 12.8 uA.
+     - low
+     - None needed. The minimum is 2 uA.
+     - The ``hold_margin_th22*`` rows.
+     - closed
+   * - S7
+     - The fault ``th22_hold1_removed`` could no longer remove one Z-gated device alone. Its partner in the branch would sit on a net that reaches no port, which the loader refuses (row F3). With the branch Z·B removed whole, the cell still holds high through Z·A while A is high, so 1 of 2 held-high steps flips, where 2 of 2 did.
+     - low
+     - The patch removes the branch Z·B and splits the n strip where it stood.
+     - The fault run of the whole ``signoff run`` at every corner, and ``test_split_hold_branch_removed_floats_storage`` in ``tests/test_topology.py``, where the network check refuses the same change.
+     - closed
+   * - S8
+     - Magic's tech file applies its poly.7 rule (diffusion past a gate) to ``pfet`` but not to ``pfet_01v8_hvt``, so its DRC would pass an hvt pull-up whose diffusion steps down too close to the gate.
+     - low
+     - The grid canvas applies the step rule to every device, n and p alike, and refuses columns too close for it.
+     - ``test_diffusion_step_keeps_the_gate_overhang`` in ``tests/test_grid.py``.
+     - closed
+   * - S9
+     - Magic's ``lef write`` emits ``NOWIREEXTENSIONATPIN``, which current LEF readers warn about and ignore.
+     - low
+     - The LEF writer drops that statement and refuses any other header statement it does not expect.
+     - ``test_written_lef_has_no_wire_extension_statement``, ``test_header_loses_only_the_wire_extension_statement`` and ``test_unexpected_header_statement_is_refused`` in ``tests/test_layout.py``.
+     - closed

@@ -2,11 +2,15 @@ import argparse
 import csv
 import itertools
 import json
+import math
 import sys
 from pathlib import Path
 
 from sarail.characterise.arcs import arcs, holds
 from sarail.files import write_text
+from sarail.layout.access import AccessError, read_macro
+from sarail.layout.tracks import free_tracks, kit_lef
+from sarail.tech import TechError
 from sarail.topology.loader import TopologyError, load
 from sarail.topology.model import input_pins, next_state
 from sarail.views.liberty import LibertyError, read
@@ -20,6 +24,22 @@ SPEC_ROWS = (
     ("partial_null_errors", "partial-NULL errors", "", "each held state 10 ns with 1 uA against it"),
 )
 HOLD_ROWS = ("hold_margin", "partial_null_errors")
+
+# The c_element_kit bench runs at tt and ss only.
+KIT_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
+KIT_FIGURES = (
+    ("rise", "ps", "rise delay from B (ps)"),
+    ("fall", "ps", "fall delay from B (ps)"),
+    ("energy", "fj", "energy per cycle (fJ)"),
+)
+KIT_NEIGHBOURS = {
+    "sarail__th22_1": "sky130_fd_sc_hd__maj3_1",
+    "sarail__th22_2": "sky130_fd_sc_hd__maj3_2",
+    "sarail__th22n_1": "sky130_fd_sc_hd__maj3_1",
+    "sarail__th22d_1": "sky130_fd_sc_hd__maj3_1",
+    "sarail__th12_1": "sky130_fd_sc_hd__or2_1",
+    "sarail__th44_1": "sky130_fd_sc_hd__and4_1",
+}
 
 
 class DatasheetError(Exception):
@@ -35,16 +55,24 @@ def read_values(path):
         text = path.read_text()
     except FileNotFoundError:
         raise DatasheetError(f"{path}: no such file; run signoff run signoff/sarail.toml whole first") from None
-    lines = [line for line in text.splitlines() if not line.startswith("#")]
-    reader = csv.DictReader(lines)
+    numbered = [(number, line) for number, line in enumerate(text.splitlines(), 1) if not line.startswith("#")]
+    reader = csv.DictReader(line for _, line in numbered)
     if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
         raise DatasheetError(f"{path}: no row, where and value columns")
-    values = {}
-    for number, record in enumerate(reader, 2):
+    values, first = {}, {}
+    for record in reader:
+        number = numbered[reader.line_num - 1][0]
         try:
-            values[(record["row"], record["where"])] = float(record["value"])
+            value = float(record["value"])
         except (TypeError, ValueError):
             raise DatasheetError(f"{path}:{number}: {record.get('value')!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: {record['value']!r} is not a finite number")
+        key = (record["row"], record["where"])
+        if key in first:
+            raise DatasheetError(f"{path}:{number}: {key[0]} at {key[1]} repeats line {first[key]}")
+        first[key] = number
+        values[key] = value
     return values
 
 
@@ -134,7 +162,56 @@ def _spec_rows(cell_name, values, holding):
     return rows
 
 
-def page(topology, libraries, values, description):
+def _kit_table(values):
+    """Rows of th22_1 against the kit's C-element, and the ratios above 1.0 by figure."""
+    rows, above = [], []
+    for name, unit, label in KIT_FIGURES:
+        cells, corners = [], []
+        for corner in KIT_CORNERS:
+            keys = (f"c_element_kit_th22_{name}_{unit}", f"c_element_kit_kit_{name}_{unit}", f"c_element_kit_{name}_ratio")
+            for key in keys:
+                if (key, corner) not in values:
+                    raise DatasheetError(f"spec row {key} has no figure at {corner}")
+            ours, kit, ratio = (values[(key, corner)] for key in keys)
+            cells += [f"{ours:.1f}", f"{kit:.1f}", f"{ratio:.3f}"]
+            if ratio > 1.0:
+                corners.append(f"{corner} ({ratio:.3f})")
+        rows.append([label, *cells])
+        if corners:
+            above.append(f"in {label.split(' (')[0]} at {' and '.join(corners)}")
+    return rows, above
+
+
+def _free_tracks(path, macro=None):
+    try:
+        return free_tracks(read_macro(path, macro))
+    except (AccessError, TechError) as error:
+        raise DatasheetError(str(error)) from None
+
+
+def _routing(cell_name, lef_folder):
+    kit_cell = KIT_NEIGHBOURS.get(cell_name)
+    if kit_cell is None:
+        raise DatasheetError(f"no kit cell beside {cell_name} in KIT_NEIGHBOURS of {GENERATOR}")
+    lef = Path(lef_folder) / f"{cell_name}.lef"
+    ours = _free_tracks(lef)
+    kit = _free_tracks(kit_lef(), kit_cell)
+    lines = [
+        "## Routing",
+        "",
+        "A horizontal met1 routing track is free when a minimum-width met1 wire on it, across the whole cell, "
+        "keeps the met1 spacing from every met1 shape of the cell, rails included. "
+        f"`python -m sarail.layout.tracks` counts them in {lef.as_posix()}, and in the kit's {kit_lef().name} "
+        "for the nearest kit cell.",
+        "",
+    ]
+    lines += _table(["cell", "free met1 tracks"], [[cell_name, str(len(ours))], [kit_cell, str(len(kit))]])
+    if ours:
+        lines += ["", f"The free tracks of {cell_name} lie at y = {', '.join(f'{track:g}' for track in ours)} um."]
+    return lines + [""]
+
+
+def page(topology, libraries, values, description, lef_folder=Path("lef")):
     cell_name = topology.cell
     typical = libraries[CORNERS[0]].cell(cell_name)
     pins, function_rows = _function_rows(topology)
@@ -164,6 +241,8 @@ def page(topology, libraries, values, description):
 
     lines += ["", "## Area", "", f"{typical.area:.4f} um2, the LEF size, as lib/sarail__{CORNERS[0]}.lib states it.", ""]
 
+    lines += _routing(cell_name, lef_folder)
+
     lines += [
         "## Delay and energy",
         "",
@@ -181,6 +260,24 @@ def page(topology, libraries, values, description):
     lines += ["", f"Mean leakage over the static states, from the same files, in pW: " + ", ".join(
         f"{corner} {value}" for corner, value in zip(CORNERS, leakage)) + ".", ""]
 
+    if cell_name == "sarail__th22_1":
+        kit_rows, above = _kit_table(values)
+        lines += [
+            "## Against the kit",
+            "",
+            "These are spec figures of the c_element_kit bench in the same run. The bench puts the extracted cell beside "
+            "the kit's C-element, an extracted sky130_fd_sc_hd__maj3_1 with X fed back to C. Each input of both is driven "
+            "by two kit inv_1 in series and each output drives four inv_1. B switches last, and each cell has its own supply. "
+            "The ratio is our figure over the kit's, and the spec holds it at most 1.0. The bench does not run at ff.",
+            "",
+        ]
+        header = ["figure"] + [f"{who} at {corner}" for corner in KIT_CORNERS for who in ("th22_1", "kit", "ratio")]
+        lines += _table(header, kit_rows)
+        if above:
+            listed = above[0] if len(above) == 1 else ", ".join(above[:-1]) + ", and " + above[-1]
+            lines += ["", f"The ratio is above 1.0 {listed}. There {cell_name} misses the spec."]
+        lines += [""]
+
     lines += [
         "## Hold margin and invariants" if holding else "## Invariants",
         "",
@@ -191,10 +288,10 @@ def page(topology, libraries, values, description):
     return "\n".join(lines) + "\n"
 
 
-def cell_datasheet(cell, lib_folder, values, description):
+def cell_datasheet(cell, lib_folder, values, description, lef_folder=Path("lef")):
     topology = load(Path("cells") / cell / "topology.toml")
     libraries = {corner: read(Path(lib_folder) / f"sarail__{corner}.lib") for corner in CORNERS}
-    return page(topology, libraries, values, description)
+    return page(topology, libraries, values, description, lef_folder)
 
 
 def main(argv=None):
@@ -202,6 +299,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--values", type=Path, default=Path("doc/datasheets/spec_values.csv"))
     parser.add_argument("--lib", type=Path, default=Path("lib"))
+    parser.add_argument("--lef", type=Path, default=Path("lef"))
     parser.add_argument("--out", type=Path, default=Path("doc/datasheets"))
     parser.add_argument("--take", type=Path, help="report.json of a whole sign-off run whose spec/values.csv replaces --values first")
     arguments = parser.parse_args(argv)
@@ -223,7 +321,7 @@ def main(argv=None):
             description = DESCRIPTIONS.get(topology.cell)
             if description is None:
                 raise DatasheetError(f"no description of {topology.cell} in {GENERATOR}")
-            text = f"<!-- written by {GENERATOR} -->\n" + cell_datasheet(cell, arguments.lib, values, description)
+            text = f"<!-- written by {GENERATOR} -->\n" + cell_datasheet(cell, arguments.lib, values, description, arguments.lef)
             target = write_text(arguments.out / f"{topology.cell}.md", text)
             print(f"wrote {target}")
     except (DatasheetError, LibertyError, TopologyError) as error:
@@ -234,12 +332,17 @@ def main(argv=None):
 
 DESCRIPTIONS = {
     "sarail__th22_1": (
-        "A two-input C-element (TH22) with a static hold network, twelve transistors on 8 sites. "
+        "A two-input C-element (TH22) with a static hold network, 14 transistors on 9 sites. "
         "Z rises once A and B are both high and falls once both are low. "
-        "X_Z, the storage node, is the input of the output inverter."
+        "X_Z, the storage node, is the input of the output inverter. "
+        "The hold networks are split into the branches Z·A and Z·B and their duals, so that li1 and poly carry "
+        "every inner net and met1 carries only the rails. "
+        "Against the kit's C-element below, this costs energy at both corners and rise and fall at tt: the split network "
+        "puts three drains on X_Z and four gates on Z, and the li1 wires of the nine-site cell are long. "
+        "The cell also misses the area of the kit's maj3_1 (11.261 against 10.010 um2). Those spec rows stay pending."
     ),
     "sarail__th22_2": (
-        "A two-input C-element (TH22) with the hold network of sarail__th22_1 and four fingers a side in the output inverter, "
+        "A two-input C-element (TH22) with the hold network of sarail__th22_1 and an output inverter of two fingers a side, "
         "for twice the drive. Z rises once A and B are both high and falls once both are low. "
         "X_Z, the storage node, is the input of the output inverter."
     ),
@@ -247,13 +350,13 @@ DESCRIPTIONS = {
         "A two-input C-element (TH22) with an active-high reset to 0. The output stage is a NOR of X_Z and RST, "
         "so RST high forces Z low whatever A and B are. Once RST falls, Z rises at once if A and B are both high, "
         "and otherwise holds low until they are. "
-        "Z rises through the reset pfet in series with the two output pfets, so its rise is slower than sarail__th22_1's "
-        "in the tables below. The TH22 family is to be resized against the kit's C-element."
+        "Z rises through the reset pfet in series with the output pfet, so its rise is slower than sarail__th22_1's "
+        "in the tables below. The cell is 11 sites wide, two more than its first landing, and that area spec row stays pending."
     ),
     "sarail__th22d_1": (
         "A two-input C-element (TH22) with an active-high reset to 1. RST high pulls the storage node X_Z low "
-        "and cuts its pull-up, so Z goes high whatever A and B are. Once RST falls, Z falls at once if A and B are both low, "
-        "and otherwise holds high until they are. "
+        "and cuts the whole pull-up network from it, so Z goes high whatever A and B are. "
+        "Once RST falls, Z falls at once if A and B are both low, and otherwise holds high until they are. "
         "The reset pfet sits in series with the pull-up network, so its hold margin is the lowest of the library."
     ),
     "sarail__th12_1": (

@@ -1,7 +1,7 @@
 <!-- written by python -m sarail.views.datasheet -->
 # sarail__th22_2
 
-A two-input C-element (TH22) with the hold network of sarail__th22_1 and four fingers a side in the output inverter, for twice the drive. Z rises once A and B are both high and falls once both are low. X_Z, the storage node, is the input of the output inverter.
+A two-input C-element (TH22) with the hold network of sarail__th22_1 and an output inverter of two fingers a side, for twice the drive. Z rises once A and B are both high and falls once both are low. X_Z, the storage node, is the input of the output inverter.
 
 ## Function
 
@@ -20,8 +20,8 @@ Capacitance is read from lib/sarail__tt_025C_1v80.lib.
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 2.93 |
-| B | input | 3.54 |
+| A | input | 3.60 |
+| B | input | 3.60 |
 | Z | output |  |
 | VGND | ground |  |
 | VNB | pwell |  |
@@ -32,25 +32,36 @@ Capacitance is read from lib/sarail__tt_025C_1v80.lib.
 
 12.5120 um2, the LEF size, as lib/sarail__tt_025C_1v80.lib states it.
 
+## Routing
+
+A horizontal met1 routing track is free when a minimum-width met1 wire on it, across the whole cell, keeps the met1 spacing from every met1 shape of the cell, rails included. `python -m sarail.layout.tracks` counts them in lef/sarail__th22_2.lef, and in the kit's sky130_fd_sc_hd.lef for the nearest kit cell.
+
+| cell | free met1 tracks |
+|---|---|
+| sarail__th22_2 | 6 |
+| sky130_fd_sc_hd__maj3_2 | 6 |
+
+The free tracks of sarail__th22_2 lie at y = 0.51, 0.85, 1.19, 1.53, 1.87, 2.21 um.
+
 ## Delay and energy
 
 Each figure is read from lib/sarail__CORNER.lib, written by `make models` from the extracted netlist, at an input slew of 53.1 ps and a load of 3.4 fF. The delay is the slowest side state's, and the energy is internal, less leakage and the load's C VDD^2.
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B | 166.3 | 341.5 | 106.5 |
-| A to Z fall, when !B | 321.9 | 513.0 | 219.5 |
-| B to Z rise, when A | 173.6 | 357.2 | 110.0 |
-| B to Z fall, when !A | 327.5 | 522.8 | 222.1 |
+| A to Z rise, when B | 174.0 | 282.2 | 124.2 |
+| A to Z fall, when !B | 438.6 | 681.2 | 296.3 |
+| B to Z rise, when A | 174.2 | 280.1 | 124.7 |
+| B to Z fall, when !A | 438.8 | 681.2 | 296.6 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
-| A to Z rise, when B | 18.8 | 15.3 | 22.1 |
-| A to Z fall, when !B | 31.3 | 23.8 | 40.8 |
-| B to Z rise, when A | 20.0 | 16.2 | 23.5 |
-| B to Z fall, when !A | 31.7 | 24.2 | 41.0 |
+| A to Z rise, when B | 20.4 | 16.6 | 23.6 |
+| A to Z fall, when !B | 32.8 | 26.2 | 39.0 |
+| B to Z rise, when A | 21.5 | 17.4 | 24.9 |
+| B to Z fall, when !A | 32.2 | 25.7 | 38.1 |
 
-Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 7.54, ss_125C_1v60 44.44, ff_n40C_1v95 20.76.
+Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 7.20, ss_125C_1v60 60.68, ff_n40C_1v95 18.47.
 
 ## Hold margin and invariants
 
@@ -58,6 +69,6 @@ These are spec figures of the last whole `signoff run signoff/sarail.toml`, kept
 
 | figure | tt_025C_1v80 | ss_125C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| hold margin (uA) | 34.1 | 20.8 | 49.9 |
+| hold margin (uA) | 26.9 | 16.1 | 40.7 |
 | invariant errors | 0 | 0 | 0 |
 | partial-NULL errors | 0 | 0 | 0 |

@@ -1,7 +1,7 @@
 <!-- written by python -m sarail.views.datasheet -->
 # sarail__th22d_1
 
-A two-input C-element (TH22) with an active-high reset to 1. RST high pulls the storage node X_Z low and cuts its pull-up, so Z goes high whatever A and B are. Once RST falls, Z falls at once if A and B are both low, and otherwise holds high until they are. The reset pfet sits in series with the pull-up network, so its hold margin is the lowest of the library.
+A two-input C-element (TH22) with an active-high reset to 1. RST high pulls the storage node X_Z low and cuts the whole pull-up network from it, so Z goes high whatever A and B are. Once RST falls, Z falls at once if A and B are both low, and otherwise holds high until they are. The reset pfet sits in series with the pull-up network, so its hold margin is the lowest of the library.
 
 ## Function
 
@@ -24,9 +24,9 @@ Capacitance is read from lib/sarail__tt_025C_1v80.lib.
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 2.89 |
-| B | input | 3.85 |
-| RST | input | 1.75 |
+| A | input | 2.94 |
+| B | input | 3.71 |
+| RST | input | 2.19 |
 | Z | output |  |
 | VGND | ground |  |
 | VNB | pwell |  |
@@ -37,29 +37,40 @@ Capacitance is read from lib/sarail__tt_025C_1v80.lib.
 
 13.7632 um2, the LEF size, as lib/sarail__tt_025C_1v80.lib states it.
 
+## Routing
+
+A horizontal met1 routing track is free when a minimum-width met1 wire on it, across the whole cell, keeps the met1 spacing from every met1 shape of the cell, rails included. `python -m sarail.layout.tracks` counts them in lef/sarail__th22d_1.lef, and in the kit's sky130_fd_sc_hd.lef for the nearest kit cell.
+
+| cell | free met1 tracks |
+|---|---|
+| sarail__th22d_1 | 6 |
+| sky130_fd_sc_hd__maj3_1 | 6 |
+
+The free tracks of sarail__th22d_1 lie at y = 0.51, 0.85, 1.19, 1.53, 1.87, 2.21 um.
+
 ## Delay and energy
 
 Each figure is read from lib/sarail__CORNER.lib, written by `make models` from the extracted netlist, at an input slew of 53.1 ps and a load of 3.4 fF. The delay is the slowest side state's, and the energy is internal, less leakage and the load's C VDD^2.
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B&!RST | 170.0 | 337.1 | 111.0 |
-| A to Z fall, when !B&!RST | 414.1 | 672.9 | 276.8 |
-| B to Z rise, when A&!RST | 176.5 | 351.1 | 114.0 |
-| B to Z fall, when !A&!RST | 412.4 | 675.6 | 272.0 |
-| RST to Z rise, when !A&!B | 147.5 | 261.4 | 102.8 |
-| RST to Z fall, when !A&!B | 464.1 | 744.7 | 314.4 |
+| A to Z rise, when B&!RST | 190.5 | 302.1 | 141.8 |
+| A to Z fall, when !B&!RST | 501.1 | 775.9 | 341.4 |
+| B to Z rise, when A&!RST | 195.2 | 308.0 | 145.3 |
+| B to Z fall, when !A&!RST | 532.3 | 826.8 | 361.0 |
+| RST to Z rise, when !A&!B | 132.9 | 189.7 | 106.7 |
+| RST to Z fall, when !A&!B | 416.2 | 646.7 | 281.6 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
-| A to Z rise, when B&!RST | 14.3 | 11.7 | 16.7 |
-| A to Z fall, when !B&!RST | 27.6 | 21.4 | 34.3 |
-| B to Z rise, when A&!RST | 14.7 | 11.9 | 17.1 |
-| B to Z fall, when !A&!RST | 29.2 | 22.8 | 35.8 |
-| RST to Z rise, when !A&!B | 21.1 | 17.1 | 24.5 |
-| RST to Z fall, when !A&!B | 29.1 | 22.6 | 36.2 |
+| A to Z rise, when B&!RST | 17.5 | 14.3 | 20.2 |
+| A to Z fall, when !B&!RST | 29.2 | 23.3 | 34.3 |
+| B to Z rise, when A&!RST | 18.4 | 14.9 | 21.2 |
+| B to Z fall, when !A&!RST | 30.4 | 24.4 | 35.4 |
+| RST to Z rise, when !A&!B | 13.5 | 11.0 | 15.3 |
+| RST to Z fall, when !A&!B | 25.2 | 20.3 | 29.3 |
 
-Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 4.59, ss_125C_1v60 36.64, ff_n40C_1v95 12.53.
+Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 2.23, ss_125C_1v60 63.59, ff_n40C_1v95 6.92.
 
 ## Hold margin and invariants
 
@@ -67,6 +78,6 @@ These are spec figures of the last whole `signoff run signoff/sarail.toml`, kept
 
 | figure | tt_025C_1v80 | ss_125C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| hold margin (uA) | 22.8 | 13.9 | 33.8 |
+| hold margin (uA) | 21.0 | 12.8 | 31.1 |
 | invariant errors | 0 | 0 | 0 |
 | partial-NULL errors | 0 | 0 | 0 |

@@ -1,7 +1,7 @@
 <!-- written by python -m sarail.views.datasheet -->
 # sarail__th22n_1
 
-A two-input C-element (TH22) with an active-high reset to 0. The output stage is a NOR of X_Z and RST, so RST high forces Z low whatever A and B are. Once RST falls, Z rises at once if A and B are both high, and otherwise holds low until they are. Z rises through the reset pfet in series with the two output pfets, so its rise is slower than sarail__th22_1's in the tables below. The TH22 family is to be resized against the kit's C-element.
+A two-input C-element (TH22) with an active-high reset to 0. The output stage is a NOR of X_Z and RST, so RST high forces Z low whatever A and B are. Once RST falls, Z rises at once if A and B are both high, and otherwise holds low until they are. Z rises through the reset pfet in series with the output pfet, so its rise is slower than sarail__th22_1's in the tables below. The cell is 11 sites wide, two more than its first landing, and that area spec row stays pending.
 
 ## Function
 
@@ -24,9 +24,9 @@ Capacitance is read from lib/sarail__tt_025C_1v80.lib.
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 2.93 |
-| B | input | 3.45 |
-| RST | input | 1.69 |
+| A | input | 2.96 |
+| B | input | 3.70 |
+| RST | input | 2.17 |
 | Z | output |  |
 | VGND | ground |  |
 | VNB | pwell |  |
@@ -35,7 +35,18 @@ Capacitance is read from lib/sarail__tt_025C_1v80.lib.
 
 ## Area
 
-11.2608 um2, the LEF size, as lib/sarail__tt_025C_1v80.lib states it.
+13.7632 um2, the LEF size, as lib/sarail__tt_025C_1v80.lib states it.
+
+## Routing
+
+A horizontal met1 routing track is free when a minimum-width met1 wire on it, across the whole cell, keeps the met1 spacing from every met1 shape of the cell, rails included. `python -m sarail.layout.tracks` counts them in lef/sarail__th22n_1.lef, and in the kit's sky130_fd_sc_hd.lef for the nearest kit cell.
+
+| cell | free met1 tracks |
+|---|---|
+| sarail__th22n_1 | 6 |
+| sky130_fd_sc_hd__maj3_1 | 6 |
+
+The free tracks of sarail__th22n_1 lie at y = 0.51, 0.85, 1.19, 1.53, 1.87, 2.21 um.
 
 ## Delay and energy
 
@@ -43,23 +54,23 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B&!RST | 256.7 | 451.4 | 175.1 |
-| A to Z fall, when !B&!RST | 277.6 | 446.0 | 189.7 |
-| B to Z rise, when A&!RST | 262.5 | 463.3 | 177.8 |
-| B to Z fall, when !A&!RST | 277.9 | 448.7 | 188.7 |
-| RST to Z rise, when A&B | 182.7 | 256.1 | 137.2 |
-| RST to Z fall, when A&B | 68.4 | 125.2 | 47.3 |
+| A to Z rise, when B&!RST | 253.7 | 387.2 | 190.0 |
+| A to Z fall, when !B&!RST | 385.9 | 599.4 | 261.2 |
+| B to Z rise, when A&!RST | 257.7 | 391.9 | 192.9 |
+| B to Z fall, when !A&!RST | 396.8 | 618.7 | 267.8 |
+| RST to Z rise, when A&B | 170.5 | 233.6 | 139.1 |
+| RST to Z fall, when A&B | 65.3 | 97.1 | 48.2 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
-| A to Z rise, when B&!RST | 14.1 | 11.6 | 16.2 |
-| A to Z fall, when !B&!RST | 25.8 | 20.0 | 31.4 |
-| B to Z rise, when A&!RST | 15.3 | 12.5 | 17.6 |
-| B to Z fall, when !A&!RST | 25.9 | 20.2 | 31.2 |
-| RST to Z rise, when A&B | 12.9 | 10.2 | 15.2 |
-| RST to Z fall, when A&B | 4.4 | 3.8 | 4.8 |
+| A to Z rise, when B&!RST | 17.8 | 14.5 | 20.3 |
+| A to Z fall, when !B&!RST | 27.3 | 21.8 | 32.1 |
+| B to Z rise, when A&!RST | 18.5 | 15.0 | 21.1 |
+| B to Z fall, when !A&!RST | 28.3 | 22.7 | 33.0 |
+| RST to Z rise, when A&B | 16.5 | 13.3 | 19.2 |
+| RST to Z fall, when A&B | 3.3 | 3.0 | 3.4 |
 
-Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 4.83, ss_125C_1v60 38.11, ff_n40C_1v95 13.26.
+Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 4.69, ss_125C_1v60 63.17, ff_n40C_1v95 11.81.
 
 ## Hold margin and invariants
 
@@ -67,6 +78,6 @@ These are spec figures of the last whole `signoff run signoff/sarail.toml`, kept
 
 | figure | tt_025C_1v80 | ss_125C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| hold margin (uA) | 34.3 | 20.9 | 50.5 |
+| hold margin (uA) | 27.0 | 16.1 | 40.9 |
 | invariant errors | 0 | 0 | 0 |
 | partial-NULL errors | 0 | 0 | 0 |

@@ -46,6 +46,15 @@ Capacitance is read from lib/sarail__tt_025C_1v80.lib.
 
 15.0144 um2, the LEF size, as lib/sarail__tt_025C_1v80.lib states it.
 
+## Routing
+
+A horizontal met1 routing track is free when a minimum-width met1 wire on it, across the whole cell, keeps the met1 spacing from every met1 shape of the cell, rails included. `python -m sarail.layout.tracks` counts them in lef/sarail__th44_1.lef, and in the kit's sky130_fd_sc_hd.lef for the nearest kit cell.
+
+| cell | free met1 tracks |
+|---|---|
+| sarail__th44_1 | 0 |
+| sky130_fd_sc_hd__and4_1 | 6 |
+
 ## Delay and energy
 
 Each figure is read from lib/sarail__CORNER.lib, written by `make models` from the extracted netlist, at an input slew of 53.1 ps and a load of 3.4 fF. The delay is the slowest side state's, and the energy is internal, less leakage and the load's C VDD^2.
