@@ -267,3 +267,39 @@ The 2-core total of 31.0 minutes is under the 50 minutes of the architecture's r
 - Characterisation grew from 0.7 to 10.0 minutes on 2 cores. It has six cells instead of one, and windows of 200 ns per pF instead of 60, which made a th22_1 session at tt about 1.5 times longer.
 - In the 2-core signoff run, ``arcs`` took 9.0 minutes and ``spec`` 14.0, side by side. The hold bench of ``sarail__th44_1``, with 28 held states, is the longest spec command, 220 s at tt on its schematic alone.
 - pytest is over its budget on either machine. It runs 632 tests, and the ngspice tests of the characteriser and the hold bench take most of its time.
+
+CI minutes of the TH22 sizing landing
+-------------------------------------
+
+The redrawn TH22 cells are wider and carry two more transistors, and the spec gained the bench ``c_element_kit`` at tt and ss. We ran ``.ci/run`` on a fresh clone of commit cd6723c under ``taskset -c 0,1``, with HOME an empty folder. The minutes are those that ``.ci/run`` printed, beside the 2-core run of the register cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - stage
+     - register cells, 2 cores
+     - TH22 sizing, 2 cores
+   * - apt and venv
+     - 1.9
+     - 2.5
+   * - views
+     - 0.1
+     - 0.2
+   * - characterisation, three corners
+     - 10.0
+     - 12.0
+   * - block (ORFS)
+     - 1.5
+     - 1.5
+   * - pytest
+     - 2.9
+     - 4.0
+   * - signoff run with faults
+     - 14.6
+     - 15.9
+   * - whole run, sum of the stages
+     - 31.0
+     - 36.1
+
+The 2-core total of 36.1 minutes is under the 50 minutes of the architecture's rule (section 9), and under the 60-minute limit, so the ff_n40C_1v95 Liberty stays in CI. In that signoff run ``spec`` took 15.5 minutes and ``arcs`` 4.2, side by side. pytest ran 721 tests. This landing did not run ``.ci/run`` on all eight cores.
