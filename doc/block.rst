@@ -106,19 +106,19 @@ We keep the platform's ``pdn.tcl``. The block has only single-height rows, where
 Test
 ----
 
-``tests/test_block.py`` compiles ``build/block/6_final.v`` in Icarus Verilog with the committed models ``verilog/sarail__*.v`` of the cells it uses and the kit's ``primitives.v`` and ``sky130_fd_sc_hd.v`` (``-DFUNCTIONAL -DUNIT_DELAY=``). The bench comes from ``sarail/counter/bench.py``. Each step changes one input and waits 20 ns.
+``tests/test_block.py`` compiles ``build/block/6_final.v`` in Icarus Verilog with the committed models ``verilog/sarail__*.v`` of the cells it uses and the kit's ``primitives.v`` and ``sky130_fd_sc_hd.v`` (``-DFUNCTIONAL -DUNIT_DELAY=``). The bench comes from ``sarail/counter/bench.py``. Each step changes one input, RST, KI, KN or a single rail of D, and waits 20 ns. The producer enters each code and then its NULL rail by rail once KO, KI and KN all ask for it, so the rails pass through both ranks one at a time. It sends the codes twice, with the lowest bit's rail first on the first pass and the highest bit's first on the second.
 
 - Reset first holds KN low with KI high. R2's request must then keep its start value x, and nothing else may be x. KN then rises, and from there on every instance output is checked for x after every step.
-- The bench plays the producer from KO. It sends the next code when KO is high and D is NULL, and NULL when KO is low and D is DATA. The codes are 1 to 15 and then 0.
+- The bench plays the producer from KO, KI and KN. It starts the next code when KO, KI and KN are high and D is NULL, and its NULL when all three are low and D is DATA. The codes are 1 to 15 and then 0, sent twice.
 - It plays the consumer and the rest of the ring. On complete DATA at Q with KI high it records a capture and lowers KI and KN, and on NULL at Q it raises them, each pair in turn in both orders.
-- After every step the Python model in ``sarail/counter/model.py`` is given the same inputs, and Q0, Q1, KO and K1 must equal it. The captures must be counts 0 to 15 and 0.
+- After every step the Python model in ``sarail/counter/model.py`` is given the same inputs, and Q0, Q1, KO and K1 must equal it. The captures must be counts 0 to 15 and 0, then 1 to 15 and 0.
 
 A stall, where neither side can act, or a time-out ends the bench and fails the test. The same bench must fail on a copy of the netlist whose R2 request is tied high. A missing netlist or model fails the test.
 
 Runs
 ----
 
-Each run is ``make block`` with ``NUM_CORES=1`` on the shared two-core machine, then ``signoff run signoff/sarail.toml --only routed``. The trial ran before the register rank cells were drawn, on a netlist outside the repository with a TH22_1 in every rank position and kit OR2 and AND4 gates for completion. The block run first used a trial Liberty of the new cells taken on their schematics, with area 0, and the last run the Liberty of this landing. Area and utilisation come from the LEF sizes, so the Liberty does not change them. The run of the TH22 sizing landing (issue 10), whose TH22 cells use met1 only for their rails, ran with ``NUM_CORES=1`` on an eight-core machine.
+Each run is ``make block`` with ``NUM_CORES=1`` on the shared two-core machine, then ``signoff run signoff/sarail.toml --only routed``. The trial ran before the register rank cells were drawn, on a netlist outside the repository with a TH22_1 in every rank position and kit OR2 and AND4 gates for completion. The block run first used a trial Liberty of the new cells taken on their schematics, with area 0, and the last run the Liberty of this landing. Area and utilisation come from the LEF sizes, so the Liberty does not change them. The run of the TH22 sizing landing (issue 10), whose TH22 cells use met1 only for their rails, and that of the review repairs (issue 15), where th12_1 has one output finger, ran with ``NUM_CORES=1`` on an eight-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -159,10 +159,17 @@ Each run is ``make block`` with ``NUM_CORES=1`` on the shared two-core machine, 
      - 0
      - 0.7
      - LVS 376 devices, Magic and KLayout DRC clean, in the whole ``signoff run`` of that landing
+   * - block, with th12_1 on the grid template
+     - 45 (15)
+     - 350
+     - 25.0 %
+     - 0
+     - 0.7
+     - LVS 399 devices, Magic and KLayout DRC clean, in the whole ``signoff run`` of the review repairs (issue 15)
 
 The flow added no buffer, and the routed netlist has the generator's 30 instances with their names and nets. The floorplan step warns of 9 combinational loops although every TH22 cell has a statetable, because its arcs to Z are combinational. With no clock this changes nothing.
 
 Reset and x
 -----------
 
-Before this landing's UDP change the bench stalled after step 2 on the routed and on the generated netlist. The UDP tables listed only 0 and 1 on every input, so a TH22N_1 or TH22D_1 with RST high and its request at x gave x, and the loop from R1 through R2's completion back to R1's request stayed x through reset. The UDP writer now puts ``?`` on every input that a row does not depend on (Characterisation, section Verilog), so RST high gives the reset value whatever the request holds. With the committed models the bench passes all 101 steps and 17 captures of the routed netlist, and the copy with R2's request tied high fails at its first ``ki_low`` step and stalls.
+Before this landing's UDP change the bench stalled after step 2 on the routed and on the generated netlist. The UDP tables listed only 0 and 1 on every input, so a TH22N_1 or TH22D_1 with RST high and its request at x gave x, and the loop from R1 through R2's completion back to R1's request stayed x through reset. The UDP writer now puts ``?`` on every input that a row does not depend on (Characterisation, section Verilog), so RST high gives the reset value whatever the request holds. With the committed models of that landing the bench passed all 101 steps and 17 captures of the routed netlist, and the copy with R2's request tied high fails at its first ``ki_low`` step and stalls.

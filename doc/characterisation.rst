@@ -52,7 +52,7 @@ A failed measure leaves an empty field in ``results.txt``. The reader refuses it
 Liberty
 -------
 
-An output that never holds (``sarail__th12_1``) has a plain ``function`` written from its set expression and no statetable. A state-holding output is the internal node ``IQ`` of a ``statetable`` whose rows come from the set and release expressions (``N`` where the output holds), and the output pin's function is ``IQ``. The cell has its four ``pg_pin`` groups, a leakage group for each static state with the output named in the ``when`` of held states, and ``max_capacitance`` at the largest load. A reset arc is ``combinational`` with its sense and ``when``. We did not use ``clear`` or ``preset``, because OpenSTA disables those arcs by default (``sta_preset_clear_arcs_enabled``) and keeps only the asserting edge, while RST falling moves Z in these cells too. The ``library`` header copies the kit's units and thresholds.
+An output that never holds (``sarail__th12_1``) has a plain ``function`` written from its set expression and no statetable. A state-holding output is the internal node ``IQ`` of a ``statetable`` whose rows come from the set and release expressions (``N`` where the output holds), and the output pin's function is ``IQ``. The cell has its four ``pg_pin`` groups, a leakage group for each static state with the output named in the ``when`` of held states, and ``max_capacitance``. For each output we take the worst transition over its arcs and both edges at the grid's largest input slew, and set the limit to the load where it reaches the library's ``default_max_transition`` of 1.5 ns, by linear interpolation between the grid loads on either side, or to the largest load where no load reaches it. The corner whose transition reaches 1.5 ns at the smallest load sets the limit, and every corner's library carries that one value, so the characteriser refuses to write Liberty for only some corners. The kit's libraries apply the same relation per corner, so our limit is the stricter at tt and ff. A reset arc is ``combinational`` with its sense and ``when``. We did not use ``clear`` or ``preset``, because OpenSTA disables those arcs by default (``sta_preset_clear_arcs_enabled``) and keeps only the asserting edge, while RST falling moves Z in these cells too. The ``library`` header copies the kit's units and thresholds.
 
 Yosys reads these files with ``read_liberty -lib``. Without ``-lib`` it stops at the statetable with "Missing function on output IQ", as it stops on the kit's own ``sky130_fd_sc_hd__dlclkp_1``. OpenSTA reads them with no warning and shows each arc with its ``when``.
 
@@ -271,35 +271,43 @@ The 2-core total of 31.0 minutes is under the 50 minutes of the architecture's r
 CI minutes of the TH22 sizing landing
 -------------------------------------
 
-The redrawn TH22 cells are wider and carry two more transistors, and the spec gained the bench ``c_element_kit`` at tt and ss. We ran ``.ci/run`` on a fresh clone of commit cd6723c under ``taskset -c 0,1``, with HOME an empty folder. The minutes are those that ``.ci/run`` printed, beside the 2-core run of the register cells.
+The redrawn TH22 cells are wider and carry two more transistors, and the spec gained the bench ``c_element_kit`` at tt and ss. We ran ``.ci/run`` on a fresh clone of commit cd6723c under ``taskset -c 0,1``, and on a fresh clone of commit 26e07cc, which adds only pending rows and this note, with all eight cores. HOME was an empty folder in both. The minutes are those that ``.ci/run`` printed, beside the 2-core run of the register cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 31 23 23 23
 
    * - stage
      - register cells, 2 cores
      - TH22 sizing, 2 cores
+     - TH22 sizing, 8 cores
    * - apt and venv
      - 1.9
      - 2.5
+     - 2.8
    * - views
      - 0.1
      - 0.2
+     - 0.3
    * - characterisation, three corners
      - 10.0
      - 12.0
+     - 6.2
    * - block (ORFS)
      - 1.5
      - 1.5
+     - 2.6
    * - pytest
      - 2.9
      - 4.0
+     - 4.6
    * - signoff run with faults
      - 14.6
      - 15.9
+     - 9.6
    * - whole run, sum of the stages
      - 31.0
      - 36.1
+     - 26.1
 
-The 2-core total of 36.1 minutes is under the 50 minutes of the architecture's rule (section 9), and under the 60-minute limit, so the ff_n40C_1v95 Liberty stays in CI. In that signoff run ``spec`` took 15.5 minutes and ``arcs`` 4.2, side by side. pytest ran 721 tests. This landing did not run ``.ci/run`` on all eight cores.
+The 2-core total of 36.1 minutes is under the 50 minutes of the architecture's rule (section 9), and under the 60-minute limit, so the ff_n40C_1v95 Liberty stays in CI. In that signoff run ``spec`` took 15.5 minutes and ``arcs`` 4.2, side by side. pytest ran 721 tests. The 8-core run shared the machine with other jobs, which is why its block and pytest stages took longer than on two cores.

@@ -3,7 +3,7 @@ Design review findings
 
 We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
 
-The states are those of the landing of issue 10, the TH22 family resized against the kit's C-element and redrawn with met1 only in its rails, whose findings are the last section. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
+The states are those of the landing of issue 15, the repairs of the review of the register-cell landing, whose findings are the last section. Issue 10 resized the TH22 family against the kit's C-element and redrew it with met1 only in its rails. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
 
 .. list-table::
    :header-rows: 1
@@ -433,3 +433,97 @@ The work of issue 10 redrew ``sarail__th22_1``, ``sarail__th22_2``, ``sarail__th
      - The LEF writer drops that statement and refuses any other header statement it does not expect.
      - ``test_written_lef_has_no_wire_extension_statement``, ``test_header_loses_only_the_wire_extension_statement`` and ``test_unexpected_header_statement_is_refused`` in ``tests/test_layout.py``.
      - closed
+
+Findings of the review of the register-cell landing
+---------------------------------------------------
+
+A review of the characterisation and register-cell landings (issue 15) probed the readers, the datasheet path and the completion cells, and found cases V1 to V10. V11 to V13 were found while we fixed them. None changes the architecture. For V1 to V8, V11 and V12 the tests named in the row were written first and seen to fail on the code before the fix, except where the row says they passed already. The figures come from the whole ``signoff run`` of this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30 7
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - V1
+     - The invariant bench read ``nan`` from ngspice as a number, and every comparison with NaN is false, so v(z) at ``nan`` from the second step on gave ``errors = 0``. The hold bench refused ``nan`` by its pattern but read ``3.77279E+999`` as infinity.
+     - high
+     - Both readers refuse a non-finite value with the file and line. The characteriser's reader already did. These are the only readers of ngspice output in the package.
+     - ``test_non_finite_value_fails`` and ``test_command_fails_when_the_output_is_nan`` in ``tests/test_invariants.py``, and the ``results_nan``, ``results_infinite`` and ``results_overflow`` cases of ``test_bad_results_fail`` in ``tests/test_hold.py``. ``test_value_that_is_not_finite_is_refused`` in ``tests/test_characterise.py`` passed before the fix, since that reader was right.
+     - closed
+   * - V2
+     - ``python -m sarail.views.datasheet th22d_1 --take`` published a run whose verdict was FAIL or ERROR, a page without its hold-margin rows, a 0.0 margin of a failed run and a ``nan``.
+     - high
+     - The datasheet takes only a PASS or OPEN run that left nothing out, requires the invariant rows of every cell and the hold rows of every cell with a held output at every corner, refuses non-finite values and a repeated row and corner, and writes nothing until every page is built.
+     - ``test_take_refuses_a_run_that_did_not_pass``, ``test_take_refuses_a_missing_row``, ``test_take_publishes_nothing_when_a_later_cell_fails`` and their neighbours in ``tests/test_datasheet.py``. The tests of ``nan`` and of a repeated row passed before the fix, since the values reader already refused both.
+     - closed
+   * - V3
+     - A library with ``time_unit : "1ps"`` and its tables scaled by 1000 gave a datasheet of 153373.0 ps delays and a 53100 ps slew, with exit 0.
+     - medium
+     - The datasheet scales time, capacitance, energy and leakage by each library's units, refuses a unit it cannot read with the file and line, and checks that every table sits at the slew and load the page states.
+     - ``test_page_is_the_same_in_other_units``, ``test_unit_the_page_cannot_read_is_refused`` and ``test_corner_at_another_grid_point_is_refused`` in ``tests/test_datasheet.py``.
+     - closed
+   * - V4
+     - A change from ``max(`` to ``min(`` in the pin capacitance of the Liberty writer, or in the delay or energy of the datasheet, left every test passing, since every cell has one arc per pin.
+     - medium
+     - Cases with two arcs or groups per pin and unequal values, in both orders. The pin-capacitance case uses a two-output topology written for the test.
+     - ``test_pin_capacitance_is_the_greatest_over_the_arcs_of_the_pin`` in ``tests/test_liberty_picks.py`` and ``test_page_gives_the_greatest_over_the_groups_of_a_pin`` in ``tests/test_datasheet.py``. Each of the four mutations fails exactly its two cases.
+     - closed
+   * - V5
+     - The characteriser's results reader took ``state -1`` as the last state, an ``arc`` line given twice with its last value, and a field given twice in one line with its last value.
+     - medium
+     - The reader refuses a state index out of range, a repeated arc point or state naming the line of its first, and a repeated field.
+     - ``test_state_index_just_outside_the_states_is_refused``, ``test_arc_given_twice_for_one_point_is_refused``, ``test_state_given_twice_is_refused`` and ``test_field_given_twice_in_one_line_is_refused`` in ``tests/test_characterise.py``.
+     - closed
+   * - V6
+     - Two ``[[corner]]`` entries of one name in ``signoff/sarail.toml`` replaced each other in the characteriser's configuration reader.
+     - medium
+     - The reader refuses the second with its line and that of the first, and refuses a corner whose vdd or temp is not a finite number.
+     - ``test_corner_named_twice_is_refused`` and ``test_corner_value_that_is_no_finite_number_is_refused`` in ``tests/test_characterise.py``.
+     - closed
+   * - V7
+     - ``max_capacitance`` was the largest grid load, 0.1556 pF, at which th22n_1 rises in 4 ns against the library's 1.5 ns ``default_max_transition``.
+     - high
+     - Each output's limit is the load where its slowest transition at the largest input slew reaches 1.5 ns at the slowest corner, and every corner's library carries it (Characterisation, section Liberty). With the libraries of this landing th22n_1 gets 0.0453 pF, th22_1 0.1007, th22d_1 0.1002, th12_1 0.1038, th44_1 0.1256, and th22_2 keeps 0.1556 pF, where it reaches 1.15 ns at ss.
+     - ``tests/test_max_capacitance.py``, whose simulation of th22n_1's schematic at ss at its own limit gives a slowest transition of 1.488 ns against 1.5.
+     - closed
+   * - V8
+     - The note of the block said that each step of its test changes one input, while a data step set a whole code at once.
+     - low
+     - The bench changes one rail a step, enters and leaves each code rail by rail, and sends the codes twice, lowest bit first and then highest bit first. The producer waits for KI and KN as well as KO, so that the rails pass through both ranks one at a time. The bench fails a step that changes no input or two, and a step line it cannot read. It plays 389 steps and 33 captures where it played 101 and 17.
+     - ``test_producer_changes_one_rail_a_step`` and ``test_producer_enters_and_leaves_each_code_in_both_orders`` in ``tests/test_counter.py``, and ``test_routed_bench_changes_one_input_a_step``, ``test_trace_that_changes_two_inputs_or_none_fails`` and ``test_trace_with_a_garbled_step_line_fails`` in ``tests/test_block.py``.
+     - closed
+   * - V9
+     - th12_1 against the kit's ``sky130_fd_sc_hd__or2_1`` of the same area was 1.14 in rise, 1.09 in fall and 1.28 in energy at tt and 1.36 in rise at ss.
+     - medium
+     - th12_1 is redrawn on the grid template at 5 sites with one output finger (n 0.65 um, p 0.97 um) and NOR widths of n 0.47 um and p 0.44 um, chosen with ``signoff sim`` of the new bench ``or_kit``. The whole run gives 0.986 rise, 0.970 fall and 0.992 energy at tt (140.7 against 142.7 ps, 260.7 against 268.8 ps, 52.6 against 53.0 fJ), and 0.968, 0.950 and 0.993 at ss.
+     - The spec rows ``or_kit_*_ratio`` and ``area_th12_1``, the section Against the kit of th12_1's datasheet, and ``tests/test_or_kit.py``, whose extra 20 fF load adds its C VDD^2 to each cell's energy within 10 %. These tests were written with the bench, so none was seen failing first.
+     - closed
+   * - V10
+     - th12_1 and th44_1 carried Z on a vertical met1 bar and joined nets in met1, so no horizontal met1 track crossed either cell.
+     - medium
+     - th12_1 now uses met1 only for its rails and leaves all six inner tracks free, against six for or2_1. For th44_1 we found no drawing on the grid template: a scratch router, not committed, found no li1 routing for the cell at 12 sites, for a form split into Z·(A+B) and Z·(C+D) in its 120 best-ranked column orders at 14 sites, or for a form split into four branches in all its 120 orders at 14 sites (Cell layout). Each input drives a set column and a hold column whose join the four li1 levels cannot carry beside X_Z and Z.
+     - The track tables of both datasheets and ``test_track_table_names_both_cells_and_counts`` in ``tests/test_datasheet.py``. The row ``layout:sarail__th44_1_met1`` stays in ``signoff/pending``.
+     - open
+   * - V11
+     - Found in this work: both benches read a ``SIGNOFF_VDD`` of ``nan`` or ``inf``, which in the invariant bench makes every band comparison false.
+     - medium
+     - Both refuse a supply that is not a finite number.
+     - ``test_command_fails_on_a_supply_that_is_no_finite_number`` in ``tests/test_invariants.py`` and ``test_supply_that_is_no_finite_number_fails`` in ``tests/test_hold.py``.
+     - closed
+   * - V12
+     - Found in this work: the Liberty reader took ``1e999`` as infinity, read a ``time_unit`` of ``1pf`` as 1e-12 s, and read an ``M`` prefix as milli. The test helpers that read ngspice's printed figures in ``tests/test_c_element_kit.py``, ``tests/test_extracted_op.py`` and ``tests/test_characterise_spice.py`` also let ``1e999`` through.
+     - low
+     - The reader refuses a non-finite number and a unit of another base or with an ``M`` prefix. The test helpers refuse a figure that is not finite.
+     - The cases ``overflowing value``, ``time unit of another base`` and ``time unit in megaseconds`` of ``test_refusals`` in ``tests/test_liberty.py``, seen failing before the fix, and ``test_a_figure_that_overflows_fails_by_name`` in ``tests/test_c_element_kit.py``.
+     - closed
+   * - V13
+     - Found in this work: the Liberty reader names the library's first line, not the attribute's, for a unit it cannot read, and the characteriser's configuration reader names no line for a corner entry that lacks a key.
+     - low
+     - None in this landing. Both messages name the file and the entry, which is enough to find it.
+     - No test checks these two messages. They were found by reading the code.
+     - open

@@ -1,7 +1,7 @@
 Cell layout
 ===========
 
-We draw every row cell so that it abuts the kit's ``sky130_fd_sc_hd`` cells in their rows. The TH22 family is drawn on the grid template, where li1 and poly carry every inner net and met1 carries only the rails, as in the kit's small cells. ``sarail__th12_1`` and ``sarail__th44_1`` still stand on the first landing's track template, which joins some nets in met1. This note gives the frame both share, then each template and the cells drawn on it.
+We draw every row cell so that it abuts the kit's ``sky130_fd_sc_hd`` cells in their rows. The TH22 family and ``sarail__th12_1`` are drawn on the grid template, where li1 and poly carry every inner net and met1 carries only the rails, as in the kit's small cells. ``sarail__th44_1`` still stands on the first landing's track template, which joins some nets in met1. This note gives the frame both share, then each template and the cells drawn on it.
 
 Frame
 -----
@@ -56,6 +56,13 @@ The logic of every TH22 cell reads B, A, A, Z, Z, B along both strips. The two A
 
 Each cell of the family leaves all six inner horizontal met1 tracks free, which ``python -m sarail.layout.tracks`` reads from its LEF.
 
+sarail__th12_1 on the grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A NOR of A and B drives X_Z, and an inverter of one finger drives Z. X_Z holds no state here, but it keeps its label so that the benches reach the inverter input by the same name as in the other cells. Both strips read B, A and the inverter, with the columns at positions 2, 4 and 7, so the inverter's wider diffusion steps up a poly.7 overhang from its gate. All three poly contacts stand on level 2, the only level that keeps licon.9 from the 0.97 um output pfet, and B's stands on a stub at position 1 so that it keeps the poly spacing from A's. X_Z comes down from the p drain to level 3 and up from the n drain to level 1, and both meet the inverter's contact from the left. Z's drains meet round the right of that contact. The cell is 5 sites wide (2.30 um by 2.72 um), the width of the kit's ``sky130_fd_sc_hd__or2_1``, and leaves all six inner horizontal met1 tracks free.
+
+The NOR's widths (n 0.47 um, p 0.44 um) and the output nfet's 0.65 um were chosen with ``signoff sim`` of the bench ``or_kit`` at tt and ss, so that rise, fall and energy per cycle all come out below those of or2_1. Wider NOR nfets speed the rise and slow the fall, and a small step in the NOR pfets moves the fall by a few percent. The figures of the whole run are in the datasheet.
+
 Track template
 --------------
 
@@ -89,14 +96,9 @@ Track template
 
 Two contacts of one net on the same side that are not neighbours are joined by met1 at contact height, just inside the rails. The columns are placed left to right from the rules, and the gap between two gates is widened where the poly contacts, bridges and li1 straps on them would come too close.
 
-sarail__th12_1
-~~~~~~~~~~~~~~
-
-A NOR of A and B drives X_Z, and an inverter of two fingers drives Z. X_Z holds no state here, but it keeps its label so that the benches reach the inverter input by the same name as in the other cells. Both strips read B, A and the two inverter fingers. A and B take poly contacts on tracks 1 and 2, X_Z climbs to the jumper tracks and runs to a strap on the second inverter finger, and a met1 strap joins the n and p output contacts. The cell is 5 sites wide (2.30 um by 2.72 um).
-
 sarail__th44_1
 ~~~~~~~~~~~~~~
 
 The cell is the static TH44: a four-high set stack, a hold-1 network of Z in series with A to D in parallel, their duals, and an inverter of two fingers. Both strips read C, B, A, A, B, C, D, Z, D and the two inverter fingers, so the inputs sit in two groups apart from X_Z and every input is on li1. Z runs in met1 from its gate contact to a band on the met1 routing track at y = 1.87 um and on to the output strap, and met1 joins the hold nodes at contact height. The cell is 12 sites wide (5.52 um by 2.72 um).
 
-Both cells are to move to the grid template, which is a later issue.
+We did not find a drawing of th44_1 on the grid template. A scratch router (the one of the TH22 family, not committed) placed li1 and poly on the grid for the cell as it stands and for two split forms, and found none of them routable under its rules, which keep a device's whole diffusion node at the wider width where the grid steps it. It tried 238 column orders of the 20-transistor cell at 12 sites, the 120 best-ranked orders of a form whose hold networks split into Z·(A+B) and Z·(C+D) at 14 sites, and all 120 orders of a form split into four branches like the TH22 family's at 14 sites. In each, every input drives a set column and a hold column that must be joined, and the four li1 levels between the strips cannot carry those joins beside X_Z and Z. The cell keeps its met1 joins, listed in ``signoff/pending``.

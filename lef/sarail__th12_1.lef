@@ -12,31 +12,32 @@ MACRO sarail__th12_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.148500 ;
+    ANTENNAGATEAREA 0.136500 ;
     PORT
       LAYER li1 ;
-        RECT 0.765 1.445 1.135 1.615 ;
+        RECT 0.745 1.105 1.075 1.275 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.148500 ;
+    ANTENNAGATEAREA 0.136500 ;
     PORT
       LAYER li1 ;
-        RECT 0.325 1.105 0.655 1.275 ;
+        RECT 0.085 1.105 0.445 1.275 ;
     END
   END B
   PIN Z
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.267300 ;
+    ANTENNADIFFAREA 0.453600 ;
     PORT
       LAYER li1 ;
-        RECT 1.515 2.135 1.685 2.465 ;
-        RECT 1.515 0.255 1.685 0.585 ;
-      LAYER met1 ;
-        RECT 1.455 0.380 1.745 2.340 ;
+        RECT 1.665 2.135 2.045 2.465 ;
+        RECT 1.875 1.955 2.045 2.135 ;
+        RECT 1.785 1.785 2.045 1.955 ;
+        RECT 1.875 0.585 2.045 1.785 ;
+        RECT 1.665 0.255 2.045 0.585 ;
     END
   END Z
   PIN VGND
@@ -46,8 +47,7 @@ MACRO sarail__th12_1
     PORT
       LAYER li1 ;
         RECT 0.195 0.085 0.365 0.585 ;
-        RECT 1.095 0.085 1.265 0.585 ;
-        RECT 1.935 0.085 2.105 0.585 ;
+        RECT 1.245 0.085 1.415 0.585 ;
         RECT 0.000 -0.085 2.300 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 2.300 0.240 ;
@@ -58,8 +58,9 @@ MACRO sarail__th12_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.005 0.165 2.295 0.785 ;
-        RECT 0.145 -0.085 0.315 0.165 ;
+        RECT 1.085 0.835 2.025 1.015 ;
+        RECT 0.005 0.105 2.025 0.835 ;
+        RECT 0.145 -0.085 0.315 0.105 ;
     END
   END VNB
   PIN VPB
@@ -77,21 +78,20 @@ MACRO sarail__th12_1
     PORT
       LAYER li1 ;
         RECT 0.000 2.635 2.300 2.805 ;
-        RECT 1.095 2.135 1.265 2.635 ;
-        RECT 1.935 2.135 2.105 2.635 ;
+        RECT 1.245 2.135 1.415 2.635 ;
       LAYER met1 ;
         RECT 0.000 2.480 2.300 2.960 ;
     END
   END VPWR
   OBS
       LAYER li1 ;
-        RECT 0.195 1.965 0.365 2.465 ;
-        RECT 0.195 1.795 1.895 1.965 ;
-        RECT 1.725 1.615 1.895 1.795 ;
-        RECT 1.645 1.445 1.975 1.615 ;
-        RECT 1.725 0.925 1.895 1.445 ;
-        RECT 0.645 0.755 1.895 0.925 ;
-        RECT 0.645 0.255 0.815 0.755 ;
+        RECT 0.195 1.615 0.365 2.465 ;
+        RECT 0.195 1.445 1.415 1.615 ;
+        RECT 1.245 1.275 1.415 1.445 ;
+        RECT 1.245 1.105 1.705 1.275 ;
+        RECT 1.245 0.935 1.415 1.105 ;
+        RECT 0.615 0.765 1.415 0.935 ;
+        RECT 0.615 0.255 0.785 0.765 ;
   END
 END sarail__th12_1
 END LIBRARY

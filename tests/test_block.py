@@ -4,11 +4,13 @@ from pathlib import Path
 import pytest
 
 from sarail.counter import read_netlist
-from sarail.counter.bench import JOIN_CELL, BenchError, check_trace, run_bench
+from sarail.counter.bench import JOIN_CELL, BenchError, check_trace, producer_steps, run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 ROUTED = ROOT / "build" / "block" / "6_final.v"
 GENERATED = ROOT / "block" / "register_rank.v"
+CASES = ROOT / "tests" / "cases" / "counter"
+STEP = re.compile(r"step (\d+) (\w+) RST=([01]) D0=([01]{4}) D1=([01]{4}) KI=([01]) KN=([01]) .*")
 
 
 # HELPERS
@@ -27,6 +29,21 @@ def problems_of(netlist, work):
     return check_trace(trace, parsed)
 
 
+def driven_inputs(trace):
+    """Number, label and input bits of each step that the bench printed."""
+    rows = []
+    for line in trace.splitlines():
+        if line.startswith("step "):
+            match = STEP.fullmatch(line)
+            assert match, f"the bench printed a step line with unknown or missing inputs: {line}"
+            number, label, rst, d0, d1, ki, kn = match.groups()
+            bits = {"RST": rst, "KI": ki, "KN": kn}
+            for name, word in (("D0", d0), ("D1", d1)):
+                bits |= {f"{name}[{bit}]": word[-1 - bit] for bit in range(4)}
+            rows.append((int(number), label, bits))
+    return rows
+
+
 def tie_request_high(source, destination):
     """Copy a netlist with the join that drives R2's request replaced by a constant 1."""
     text = source.read_text()
@@ -43,6 +60,40 @@ def tie_request_high(source, destination):
 def test_routed_netlist_follows_the_model(tmp_path):
     problems = problems_of(routed(), tmp_path)
     assert not problems, "\n".join(problems)
+
+
+def test_routed_bench_changes_one_input_a_step(tmp_path):
+    try:
+        trace, _ = run_bench(routed(), tmp_path)
+    except BenchError as error:
+        pytest.fail(str(error))
+    rows = driven_inputs(trace)
+    assert len(rows) > 3, trace
+    for (_, _, before), (number, label, after) in zip(rows, rows[1:]):
+        changed = sorted(name for name in after if after[name] != before[name])
+        assert len(changed) == 1, f"step {number} {label} changes {changed}"
+    words = [
+        (sum(int(bits[f"D0[{bit}]"]) << bit for bit in range(4)), sum(int(bits[f"D1[{bit}]"]) << bit for bit in range(4)))
+        for _, _, bits in rows
+    ]
+    played = [word for previous, word in zip([None, *words], words) if word != previous]
+    assert played == [(0, 0), *producer_steps()]
+
+
+def test_trace_that_changes_two_inputs_or_none_fails():
+    problems = check_trace((CASES / "two_inputs_in_one_step.txt").read_text(), read_netlist(GENERATED))
+    changes = [problem for problem in problems if problem.endswith("the bench changes one a step")]
+    assert changes == [
+        "step 2 reset: changes no input, the bench changes one a step",
+        "step 3 release: changes D0[0] RST, the bench changes one a step",
+    ], problems
+
+
+def test_trace_with_a_garbled_step_line_fails():
+    lines = (CASES / "two_inputs_in_one_step.txt").read_text().splitlines()
+    lines[1] = lines[1].split(" D1=")[0]
+    problems = check_trace("\n".join(lines), read_netlist(GENERATED))
+    assert f"trace line 2: cannot read {lines[1]!r}" in problems, problems
 
 
 def test_routed_netlist_keeps_the_generated_instances():

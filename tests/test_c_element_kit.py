@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -47,15 +48,15 @@ def output_node(text, cell):
     return lines[0].split()[-1]
 
 
-def figures(output, log):
-    """Every figure of the bench as a float. One that ngspice did not print as a number fails, by name."""
+def figures(output, log, names=FIGURES):
+    """Every figure of the bench as a float. One that ngspice did not print as a finite number fails, by name."""
     found = {}
-    for name in FIGURES:
+    for name in names:
         match = re.search(rf"(?im)^{name}\s*=\s*(\S+)", output)
         if not match:
             pytest.fail(f"ngspice printed no {name} in {log}")
-        if not re.fullmatch(NUMBER, match[1]):
-            pytest.fail(f"ngspice printed {name} = {match[1]} in {log}, not a number")
+        if not re.fullmatch(NUMBER, match[1]) or not math.isfinite(float(match[1])):
+            pytest.fail(f"ngspice printed {name} = {match[1]} in {log}, not a finite number")
         found[name] = float(match[1])
     return found
 
@@ -69,7 +70,7 @@ def composed(text, netlist, extra=()):
     return "\n".join([title, *header, body])
 
 
-def ngspice(folder, text):
+def ngspice(folder, text, names=FIGURES):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -78,7 +79,7 @@ def ngspice(folder, text):
     log.write_text(output)
     assert result.returncode == 0, f"ngspice failed, see {log}"
     assert not re.search(r"(?im)^\s*(error|fatal)\b", output), f"ngspice reported an error, see {log}"
-    return figures(output, log), output
+    return figures(output, log, names), output
 
 
 # RUNS
@@ -154,6 +155,12 @@ def test_a_cell_instantiated_twice_is_refused():
 @pytest.mark.parametrize("word, value", [("16n", 16e-9), ("100p", 100e-12), ("2e-9", 2e-9)])
 def test_times_read_with_their_suffix(word, value):
     assert seconds(word) == pytest.approx(value)
+
+
+def test_a_figure_that_overflows_fails_by_name(runs, tmp_path):
+    output = re.sub(r"(?im)^kit_rise_ps\s*=.*$", "kit_rise_ps = 1e999", runs["plain"][1])
+    with pytest.raises(pytest.fail.Exception, match="kit_rise_ps = 1e999"):
+        figures(output, tmp_path / "deck.log")
 
 
 def test_a_garbled_time_is_refused():

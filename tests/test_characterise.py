@@ -208,6 +208,32 @@ def test_garbled_configuration_names_the_line(tmp_path, text, line):
         load_config(path)
 
 
+@pytest.mark.parametrize("key, value, shown", [
+    ("vdd", "nan", "nan"), ("vdd", "inf", "inf"), ("temp", "-inf", "-inf"), ("vdd", '"fast"', "'fast'"), ("temp", "[25]", "[25]"),
+])
+def test_corner_value_that_is_no_finite_number_is_refused(tmp_path, key, value, shown):
+    path = tmp_path / "sarail.toml"
+    text = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n[spice]\noptions = "gmin=1e-15"\n'
+    path.write_text(re.sub(rf"(?m)^{key} = .*$", f"{key} = {value}", text))
+    line = 4 if key == "vdd" else 5
+    with pytest.raises(CharacteriseError) as error:
+        load_config(path)
+    assert str(error.value) == f"{path}:{line}: corner tt {key} is not a finite number, got {shown}"
+
+
+def test_corner_named_twice_is_refused(tmp_path):
+    path = tmp_path / "sarail.toml"
+    path.write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n\n'
+        '[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.6\ntemp = 125\n\n'
+        '[[corner]]\n# The same name at another supply.\nname = "tt"\nprocess = "tt"\nvdd = 1.6\ntemp = 25\n\n'
+        '[spice]\noptions = "gmin=1e-15"\n'
+    )
+    with pytest.raises(CharacteriseError) as error:
+        load_config(path)
+    assert str(error.value) == f"{path}:15: corner tt is named twice, first on line 2"
+
+
 def test_missing_configuration_is_refused(tmp_path):
     with pytest.raises(CharacteriseError, match="no such file"):
         load_config(tmp_path / "sarail.toml")
@@ -284,6 +310,17 @@ def test_value_that_is_no_number_is_refused(tmp_path):
         read_results(path, job())
 
 
+@pytest.mark.parametrize("word, message", [
+    ("inf", "'inf' is not a number"),
+    ("-Infinity", "'-Infinity' is not a number"),
+    ("1.19788E+999", "'1.19788E+999' is not finite"),
+])
+def test_value_that_is_not_finite_is_refused(tmp_path, word, message):
+    path = variant(tmp_path, ("delay_rise 1.19788E-10", f"delay_rise {word}"))
+    with pytest.raises(CharacteriseError, match=re.escape(f"({path}:3): delay_rise: {message}")):
+        read_results(path, job())
+
+
 def test_missing_arc_line_is_refused(tmp_path):
     text = (CASES / "results_one_point.txt").read_text().splitlines()
     path = tmp_path / "results.txt"
@@ -301,6 +338,50 @@ def test_session_that_did_not_finish_is_refused(tmp_path):
 def test_point_outside_the_grid_is_refused(tmp_path):
     path = variant(tmp_path, ("arc 1 0 0", "arc 1 0 1"))
     with pytest.raises(CharacteriseError, match="point out of the grid"):
+        read_results(path, job())
+
+
+@pytest.mark.parametrize("index", ["-1", "2"])
+def test_arc_index_just_outside_the_arcs_is_refused(tmp_path, index):
+    path = variant(tmp_path, ("arc 1 0 0", f"arc {index} 0 0"))
+    with pytest.raises(CharacteriseError, match=re.escape(f"{path}:4: point out of the grid")):
+        read_results(path, job())
+
+
+@pytest.mark.parametrize("index", ["-1", "6"])
+def test_state_index_just_outside_the_states_is_refused(tmp_path, index):
+    # Python's indexing would read state -1 as the last state, so the line would pass for state 5.
+    path = variant(tmp_path, ("state 5 ", f"state {index} "))
+    with pytest.raises(CharacteriseError) as error:
+        read_results(path, job())
+    assert str(error.value) == f"sarail__th22_1 at tt_025C_1v80, {path}:10: no state {index}, the cell has states 0 to 5"
+
+
+def test_arc_given_twice_for_one_point_is_refused():
+    path = CASES / "results_arc_twice.txt"
+    with pytest.raises(CharacteriseError) as error:
+        read_results(path, job())
+    assert str(error.value) == (
+        f"sarail__th22_1 at tt_025C_1v80, arc A_Z_b1_b0, slew 0.01 ns, load 0.0005 pF ({path}:5): "
+        "given twice, first on line 3"
+    )
+
+
+def test_state_given_twice_is_refused(tmp_path):
+    line = "state 3 supply -9.71168E-14 bulk -2.85669E-12 level_z 2.74649E-09"
+    path = variant(tmp_path, ("done", f"{line}\ndone"))
+    with pytest.raises(CharacteriseError) as error:
+        read_results(path, job())
+    assert str(error.value) == f"sarail__th22_1 at tt_025C_1v80, state in10_out0 ({path}:11): given twice, first on line 8"
+
+
+@pytest.mark.parametrize("old, new, name, number", [
+    ("settle_fall 6.42483E-08", "settle_fall 6.42483E-08 delay_rise 2.39576E-10", "delay_rise", 3),
+    ("level_z 1.8\nstate 3", "level_z 1.8 level_z 0\nstate 3", "level_z", 7),
+])
+def test_field_given_twice_in_one_line_is_refused(tmp_path, old, new, name, number):
+    path = variant(tmp_path, (old, new))
+    with pytest.raises(CharacteriseError, match=re.escape(f"{path}:{number}): {name} given twice")):
         read_results(path, job())
 
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -44,7 +45,9 @@ def ngspice(folder, text):
 def printed(output, name):
     match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE | re.IGNORECASE)
     assert match, f"no {name} in the ngspice output"
-    return float(match.group(1))
+    value = float(match.group(1))
+    assert math.isfinite(value), f"{name} = {match.group(1)} in the ngspice output is not finite"
+    return value
 
 
 # STEP LIMIT (review R14)
@@ -98,8 +101,10 @@ set num_threads=1
     for number, (when, (_, _, z)) in enumerate(STATES.items()):
         match = re.search(rf"^state {number} (\S+) (\S+)\s*$", output, re.MULTILINE)
         assert match, f"no state {number} in {folder / 'deck.log'}"
-        assert float(match.group(1)) == pytest.approx(vdd * z, abs=0.1 * vdd), when
-        values[when] = float(match.group(2))
+        level, leakage = float(match.group(1)), float(match.group(2))
+        assert math.isfinite(level) and math.isfinite(leakage), f"state {number} in {folder / 'deck.log'} is not finite"
+        assert level == pytest.approx(vdd * z, abs=0.1 * vdd), when
+        values[when] = leakage
     return values
 
 

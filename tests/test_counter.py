@@ -7,6 +7,7 @@ import pytest
 
 from sarail.counter import DescriptionError, NetlistError, load_description, netlist_text, read_netlist
 from sarail.counter.__main__ import main
+from sarail.counter.bench import CODES, producer_steps
 from sarail.counter.model import ModelError, RegisterRank, code_of
 from sarail.topology import load as load_topology
 
@@ -361,3 +362,52 @@ def test_model_holds_without_request():
 def test_model_refuses_an_input_that_is_not_a_bit():
     with pytest.raises(ModelError, match="KI must be 0, 1 or None, got 2"):
         RegisterRank().apply(1, 0, 0, 2, 1)
+
+
+# BENCH STIMULUS
+
+def rails_of(d0, d1):
+    return {(rail, bit) for rail, word in enumerate((d0, d1)) for bit in range(4) if word >> bit & 1}
+
+
+def sends_of(steps):
+    """Each code the producer sends, with the bits whose rails rise at each step and then those whose rails fall."""
+    sends = []
+    before = set()
+    code, entering, leaving = None, [], []
+    for d0, d1 in steps:
+        after = rails_of(d0, d1)
+        bits = frozenset(bit for _, bit in before ^ after)
+        (entering if len(after) > len(before) else leaving).append(bits)
+        if len(after) == 4:
+            code = d1
+        if not after:
+            sends.append((code, entering, leaving))
+            code, entering, leaving = None, [], []
+        before = after
+    assert not before, "the producer ends before the NULL of its last code"
+    return sends
+
+
+def test_producer_changes_one_rail_a_step():
+    steps = producer_steps()
+    assert steps
+    before = (NULL, NULL)
+    for number, (d0, d1) in enumerate(steps):
+        assert not d0 & d1, f"producer step {number} raises both rails of a bit"
+        changed = rails_of(*before) ^ rails_of(d0, d1)
+        assert len(changed) == 1, f"producer step {number} changes the rails {sorted(changed)}"
+        before = (d0, d1)
+
+
+def test_producer_enters_and_leaves_each_code_in_both_orders():
+    lowest_first = [frozenset({bit}) for bit in range(4)]
+    highest_first = lowest_first[::-1]
+    entered, left = {}, {}
+    for code, entering, leaving in sends_of(producer_steps()):
+        entered.setdefault(code, []).append(entering)
+        left.setdefault(code, []).append(leaving)
+    assert sorted(entered) == sorted(CODES)
+    for code in CODES:
+        assert lowest_first in entered[code] and highest_first in entered[code], f"code {code} enters as {entered[code]}"
+        assert lowest_first in left[code] and highest_first in left[code], f"code {code} leaves as {left[code]}"

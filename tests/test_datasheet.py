@@ -130,18 +130,21 @@ KIT_FIGURES = {
 }
 
 
-def kit_values(figures=KIT_FIGURES, corners=KIT_CORNERS):
+def kit_values(figures=KIT_FIGURES, corners=KIT_CORNERS, bench="c_element_kit", prefix="th22"):
     values = {}
     for name, (ours, kit, ratio) in figures.items():
         unit = "fj" if name == "energy" else "ps"
         for corner in corners:
-            values[(f"c_element_kit_th22_{name}_{unit}", corner)] = ours
-            values[(f"c_element_kit_kit_{name}_{unit}", corner)] = kit
-            values[(f"c_element_kit_{name}_ratio", corner)] = ratio
+            values[(f"{bench}_{prefix}_{name}_{unit}", corner)] = ours
+            values[(f"{bench}_kit_{name}_{unit}", corner)] = kit
+            values[(f"{bench}_{name}_ratio", corner)] = ratio
     return values
 
 
 KIT_VALUES = kit_values()
+OR_FIGURES = {"rise": (140.7, 142.7, 0.986), "fall": (260.7, 268.9, 0.970), "energy": (52.6, 53.0, 0.992)}
+OR_VALUES = kit_values(OR_FIGURES, bench="or_kit", prefix="th12")
+BENCH_VALUES = {"th22_1": KIT_VALUES, "th12_1": OR_VALUES}
 
 
 @pytest.fixture(scope="module")
@@ -164,7 +167,7 @@ def test_reset_arcs_are_in_the_datasheet(lib_folder, monkeypatch):
 
 def test_cell_without_state_has_no_hold_rows(lib_folder, monkeypatch):
     monkeypatch.chdir(ROOT)
-    text = cell_datasheet("th12_1", lib_folder, spec_values("th12_1", {"invariant_errors": 0.0}), "")
+    text = cell_datasheet("th12_1", lib_folder, spec_values("th12_1", {"invariant_errors": 0.0}) | OR_VALUES, "")
     assert "hold margin" not in text
     assert "partial-NULL" not in text
     assert "holds" not in text
@@ -175,7 +178,7 @@ def test_cell_without_state_has_no_hold_rows(lib_folder, monkeypatch):
 
 def test_hold_figure_of_a_cell_without_state_is_refused(lib_folder, monkeypatch):
     monkeypatch.chdir(ROOT)
-    values = spec_values("th12_1", {"invariant_errors": 0.0, "hold_margin": 20.0})
+    values = spec_values("th12_1", {"invariant_errors": 0.0, "hold_margin": 20.0}) | OR_VALUES
     with pytest.raises(DatasheetError, match="hold_margin_th12_1 is given, but sarail__th12_1 holds no state"):
         cell_datasheet("th12_1", lib_folder, values, "")
 
@@ -198,7 +201,7 @@ def test_every_cell_has_a_description(cell, lib_folder, tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     values = tmp_path / "values.csv"
     rows = {"invariant_errors": 0.0} if cell == "th12_1" else HELD_ROWS
-    kit = "".join(f"{row},{corner},{value}\n" for (row, corner), value in KIT_VALUES.items()) if cell == "th22_1" else ""
+    kit = "".join(f"{row},{corner},{value}\n" for (row, corner), value in BENCH_VALUES.get(cell, {}).items())
     values.write_text("row,where,value\n" + kit + "".join(
         f"{row}_{cell},{corner},{value}\n" for row, value in rows.items() for corner in CORNERS))
     assert main([cell, "--values", str(values), "--lib", str(lib_folder), "--out", str(tmp_path / "out")]) == 0
@@ -241,6 +244,23 @@ def test_no_ratio_above_one_gives_no_sentence(lib_folder, monkeypatch):
     assert "above 1.0" not in th22_page(lib_folder, kit_values(figures))
 
 
+def test_th12_page_gives_the_or_kit_figures_from_a(lib_folder, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lines = cell_datasheet("th12_1", lib_folder, spec_values("th12_1", {"invariant_errors": 0.0}) | OR_VALUES, "").splitlines()
+    assert "## Against the kit" in lines
+    assert "| figure | th12_1 at tt_025C_1v80 | kit at tt_025C_1v80 | ratio at tt_025C_1v80 | th12_1 at ss_125C_1v60 | kit at ss_125C_1v60 | ratio at ss_125C_1v60 |" in lines
+    assert "| rise delay from A (ps) | 140.7 | 142.7 | 0.986 | 140.7 | 142.7 | 0.986 |" in lines
+    assert not [line for line in lines if "above 1.0" in line]
+
+
+def test_th12_page_without_an_or_kit_row_is_refused(lib_folder, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    values = spec_values("th12_1", {"invariant_errors": 0.0}) | OR_VALUES
+    del values[("or_kit_th12_fall_ps", "ss_125C_1v60")]
+    with pytest.raises(DatasheetError, match="spec row or_kit_th12_fall_ps has no figure at ss_125C_1v60"):
+        cell_datasheet("th12_1", lib_folder, values, "")
+
+
 @pytest.mark.parametrize("row, corner", [
     ("c_element_kit_fall_ratio", "ss_125C_1v60"),
     ("c_element_kit_rise_ratio", "tt_025C_1v80"),
@@ -273,11 +293,13 @@ def test_other_cells_have_no_kit_table(lib_folder, monkeypatch):
 
 # ROUTING
 
-@pytest.mark.parametrize("cell, kit, free", [("th22_1", "sky130_fd_sc_hd__maj3_1", 6), ("th12_1", "sky130_fd_sc_hd__or2_1", 0)])
+@pytest.mark.parametrize("cell, kit, free", [
+    ("th22_1", "sky130_fd_sc_hd__maj3_1", 6), ("th12_1", "sky130_fd_sc_hd__or2_1", 6), ("th44_1", "sky130_fd_sc_hd__and4_1", 0),
+])
 def test_track_table_names_both_cells_and_counts(cell, kit, free, lib_folder, monkeypatch):
     monkeypatch.chdir(ROOT)
     rows = {"invariant_errors": 0.0} if cell == "th12_1" else HELD_ROWS
-    values = spec_values(cell, rows) | (KIT_VALUES if cell == "th22_1" else {})
+    values = spec_values(cell, rows) | BENCH_VALUES.get(cell, {})
     lines = cell_datasheet(cell, lib_folder, values, "").splitlines()
     assert "## Routing" in lines
     assert "| cell | free met1 tracks |" in lines
@@ -306,3 +328,278 @@ def test_kit_lef_missing_fails(lib_folder, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(DatasheetError, match=re.escape(str(tmp_path / "nokit"))):
         cell_datasheet("th22_2", lib_folder, spec_values("th22_2", HELD_ROWS), "")
+
+
+# TAKING A WHOLE RUN
+
+WHOLE_RUN = ROOT / "tests" / "cases" / "datasheet" / "whole_run"
+OLD_VALUES = "# values of an earlier run\nrow,where,value\n"
+OLD_PAGE = "# page of an earlier run\n"
+
+
+def taken_run(folder, verdict="OPEN", drop=(), change=None):
+    """A copy of the trimmed whole run with its verdict set; values lines that start with an entry of drop are left out."""
+    report = json.loads((WHOLE_RUN / "report.json").read_text())
+    if verdict is None:
+        del report["verdict"]
+    else:
+        report["verdict"] = verdict
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(json.dumps(report, indent=1) + "\n")
+    lines = [line for line in (WHOLE_RUN / "spec" / "values.csv").read_text().splitlines() if not line.startswith(tuple(drop))]
+    text = "\n".join(lines) + "\n"
+    for old, new in (change or {}).items():
+        text = text.replace(old, new)
+    (folder / "spec" / "values.csv").write_text(text)
+    return folder / "report.json"
+
+
+def take(report, cells, lib_folder, tmp_path):
+    """Run --take into tmp_path, where a page and a values file of an earlier run are already written."""
+    values, out = tmp_path / "spec_values.csv", tmp_path / "out"
+    out.mkdir()
+    values.write_text(OLD_VALUES)
+    for cell in cells:
+        (out / f"sarail__{cell}.md").write_text(OLD_PAGE)
+    code = main([*cells, "--take", str(report), "--values", str(values), "--lib", str(lib_folder), "--out", str(out)])
+    return code, values, out
+
+
+def assert_nothing_written(values, out):
+    assert values.read_text() == OLD_VALUES
+    assert all(page.read_text() == OLD_PAGE for page in out.glob("*.md"))
+    assert not list(out.glob(".*"))
+
+
+@pytest.mark.parametrize("verdict", ["PASS", "OPEN"])
+def test_take_publishes_a_run_that_passed_or_is_open(verdict, lib_folder, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    report = taken_run(tmp_path / "run", verdict)
+    code, values, out = take(report, ["th22d_1", "th12_1"], lib_folder, tmp_path)
+    assert code == 0
+    assert "| hold margin (uA) | 21.0 | 12.8 | 31.1 |" in (out / "sarail__th22d_1.md").read_text().splitlines()
+    assert "| invariant errors | 0 | 0 | 0 |" in (out / "sarail__th12_1.md").read_text().splitlines()
+    first, *copied = values.read_text().splitlines()
+    assert first.endswith(f"of a whole run of signoff 1.6c, verdict {verdict}")
+    assert copied == (report.parent / "spec" / "values.csv").read_text().splitlines()
+
+
+@pytest.mark.parametrize("verdict, message", [
+    ("FAIL", r"report.json:5: the verdict of the run is 'FAIL'"),
+    ("ERROR", r"report.json:5: the verdict of the run is 'ERROR'"),
+    ("pass", r"report.json:5: the verdict of the run is 'pass'"),
+    (None, r"report.json: the run gives no verdict"),
+])
+def test_take_refuses_a_run_that_did_not_pass(verdict, message, lib_folder, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    # A run that stopped on an error can leave a zero where a figure was never measured.
+    report = taken_run(tmp_path / "run", verdict, change={"hold_margin_th22d_1,tt_025C_1v80,21.0164": "hold_margin_th22d_1,tt_025C_1v80,0.0"})
+    code, values, out = take(report, ["th22d_1"], lib_folder, tmp_path)
+    assert code == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert_nothing_written(values, out)
+
+
+def test_take_refuses_an_early_run(tmp_path):
+    report = taken_run(tmp_path / "run", "PASS")
+    data = json.loads(report.read_text())
+    report.write_text(json.dumps(data | {"early": True}, indent=1) + "\n")
+    with pytest.raises(DatasheetError, match=r"report.json:\d+: an early run is no sign-off"):
+        whole_run(report)
+
+
+@pytest.mark.parametrize("cell, drop, row, corner", [
+    ("th22d_1", "hold_margin_th22d_1,", "hold_margin_th22d_1", "tt_025C_1v80"),
+    ("th22d_1", "partial_null_errors_th22d_1,", "partial_null_errors_th22d_1", "tt_025C_1v80"),
+    ("th22d_1", "invariant_errors_th22d_1,", "invariant_errors_th22d_1", "tt_025C_1v80"),
+    ("th22d_1", "hold_margin_th22d_1,ss_125C_1v60,", "hold_margin_th22d_1", "ss_125C_1v60"),
+    ("th12_1", "invariant_errors_th12_1,", "invariant_errors_th12_1", "tt_025C_1v80"),
+])
+def test_take_refuses_a_missing_row(cell, drop, row, corner, lib_folder, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    report = taken_run(tmp_path / "run", drop=[drop])
+    code, values, out = take(report, [cell], lib_folder, tmp_path)
+    assert code == 1
+    assert f"{tmp_path / 'run' / 'spec' / 'values.csv'}: spec row {row} has no figure at {corner}" in capsys.readouterr().err
+    assert_nothing_written(values, out)
+
+
+def test_take_publishes_nothing_when_a_later_cell_fails(lib_folder, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    report = taken_run(tmp_path / "run", drop=["invariant_errors_th12_1,"])
+    code, values, out = take(report, ["th22d_1", "th12_1"], lib_folder, tmp_path)
+    assert code == 1
+    assert "invariant_errors_th12_1 has no figure" in capsys.readouterr().err
+    assert_nothing_written(values, out)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_take_refuses_a_value_that_is_not_finite(value, lib_folder, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    report = taken_run(tmp_path / "run", change={"ss_125C_1v60,12.8229": f"ss_125C_1v60,{value}"})
+    code, values, out = take(report, ["th22d_1"], lib_folder, tmp_path)
+    assert code == 1
+    assert f"values.csv:9: '{value}' is not a finite number" in capsys.readouterr().err
+    assert_nothing_written(values, out)
+
+
+def test_take_refuses_a_repeated_row_and_corner(lib_folder, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    report = taken_run(tmp_path / "run")
+    path = report.parent / "spec" / "values.csv"
+    with path.open("a") as stream:
+        stream.write("hold_margin_th22d_1,tt_025C_1v80,30.0,uA,layout\n")
+    last = len(path.read_text().splitlines())
+    code, values, out = take(report, ["th22d_1"], lib_folder, tmp_path)
+    assert code == 1
+    assert f"values.csv:{last}: hold_margin_th22d_1 at tt_025C_1v80 repeats line 8" in capsys.readouterr().err
+    assert_nothing_written(values, out)
+
+
+@pytest.mark.parametrize("row", ["hold_margin", "partial_null_errors"])
+def test_holding_cell_without_a_hold_row_is_refused(row, lib_folder, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    values = spec_values("th22_2", {name: value for name, value in HELD_ROWS.items() if name != row})
+    with pytest.raises(DatasheetError, match=f"spec row {row}_th22_2 has no figure at tt_025C_1v80"):
+        cell_datasheet("th22_2", lib_folder, values, "")
+
+
+# LIBERTY UNITS
+
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY_TABLES = ("rise_power", "fall_power")
+
+
+def _scaled(text, factor):
+    return re.sub(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?", lambda number: f"{float(number.group()) * factor:.12g}", text)
+
+
+def rescaled(path, time=1.0, capacitance=1.0, voltage=1.0, leakage=1.0):
+    """Rewrite a library in other units: each factor is how many of its new units make one old unit."""
+    text = path.read_text()
+    units = {
+        'time_unit : "1ns"': {1.0: "1ns", 1e3: "1ps", 1e-3: "1us"}[time],
+        'capacitive_load_unit (1.0, "pf")': {1.0: '1.0, "pf"', 1e3: '1.0, "ff"', 1e-3: '1.0, "nf"', 1e2: '10.0, "ff"'}[capacitance],
+        'voltage_unit : "1V"': {1.0: "1V", 1e3: "1mV"}[voltage],
+        'leakage_power_unit : "1nW"': {1.0: "1nW", 1e3: "1pW", 1e-3: "1uW"}[leakage],
+    }
+    for old, new in units.items():
+        assert old in text
+        name = old.split()[0]
+        text = text.replace(old, f'{name} ({new})' if "(" in old else f'{name} : "{new}"')
+    energy = capacitance * voltage * voltage
+    for name, factor in (("index_1", time), ("index_2", capacitance)):
+        text = re.sub(rf'{name} \("([^"]*)"\)', lambda match: f'{name} ("{_scaled(match.group(1), factor)}")', text)
+    for kinds, factor in ((TIME_TABLES, time), (ENERGY_TABLES, energy)):
+        pattern = rf'((?:{"|".join(kinds)}) \("\w+"\) \{{.*?values \()(.*?)(\);)'
+        text = re.sub(pattern, lambda match: match.group(1) + _scaled(match.group(2), factor) + match.group(3), text, flags=re.S)
+    for names, factor in (
+        (r"capacitance|rise_capacitance|fall_capacitance|max_capacitance", capacitance),
+        (r"value|cell_leakage_power", leakage),
+        (r"voltage|nom_voltage", voltage),
+        (r"default_max_transition", time),
+    ):
+        text = re.sub(rf"(\b(?:{names}) : )([^;]+);", lambda match: match.group(1) + _scaled(match.group(2), factor) + ";", text)
+    text = re.sub(r'(voltage_map \("\w+", )([^)]+)\)', lambda match: match.group(1) + _scaled(match.group(2), voltage) + ")", text)
+    path.write_text(text)
+
+
+@pytest.mark.parametrize("corners, units", [
+    (["tt_025C_1v80"], {"time": 1e3}),
+    (CORNERS, {"time": 1e3, "capacitance": 1e3, "leakage": 1e3}),
+    (["ss_125C_1v60"], {"capacitance": 1e2, "voltage": 1e3}),
+    (["tt_025C_1v80", "ff_n40C_1v95"], {"time": 1e-3, "capacitance": 1e-3, "leakage": 1e-3}),
+])
+def test_page_is_the_same_in_other_units(corners, units, lib_folder, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = libraries(tmp_path, names=("th22n_1",))
+    for corner in corners:
+        rescaled(folder / f"sarail__{corner}.lib", **units)
+    values = spec_values("th22n_1", HELD_ROWS)
+    assert cell_datasheet("th22n_1", folder, values, "") == cell_datasheet("th22n_1", lib_folder, values, "")
+
+
+def test_slew_in_picoseconds_is_stated_in_picoseconds(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = libraries(tmp_path, names=("th22n_1",))
+    rescaled(folder / "sarail__tt_025C_1v80.lib", time=1e3)
+    text = cell_datasheet("th22n_1", folder, spec_values("th22n_1", HELD_ROWS), "")
+    assert "at an input slew of 53.1 ps and a load of 3.4 fF" in text
+    assert "| RST to Z rise, when A&B | 99.5 | 99.5 | 99.5 |" in text.splitlines()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('time_unit : "1ns";', 'time_unit : "1pf";', r"sarail__tt_025C_1v80.lib:5: time_unit '1pf' is not a unit of s"),
+    ('time_unit : "1ns";', 'time_unit : "one ns";', r"sarail__tt_025C_1v80.lib:5: time_unit 'one ns' is not a unit of s"),
+    ('time_unit : "1ns";', 'time_unit : "0ns";', r"sarail__tt_025C_1v80.lib:5: time_unit '0ns' is not a unit of s"),
+    ('    time_unit : "1ns";\n', "", r"sarail__tt_025C_1v80.lib:2: the library gives no time_unit"),
+    ('voltage_unit : "1V";', 'voltage_unit : "1mA";', r"sarail__tt_025C_1v80.lib:6: voltage_unit '1mA' is not a unit of V"),
+    ('leakage_power_unit : "1nW";', 'leakage_power_unit : "1nA";', r"sarail__tt_025C_1v80.lib:8: leakage_power_unit '1nA' is not a unit of W"),
+    ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, "ps");', r"sarail__tt_025C_1v80.lib:10: capacitive_load_unit '1.0 ps' is not a unit of F"),
+    ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (0, "pf");', r"sarail__tt_025C_1v80.lib:10: capacitive_load_unit '0 pf' is not a unit of F"),
+    ('    capacitive_load_unit (1.0, "pf");\n', "", r"sarail__tt_025C_1v80.lib:2: the library gives no capacitive_load_unit"),
+])
+def test_unit_the_page_cannot_read_is_refused(old, new, message, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = libraries(tmp_path, names=("th22n_1",))
+    path = folder / "sarail__tt_025C_1v80.lib"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(DatasheetError, match=message):
+        cell_datasheet("th22n_1", folder, spec_values("th22n_1", HELD_ROWS), "")
+
+
+def test_corner_at_another_grid_point_is_refused(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = libraries(tmp_path, names=("th22n_1",))
+    path = folder / "sarail__ss_125C_1v60.lib"
+    path.write_text(path.read_text().replace("0.01, 0.0531,", "0.01, 0.0532,"))
+    with pytest.raises(DatasheetError, match=r"sarail__ss_125C_1v60.lib:\d+: cell_rise has its grid point at 53.2 ps and 3.4 fF"):
+        cell_datasheet("th22n_1", folder, spec_values("th22n_1", HELD_ROWS), "")
+
+
+def test_figure_without_its_row_is_refused(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value\nhold_margin_th22_1,tt_025C_1v80,30.0\n,ss_125C_1v60,20.0\n")
+    with pytest.raises(DatasheetError, match=r"values.csv:3: a figure needs both its row and its where"):
+        read_values(path)
+
+
+# GREATEST OVER TIMING AND POWER GROUPS
+
+def with_second_group(path, group, table, value, first):
+    """Copy the group of pin A that holds this table, with every figure of the table set to value, before or after it."""
+    text = path.read_text()
+    found = next(
+        match for match in re.finditer(rf"( {{12}}{group} \(\) \{{\n.*?\n {{12}}\}}\n)", text, re.S)
+        if 'related_pin : "A";' in match.group() and f"{table} (" in match.group()
+    )
+    copy = re.sub(
+        rf'({table} \("\w+"\) \{{.*?values \()(.*?)(\);)',
+        lambda match: match.group(1) + re.sub(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", str(value), match.group(2)) + match.group(3),
+        found.group(), flags=re.S,
+    )
+    pair = copy + found.group() if first else found.group() + copy
+    path.write_text(text[:found.start()] + pair + text[found.end():])
+
+
+@pytest.mark.parametrize("group, table, value, line", [
+    ("timing", "cell_rise", 0.5, "| A to Z rise, when B | 500.0 | 500.0 | 500.0 |"),
+    ("internal_power", "rise_power", 0.25, "| A to Z rise, when B | 250.0 | 250.0 | 250.0 |"),
+])
+@pytest.mark.parametrize("first", [True, False], ids=["greater_first", "greater_second"])
+def test_page_gives_the_greatest_over_the_groups_of_a_pin(group, table, value, line, first, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    folder = libraries(tmp_path, names=("th22_2",))
+    for corner in CORNERS:
+        with_second_group(folder / f"sarail__{corner}.lib", group, table, value, first)
+    lines = cell_datasheet("th22_2", folder, spec_values("th22_2", HELD_ROWS), "").splitlines()
+    assert line in lines
+
+
+def test_verdict_on_one_line_is_named_by_its_line(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"version": "1.6c", "not_run": [],\n "verdict": "FAIL"}\n')
+    with pytest.raises(DatasheetError, match=r"report.json:2: the verdict of the run is 'FAIL'"):
+        whole_run(report)

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import signal
@@ -17,17 +18,17 @@ GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 DRAW = [sys.executable, "-m", "sarail.layout", "th22_1", "--out", "build/gds"]
 EXTRACT = ["signoff", "extract", str(CONFIG.relative_to(ROOT)), CELL]
-# th12_1 still has nfet fingers of 0.36 um, which Magic extracts as special_nfet_01v8.
-NARROW = "sarail__th12_1"
+# th44_1 still has nfet fingers of 0.36 um, which Magic extracts as special_nfet_01v8.
+NARROW = "sarail__th44_1"
 NARROW_GDS = ROOT / "build" / "gds" / f"{NARROW}.gds"
 NARROW_NETLIST = ROOT / "build" / "extracted" / f"{NARROW}.spice"
-NARROW_DRAW = [sys.executable, "-m", "sarail.layout", "th12_1", "--out", "build/gds"]
+NARROW_DRAW = [sys.executable, "-m", "sarail.layout", "th44_1", "--out", "build/gds"]
 NARROW_EXTRACT = ["signoff", "extract", str(CONFIG.relative_to(ROOT)), NARROW]
 MODELS = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 CORNERS = {"tt_025C_1v80": ("tt", 1.8, 25), "ss_125C_1v60": ("ss", 1.6, 125), "ff_n40C_1v95": ("ff", 1.95, -40)}
 STORAGE = "x_z"
 PRINTED = re.compile(r"^v\((?:z|xdut\.x_z)\)\s*=", re.IGNORECASE)
-VALUE = re.compile(r"^(v\((?:z|xdut\.x_z)\))\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+VALUE = re.compile(r"^(v\((?:z|xdut\.x_z)\))\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.IGNORECASE)
 
 # The layout takes about 4 s, the extraction 2 s and one ngspice run 6 s on the shared 2-core machine.
 DRAW_SECONDS = 60
@@ -142,7 +143,7 @@ def read_values(text, where):
         if not PRINTED.match(line.strip()):
             continue
         match = VALUE.match(line.strip())
-        if not match:
+        if not match or not math.isfinite(float(match.group(2))):
             raise AssertionError(f"{where}: line {number} is not a voltage: {line.strip()}")
         values.append((match.group(1).lower(), float(match.group(2))))
     if len(values) != 2 * len(STATES):

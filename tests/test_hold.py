@@ -110,6 +110,9 @@ def test_results_are_read(states):
         ("results_no_crossing.txt", rf"{CELL} at {CORNER}, state a1_b0_low: .*results_no_crossing\.txt:8: the output never crossed"),
         ("results_empty_held.txt", rf"{CELL} at {CORNER}, state a0_b1_low: .*results_empty_held\.txt:3: empty field"),
         ("results_garbled.txt", rf"{CELL} at {CORNER}, state a1_b0_high: .*results_garbled\.txt:6: cannot read"),
+        ("results_nan.txt", rf"{CELL} at {CORNER}, state a0_b1_low: .*results_nan\.txt:3: cannot read 'a0_b1_low held nan'"),
+        ("results_infinite.txt", rf"{CELL} at {CORNER}, state a1_b0_high: .*results_infinite\.txt:6: cannot read 'a1_b0_high flip -inf'"),
+        ("results_overflow.txt", rf"{CELL} at {CORNER}, state a0_b1_high: .*results_overflow\.txt:2: flip '3\.77279E\+999' is not a finite number"),
         ("results_empty.txt", rf"{CELL} at {CORNER}, state a0_b1_high: .*results_empty\.txt has no held line"),
         ("missing.txt", rf"{CELL} at {CORNER}, states a0_b1_high, a0_b1_low, a1_b0_high, a1_b0_low: ngspice wrote no"),
     ],
@@ -135,6 +138,16 @@ def command(tmp_path, netlist, path=None):
     if path is not None:
         environment["PATH"] = str(path)
     return subprocess.run([sys.executable, "-m", "sarail.benches.hold", CELL], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("vdd", ["nan", "inf", "1.6V"])
+def test_supply_that_is_no_finite_number_fails(tmp_path, monkeypatch, vdd):
+    for name in hold.ENVIRONMENT:
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.setenv("SIGNOFF_CORNER", CORNER)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    with pytest.raises(hold.BenchError, match=re.escape(f"{CELL} at {CORNER}: SIGNOFF_VDD {vdd!r} is not a finite number")):
+        hold.run_from_environment(CELL)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -205,6 +218,8 @@ def read_forced(text, count, where):
             value = float(match.group(2))
         except (AttributeError, ValueError):
             raise AssertionError(f"{where}:{number}: cannot read {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise AssertionError(f"{where}:{number}: {match.group(2)!r} is not a finite number")
         columns.setdefault(match.group(1).lower(), []).append(value)
     for name, values in columns.items():
         assert len(values) == count, f"{where}: {name} printed {len(values)} times, expected {count}"

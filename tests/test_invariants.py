@@ -100,6 +100,24 @@ def test_garbled_results_file_fails(tmp_path, vectors, change, line, fragment):
     assert message.startswith(f"{path}:{line}: ") and fragment in message, message
 
 
+NON_FINITE = ["nan", "NaN", "-nan", "inf", "-inf", "+Infinity", "1e999"]
+
+
+@pytest.mark.parametrize("word", NON_FINITE)
+@pytest.mark.parametrize("column", [0, 1])
+def test_non_finite_value_fails(tmp_path, vectors, word, column):
+    lines = results_text(*ideal(vectors)).splitlines()
+    words = lines[5].split()
+    words[column] = word
+    lines[5] = "  ".join(words)
+    path = tmp_path / "plain.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError) as caught:
+        bench.read_results(path, PROBES, stop(vectors))
+    message = str(caught.value)
+    assert message.startswith(f"{path}:6: ") and f"{word!r} is not a finite number" in message, message
+
+
 # COUNTING
 
 def test_ideal_run_has_no_error(vectors):
@@ -297,6 +315,19 @@ def test_command_prints_figures(tmp_path, monkeypatch, capsys, corner, vectors):
     assert (corner / "steps.txt").read_text().count("stressed run") == 3
 
 
+def test_command_fails_when_the_output_is_nan(tmp_path, monkeypatch, capsys, corner, vectors):
+    times, z, storage = ideal(vectors)
+    first = sample_index(times, 1, 1)
+    z[first:] = [float("nan")] * (len(z) - first)
+    results = tmp_path / "nan.txt"
+    results.write_text(results_text(times, z, storage))
+    fake_ngspice(tmp_path, monkeypatch, f"cp {results} plain.txt\ncp {results} stressed.txt\n")
+    assert bench.main([CELL], root=ROOT) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith(f"error: {corner / 'plain.txt'}:{first + 2}: 'nan' is not a finite number"), printed.err
+
+
 @pytest.mark.parametrize(
     "script, fragment",
     [
@@ -312,6 +343,18 @@ def test_command_fails_when_the_simulation_fails(tmp_path, monkeypatch, capsys, 
     printed = capsys.readouterr()
     assert printed.out == ""
     assert printed.err.startswith("error: ") and fragment in printed.err, printed.err
+
+
+@pytest.mark.parametrize("vdd", ["nan", "-inf", "1.8V"])
+def test_command_fails_on_a_supply_that_is_no_finite_number(tmp_path, monkeypatch, capsys, corner, vectors, vdd):
+    results = tmp_path / "good.txt"
+    results.write_text(results_text(*ideal(vectors)))
+    fake_ngspice(tmp_path, monkeypatch, f"cp {results} plain.txt\ncp {results} stressed.txt\n")
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    assert bench.main([CELL], root=ROOT) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err == f"error: SIGNOFF_VDD is not a finite number: {vdd!r}\n"
 
 
 def test_command_fails_without_ngspice(tmp_path, monkeypatch, capsys, corner):

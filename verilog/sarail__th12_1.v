@@ -23,8 +23,8 @@ module sarail__th12_1 (A, B, Z);
     sarail__th12_1__Z udp_Z (Z, A, B);
 
     specify
-        (A => Z) = (0.101, 0.205);
-        (B => Z) = (0.094, 0.186);
+        (A => Z) = (0.099, 0.242);
+        (B => Z) = (0.095, 0.223);
     endspecify
 endmodule
 `endcelldefine

@@ -1,51 +1,41 @@
-from sarail.layout.cell import CellCanvas, PadPlan
+from sarail.layout.grid import GridCanvas
+
+# Columns B and A of the NOR, then the inverter, which stands three positions from A so that its
+# wider diffusion overhangs its gate by poly.7.
+POSITIONS = [2, 4, 7]
+SITES = 5
 
 
 def draw(topology):
-    cell = CellCanvas(topology)
-    rules = cell.rules
-    t = cell.tracks
+    cell = GridCanvas(topology, SITES, POSITIONS)
+    input_b, input_a, inverter = range(3)
 
-    input_b, input_a = cell.column("B"), cell.column("A")
-    out_1, out_2 = cell.column("X_Z", 0), cell.column("X_Z", 1)
-    index = {id(column): i for i, column in enumerate(cell.columns)}
+    # DIFFUSION CONTACTS
+    cell.diffusion_contact("n", 1)
+    cell.diffusion_contact("n", 3)
+    cell.diffusion_contact("p", 1)
+    for side in ("n", "p"):
+        cell.diffusion_contact(side, 6)
+        cell.diffusion_contact(side, 8)
 
-    # The inverter's poly contact and strap sit on its second finger, so that A's contact faces
-    # only the bridge on the first finger and the cell keeps to five sites.
-    plan = PadPlan(bridges=[(index[id(out_1)], index[id(out_2)])])
-    plan.add(index[id(input_b)], cell.contact_feature("track1"))
-    plan.add(index[id(input_a)], cell.contact_feature("track2"))
-    plan.add(index[id(out_1)], cell.bridge_feature("track1", out_1))
-    plan.add(index[id(out_2)], cell.bridge_feature("track1", out_2))
-    plan.add(index[id(out_2)], cell.contact_feature("track2"))
-    plan.add(index[id(out_2)], cell.strap_feature())
-    cell.place(plan)
-    cell.draw_frame()
-    cell.draw_strips()
-
-    # SUPPLY CONTACTS
-    cell.tie_rails()
-
-    # INPUT B
-    cell.poly_contact(input_b.x, "track1")
-    b_x = cell.reach_track("track1", input_b.x)
-    cell.pin("B", b_x, sum(t.track1) / 2)
-
-    # INPUT A
-    cell.poly_contact(input_a.x, "track2")
-    a_x = cell.reach_track("track2", input_a.x)
-    cell.pin("A", a_x, sum(t.track2) / 2)
+    # INPUTS A AND B
+    # All three poly contacts stand on level 2, which clears the wide output diffusion. B's stands
+    # on a stub to the left, so that its pad keeps the poly spacing from A's.
+    cell.poly_contact(input_b, 1, 2)
+    cell.pin_on_track("B", 1, 2, toward=-1)
+    cell.poly_contact(input_a, 4, 2)
+    cell.pin_on_track("A", 4, 2)
 
     # STORAGE NODE
-    cell.storage_to_inverter(out_1, out_2, out_2)
+    # The p drain comes down to level 3 and the n drain up to level 1, and both meet the inverter's
+    # contact from the left, so that A's contact sits between them.
+    cell.poly_contact(inverter, 7, 2)
+    cell.route((1, 5), (1, 3), (6, 3), (6, 2), (7, 2))
+    cell.route((3, 0), (3, 1), (6, 1), (6, 2))
+    cell.storage_label("X_Z", 3, 1)
 
     # OUTPUT Z
-    m1_half = rules["ct.1_a"] / 2 + rules["m1.5"]
-    output_n = cell.node("n", "Z")
-    output_p = cell.node("p", "Z")
-    cell.mcon(output_n.x, t.n_mcon, wide="x")
-    cell.mcon(output_p.x, t.p_mcon, wide="x")
-    cell.met1(output_n.x - m1_half, t.n_mcon - rules["m1.4"], output_n.x + m1_half, t.p_mcon + rules["ct.1_a"] + rules["m1.4"])
-    cell.pin("Z", output_n.x, sum(t.n_pad) / 2)
+    cell.route((8, 0), (9, 0), (9, 5), (8, 5))
+    cell.pin_on_track("Z", 9, 4, toward=-1)
 
     return cell.finish()

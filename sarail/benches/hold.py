@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -269,7 +270,10 @@ def read_results(path, states, run, end_ua=RAMP_END_UA):
             raise BenchError(f"{run.cell} at {run.corner}, state {state}: {where}: cannot read {line.strip()!r}")
         if (state, quantity) in values:
             raise BenchError(f"{run.cell} at {run.corner}, state {state}: {where}: {quantity} given twice")
-        values[state, quantity] = float(fields[2])
+        value = float(fields[2])
+        if not math.isfinite(value):
+            raise BenchError(f"{run.cell} at {run.corner}, state {state}: {where}: {quantity} {fields[2]!r} is not a finite number")
+        values[state, quantity] = value
     for state in states:
         for quantity in QUANTITIES:
             if (state.name, quantity) not in values:
@@ -334,7 +338,9 @@ def run_from_environment(cell):
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except ValueError:
-        raise BenchError(f"{cell} at {corner}: SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None
+        vdd = math.nan
+    if not math.isfinite(vdd):
+        raise BenchError(f"{cell} at {corner}: SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a finite number")
     header, netlist, folder = (Path(os.environ[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     return Run(cell, corner, vdd, header, netlist, folder)
 

@@ -1,4 +1,5 @@
 import bisect
+import math
 import os
 import re
 import subprocess
@@ -254,6 +255,10 @@ def read_results(path, names, stop_seconds):
             raise BenchError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
         if len(values) != len(header):
             raise BenchError(f"{path}:{number}: {len(values)} numbers, expected {len(header)}")
+        # Refuse NaN here, since every comparison with it is false and the judgement would pass it.
+        for word, value in zip(words, values):
+            if not math.isfinite(value):
+                raise BenchError(f"{path}:{number}: {word!r} is not a finite number")
         if times and values[0] < times[-1]:
             raise BenchError(f"{path}:{number}: time {values[0]:g} s runs backwards")
         times.append(values[0])
@@ -328,7 +333,9 @@ def main(argv=None, root=None):
         try:
             vdd = float(os.environ["SIGNOFF_VDD"])
         except ValueError:
-            raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+            vdd = math.nan
+        if not math.isfinite(vdd):
+            raise BenchError(f"SIGNOFF_VDD is not a finite number: {os.environ['SIGNOFF_VDD']!r}")
         corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).resolve()

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sarail.characterise.config import CharacteriseError, load_config
-from sarail.characterise.liberty import Measured, lef_area, library_text
+from sarail.characterise.liberty import Measured, lef_area, library_text, max_capacitances
 from sarail.characterise.schematic import write_schematic_spice
 from sarail.characterise.session import LOADS_PF, SLEWS_NS, Job, run
 from sarail.files import write_text
@@ -87,6 +87,14 @@ def main(argv=None):
         if chosen is None:
             unknown = [name for name in arguments.corners if name not in corners]
             raise CharacteriseError(f"{arguments.config}: no corner {', '.join(unknown)}")
+        # Every library takes each output's max_capacitance from the slowest corner, so Liberty needs them all.
+        names = {corner.name for corner in chosen}
+        left_out = [name for name in corners if name not in names]
+        if left_out and not (arguments.per_point or arguments.schematic):
+            raise CharacteriseError(
+                f"{arguments.config}: Liberty takes max_capacitance from the slowest of all corners, "
+                f"so {', '.join(left_out)} may be left out only in a --per-point or --schematic trial"
+            )
         jobs = jobs_for(arguments.cells, chosen, arguments.config, arguments.work, options, arguments.per_point, arguments.schematic)
         workers = max(1, min(arguments.jobs, cores(), len(jobs)))
         start = time.monotonic()
@@ -105,15 +113,15 @@ def main(argv=None):
         # Signoff judges the Liberty against the extracted netlist, so a schematic trial writes none.
         if arguments.per_point or arguments.schematic:
             return 0
+        measured = {}
+        for job, (points, leakage), _ in finished:
+            area = lef_area(Path("lef") / f"{job.cell}.lef", job.cell)
+            measured.setdefault(job.cell, {})[job.corner.name] = Measured(job.topology, job.corner, points, leakage, area)
+        limits = {cell: max_capacitances(list(by_corner.values())) for cell, by_corner in measured.items()}
         arguments.out.mkdir(parents=True, exist_ok=True)
         for corner in chosen:
-            measured = []
-            for job, (points, leakage), _ in finished:
-                if job.corner.name != corner.name:
-                    continue
-                area = lef_area(Path("lef") / f"{job.cell}.lef", job.cell)
-                measured.append(Measured(job.topology, corner, points, leakage, area))
-            target = write_text(arguments.out / f"sarail__{corner.name}.lib", library_text(corner, measured, GENERATOR))
+            cells = [by_corner[corner.name] for by_corner in measured.values()]
+            target = write_text(arguments.out / f"sarail__{corner.name}.lib", library_text(corner, cells, GENERATOR, limits))
             print(f"wrote {target}")
     except (CharacteriseError, TopologyError) as error:
         print(f"error: {error}", file=sys.stderr)

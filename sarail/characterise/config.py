@@ -1,7 +1,9 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from sarail.files import read_toml
+from sarail.topology.loader import SourceLines
 
 
 class CharacteriseError(Exception):
@@ -16,16 +18,35 @@ class Corner:
     temp: float
 
 
+def _as_number(value):
+    """The value as a float, or NaN when it is a flag or no number."""
+    if isinstance(value, bool):
+        return math.nan
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        return math.nan
+
+
 def load_config(path):
     path = Path(path)
     text, data = read_toml(path, CharacteriseError)
-    corners = {}
+    source = SourceLines(text)
+    corners, lines = {}, {}
     for index, entry in enumerate(data.get("corner", []), 1):
         try:
-            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            name, process, vdd, temp = (entry[key] for key in ("name", "process", "vdd", "temp"))
         except KeyError as error:
             raise CharacteriseError(f"{path}: corner {index} has no {error.args[0]}") from None
-        corners[corner.name] = corner
+        for key in ("vdd", "temp"):
+            if not math.isfinite(_as_number(entry[key])):
+                line = source.line("corner", index - 1, key=key)
+                raise CharacteriseError(f"{path}:{line}: corner {name} {key} is not a finite number, got {entry[key]!r}")
+        line = source.line("corner", index - 1, key="name")
+        if name in corners:
+            raise CharacteriseError(f"{path}:{line}: corner {name} is named twice, first on line {lines[name]}")
+        corners[name] = Corner(name, process, _as_number(vdd), _as_number(temp))
+        lines[name] = line
     if not corners:
         raise CharacteriseError(f"{path}: no [[corner]] entries")
     try:

@@ -1,4 +1,5 @@
 import itertools
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -66,6 +67,84 @@ def slowest(measured, group, edge):
                 group, key=lambda item: measured.points[(item[0], slew_index, load_index)][f"delay_{edge}"]
             )
     return chosen
+
+
+# MAXIMUM CAPACITANCE
+
+def worst_transitions_ns(measured, output):
+    """Per grid load, the slowest transition of the output over its arcs and both edges at the largest input slew."""
+    topology = measured.topology
+    where = f"{topology.cell} at {measured.corner.name}"
+    slew_index = len(SLEWS_NS) - 1
+    worst = []
+    for load_index, load_value in enumerate(LOADS_PF):
+        found = []
+        for arc_index, arc in enumerate(arcs(topology)):
+            if arc.output != output:
+                continue
+            point = f"{where}, arc {arc.name}, slew {_number(SLEWS_NS[slew_index])} ns, load {_number(load_value)} pF"
+            values = measured.points.get((arc_index, slew_index, load_index))
+            if values is None:
+                raise CharacteriseError(f"{point}: no result")
+            for edge in EDGES:
+                name = f"transition_{edge}"
+                if name not in values:
+                    raise CharacteriseError(f"{point}: no {name}")
+                if not math.isfinite(values[name]):
+                    raise CharacteriseError(f"{point}: {name} is {values[name]!r}, not finite")
+                found.append(values[name] * 1e9)
+        if not found:
+            raise CharacteriseError(f"{where}: output {output} has no arc")
+        worst.append(max(found))
+    return worst
+
+
+def load_at_transition(transitions, where):
+    """The load at which the transitions reach max_transition, linear between the grid loads that straddle it.
+
+    The first crossing counts. Where no grid load reaches max_transition the largest grid load stands, since
+    the tables say nothing past it.
+    """
+    if transitions[0] > DEFAULT_MAX_TRANSITION_NS:
+        raise CharacteriseError(
+            f"{where}: the transition is {_number(transitions[0])} ns at the smallest load, "
+            f"{_number(LOADS_PF[0])} pF, past max_transition {_number(DEFAULT_MAX_TRANSITION_NS)} ns"
+        )
+    for index in range(1, len(LOADS_PF)):
+        upper = transitions[index]
+        if upper >= DEFAULT_MAX_TRANSITION_NS:
+            lower = transitions[index - 1]
+            share = (DEFAULT_MAX_TRANSITION_NS - lower) / (upper - lower)
+            return LOADS_PF[index - 1] + share * (LOADS_PF[index] - LOADS_PF[index - 1])
+    return LOADS_PF[-1]
+
+
+def _limit(measured, output):
+    where = f"{measured.topology.cell} at {measured.corner.name}, output {output}"
+    transitions = worst_transitions_ns(measured, output)
+    return load_at_transition(transitions, where), transitions[-1]
+
+
+def slowest_corner(measured_corners, output):
+    """The corner whose slowest transition reaches max_transition at the least load.
+
+    Where several corners share that load, as when none reaches max_transition on the grid, the one with the
+    slowest transition at the largest load is named. The first in the list wins a tie.
+    """
+    limits = [_limit(measured, output) for measured in measured_corners]
+    chosen = min(range(len(limits)), key=lambda index: (limits[index][0], -limits[index][1]))
+    return measured_corners[chosen]
+
+
+def max_capacitances(measured_corners):
+    """Each output's max_capacitance, one value for every corner's library, from the slowest corner."""
+    if not measured_corners:
+        raise CharacteriseError("max_capacitance needs the cell at one corner at least")
+    cells = {measured.topology.cell for measured in measured_corners}
+    if len(cells) != 1:
+        raise CharacteriseError(f"max_capacitance takes the corners of one cell, got {', '.join(sorted(cells))}")
+    outputs = measured_corners[0].topology.outputs
+    return {output: _limit(slowest_corner(measured_corners, output), output)[0] for output in outputs}
 
 
 # TEXT
@@ -141,7 +220,7 @@ def output_function(topology, output, nodes):
     return f"({expression.set.text})"
 
 
-def cell_lines(measured):
+def cell_lines(measured, limits):
     topology = measured.topology
     cell = topology.cell
     vdd = measured.corner.vdd
@@ -204,7 +283,7 @@ def cell_lines(measured):
             f'        pin ("{output}") {{',
             '            direction : "output";',
             f'            function : "{output_function(topology, output, nodes)}";',
-            f"            max_capacitance : {_number(LOADS_PF[-1])};",
+            f"            max_capacitance : {_number(limits[output])};",
             f'            related_power_pin : "{power}";',
             f'            related_ground_pin : "{ground}";',
         ]
@@ -249,7 +328,8 @@ def cell_lines(measured):
     return lines
 
 
-def library_text(corner, measured_cells, generator):
+def library_text(corner, measured_cells, generator, limits=None):
+    """One corner's library, with each cell's max_capacitance from limits, or from this corner alone without it."""
     name = f"{LIBRARY_PREFIX}__{corner.name}"
     index_lines = [f"        index_1 ({_row(SLEWS_NS)});", f"        index_2 ({_row(LOADS_PF)});"]
     lines = [
@@ -305,7 +385,14 @@ def library_text(corner, measured_cells, generator):
         "    }",
     ]
     for measured in measured_cells:
-        lines += cell_lines(measured)
+        cell = measured.topology.cell
+        if limits is None:
+            cell_limits = max_capacitances([measured])
+        elif cell in limits:
+            cell_limits = limits[cell]
+        else:
+            raise CharacteriseError(f"{corner.name}: no max_capacitance for {cell}")
+        lines += cell_lines(measured, cell_limits)
     lines += ["}", ""]
     return "\n".join(lines)
 

@@ -301,6 +301,8 @@ def _fields(tokens, names, where):
         name = tokens[index]
         if name not in names:
             raise CharacteriseError(f"{where}: unexpected field {name!r}")
+        if name in values:
+            raise CharacteriseError(f"{where}: {name} given twice")
         if index + 1 >= len(tokens) or tokens[index + 1] in names:
             raise CharacteriseError(f"{where}: {name} is empty (a failed measure)")
         values[name] = _number(tokens[index + 1], f"{where}: {name}")
@@ -322,6 +324,12 @@ def _check_settled(values, arc, vdd, where):
             )
 
 
+def _refuse_repeat(first_lines, key, number, where):
+    if key in first_lines:
+        raise CharacteriseError(f"{where}: given twice, first on line {first_lines[key]}")
+    first_lines[key] = number
+
+
 def read_results(path, job):
     """Read results.txt of one session: every arc at every grid point and every leakage state, or an error."""
     topology = job.topology
@@ -334,6 +342,7 @@ def read_results(path, job):
         raise CharacteriseError(f"{job.where}: no results file {path}") from None
     points = {}
     leakage = {}
+    first_lines = {}
     finished = False
     level_names = tuple(f"level_{output.lower()}" for output in topology.outputs)
     for number, line in enumerate(text.splitlines(), 1):
@@ -358,16 +367,21 @@ def read_results(path, job):
                 f"{job.where}, arc {arc.name}, slew {job.slews[slew_index]} ns, "
                 f"load {job.loads[load_index]} pF ({path}:{number})"
             )
+            point = (arc_index, slew_index, load_index)
+            _refuse_repeat(first_lines, ("arc", point), number, where)
             values = _fields(tokens[4:], RESULT_NAMES, where)
             _check_settled(values, arc, job.corner.vdd, where)
-            points[(arc_index, slew_index, load_index)] = values
+            points[point] = values
         elif tokens[0] == "state":
             try:
                 state_index = int(tokens[1])
-                state = cell_states[state_index]
             except (IndexError, ValueError):
                 raise CharacteriseError(f"{where}: garbled line {line!r}") from None
+            if not 0 <= state_index < len(cell_states):
+                raise CharacteriseError(f"{where}: no state {state_index}, the cell has states 0 to {len(cell_states) - 1}")
+            state = cell_states[state_index]
             where = f"{job.where}, state {state.name} ({path}:{number})"
+            _refuse_repeat(first_lines, ("state", state_index), number, where)
             leakage[state_index] = _fields(tokens[2:], LEAKAGE_NAMES + level_names, where)
         else:
             raise CharacteriseError(f"{where}: garbled line {line!r}")

@@ -13,8 +13,10 @@ CELL_PREFIX = "sarail__"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 KIT_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
 PORTS = ("RST", "D0", "D1", "KO", "KI", "KN", "Q0", "Q1", "K1")
-# The producer sends these codes after count 0 of reset, so every count is captured once and the last wraps to 0.
+# The producer sends these codes after count 0 of reset, so every count is captured and the last wraps to 0.
 CODES = (*range(1, 1 << BITS), 0)
+# The first pass enters each code lowest bit first and the second highest bit first. Each NULL leaves in the same order.
+ORDERS = (tuple(range(BITS)), tuple(reversed(range(BITS))))
 # Each step lasts far longer than the slowest path through the block, about six gates of under 0.3 ns.
 SETTLE_NS = 20
 # The gate whose inputs disagree in the first reset step; it keeps its start value, which must be x.
@@ -73,6 +75,33 @@ def module_outputs(cells, files):
     return outputs
 
 
+# STIMULUS
+
+def producer_steps(codes=CODES):
+    """D0 and D1 after each step of the producer, as pairs of words with bit i at weight 2**i. Each step changes one rail."""
+    steps = []
+    for order in ORDERS:
+        for code in codes:
+            d0 = d1 = 0
+            for bit in order:
+                if code >> bit & 1:
+                    d1 |= 1 << bit
+                else:
+                    d0 |= 1 << bit
+                steps.append((d0, d1))
+            for bit in order:
+                d0 &= ~(1 << bit)
+                d1 &= ~(1 << bit)
+                steps.append((d0, d1))
+    return steps
+
+
+def sent_codes(codes=CODES):
+    """The complete codes of the producer's steps in the order it sends them."""
+    full = (1 << BITS) - 1
+    return [d1 for d0, d1 in producer_steps(codes) if d0 ^ d1 == full]
+
+
 # BENCH TEXT
 
 def _reference(name):
@@ -80,7 +109,8 @@ def _reference(name):
 
 
 def bench_text(netlist, outputs, codes=CODES):
-    captures = len(codes) + 1
+    producer = producer_steps(codes)
+    captures = len(sent_codes(codes)) + 1
     checks = []
     for instance in netlist.instances:
         for pin in outputs[instance.cell]:
@@ -88,17 +118,19 @@ def bench_text(netlist, outputs, codes=CODES):
             checks.append(
                 f'            if ({signal} !== 1\'b0 && {signal} !== 1\'b1) $display("unknown %0d {instance.name}.{pin}", steps);'
             )
-    loads = "\n".join(f"        codes[{index}] = {BITS}'d{code};" for index, code in enumerate(codes))
+    loads = "\n".join(
+        f"        producer[{index}] = {{{BITS}'d{d1}, {BITS}'d{d0}}};" for index, (d0, d1) in enumerate(producer)
+    )
     connections = ", ".join(f".{port}({port})" for port in PORTS)
-    limit = (captures * 8 + 8) * SETTLE_NS
+    limit = (len(producer) + captures * 4 + 8) * SETTLE_NS
     return f"""`timescale 1ns / 1ps
 module bench;
     reg RST, KI, KN;
     reg [{BITS - 1}:0] D0, D1;
     wire KO, K1;
     wire [{BITS - 1}:0] Q0, Q1;
-    reg [{BITS - 1}:0] codes [0:{len(codes) - 1}];
-    integer steps, sent, captured, idle;
+    reg [{2 * BITS - 1}:0] producer [0:{len(producer) - 1}];
+    integer steps, played, captured, idle;
 
     {netlist.module} block ({connections});
 
@@ -118,6 +150,33 @@ module bench;
         end
     endtask
 
+    // The producer plays its steps up to complete DATA or up to NULL, and only then looks at KO again.
+    task play_data;
+        begin
+            {{D1, D0}} = producer[played];
+            played = played + 1;
+            step("data");
+            while ((D0 ^ D1) !== {{{BITS}{{1'b1}}}} && played < {len(producer)}) begin
+                {{D1, D0}} = producer[played];
+                played = played + 1;
+                step("data");
+            end
+        end
+    endtask
+
+    task play_null;
+        begin
+            {{D1, D0}} = producer[played];
+            played = played + 1;
+            step("null");
+            while ((D0 | D1) !== 0 && played < {len(producer)}) begin
+                {{D1, D0}} = producer[played];
+                played = played + 1;
+                step("null");
+            end
+        end
+    endtask
+
     // TIME LIMIT
     initial begin
         #{limit};
@@ -129,7 +188,7 @@ module bench;
     initial begin
 {loads}
         steps = 0;
-        sent = 0;
+        played = 0;
         captured = 0;
         RST = 1;
         KI = 1;
@@ -142,21 +201,9 @@ module bench;
         RST = 0;
         step("release");
 
-        // PRODUCER, THEN CONSUMER AND THE REST OF THE RING
+        // CONSUMER AND THE REST OF THE RING, THEN PRODUCER
         while (captured < {captures}) begin
             idle = 1;
-            if (KO === 1'b1 && D0 === 0 && D1 === 0 && sent < {len(codes)}) begin
-                D1 = codes[sent];
-                D0 = ~codes[sent];
-                sent = sent + 1;
-                step("data");
-                idle = 0;
-            end else if (KO === 1'b0 && (D0 | D1) !== 0) begin
-                D0 = 0;
-                D1 = 0;
-                step("null");
-                idle = 0;
-            end
             if (KI === 1'b1 && (Q0 ^ Q1) === {{{BITS}{{1'b1}}}}) begin
                 $display("capture %0d Q0=%b Q1=%b KO=%b K1=%b", steps - 1, Q0, Q1, KO, K1);
                 captured = captured + 1;
@@ -185,6 +232,14 @@ module bench;
                     KI = 1;
                     step("ki_high");
                 end
+                idle = 0;
+            end
+            // The producer also waits for the consumer's request, so that its rails pass through both ranks one at a time.
+            if (KO === 1'b1 && KI === 1'b1 && KN === 1'b1 && D0 === 0 && D1 === 0 && played < {len(producer)}) begin
+                play_data;
+                idle = 0;
+            end else if (KO === 1'b0 && KI === 1'b0 && KN === 1'b0 && (D0 | D1) !== 0) begin
+                play_null;
                 idle = 0;
             end
             if (idle) begin
@@ -260,13 +315,24 @@ def _printed(bits):
     return "".join("x" if bit is None else str(bit) for bit in reversed(bits))
 
 
+def _input_bits(step):
+    """Each input bit of a step by name, with D0[i] for bit i of D0."""
+    bits = {}
+    for name, value in sorted(step.inputs.items()):
+        if name in ("D0", "D1"):
+            bits |= {f"{name}[{bit}]": character for bit, character in enumerate(reversed(value))}
+        else:
+            bits[name] = value
+    return bits
+
+
 def check_trace(trace, netlist, codes=CODES):
     """Every way the trace departs from the model, the expected captures or a defined state after reset."""
     problems = []
     model = RegisterRank()
     steps, captures, unknown = [], [], {}
     ended = None
-    for line in trace.splitlines():
+    for line_number, line in enumerate(trace.splitlines(), start=1):
         match = _STEP.fullmatch(line.strip())
         if match:
             number, label, rst, d0, d1, ki, kn, *outputs = match.groups()
@@ -275,6 +341,8 @@ def check_trace(trace, netlist, codes=CODES):
                 problems.append(f"step {number} {label}: the bench drove an unknown input, {inputs}")
                 continue
             steps.append(Step(int(number), label, inputs, dict(zip(("Q0", "Q1", "KO", "K1"), outputs))))
+        elif line.startswith("step "):
+            problems.append(f"trace line {line_number}: cannot read {line!r}")
         elif line.startswith("capture "):
             fields = line.split()
             values = dict(field.split("=") for field in fields[2:])
@@ -286,6 +354,12 @@ def check_trace(trace, netlist, codes=CODES):
             ended = line.split()[0]
     if not steps:
         return [f"the bench printed no step:\n{trace}"]
+    for before, after in zip(steps, steps[1:]):
+        old, new = _input_bits(before), _input_bits(after)
+        changed = [name for name in sorted(old.keys() | new.keys()) if old.get(name) != new.get(name)]
+        if len(changed) != 1:
+            changes = " ".join(changed) or "no input"
+            problems.append(f"step {after.number} {after.label}: changes {changes}, the bench changes one a step")
     printed = {}
     for step in steps:
         inputs = step.inputs
@@ -312,7 +386,7 @@ def check_trace(trace, netlist, codes=CODES):
     for number, values in captures:
         if values != printed.get(number):
             problems.append(f"capture at step {number}: {values}, the model gives {printed.get(number)}")
-    wanted_codes = [0, *codes]
+    wanted_codes = [0, *sent_codes(codes)]
     got_codes = [code_of(_bits(values["Q0"]), _bits(values["Q1"])) for _, values in captures]
     if got_codes != wanted_codes:
         problems.append(f"captured codes {got_codes}, expected {wanted_codes}")

@@ -3,7 +3,9 @@ import csv
 import itertools
 import json
 import math
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from sarail.characterise.arcs import arcs, holds
@@ -13,25 +15,44 @@ from sarail.layout.tracks import free_tracks, kit_lef
 from sarail.tech import TechError
 from sarail.topology.loader import TopologyError, load
 from sarail.topology.model import input_pins, next_state
-from sarail.views.liberty import LibertyError, read
+from sarail.views.liberty import LibertyError, read, unit_scale
 
 GENERATOR = "python -m sarail.views.datasheet"
 CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
 POINT = (1, 1)
+PICOSECOND = 1e-12
+FEMTOFARAD = 1e-15
+FEMTOJOULE = 1e-15
+PICOWATT = 1e-12
 SPEC_ROWS = (
     ("hold_margin", "hold margin", "uA", "least DC current at the storage node that flips the held value"),
     ("invariant_errors", "invariant errors", "", "input completeness and hysteresis over the stimulus set"),
     ("partial_null_errors", "partial-NULL errors", "", "each held state 10 ns with 1 uA against it"),
 )
 HOLD_ROWS = ("hold_margin", "partial_null_errors")
+PUBLISHED_VERDICTS = ("PASS", "OPEN")
 
-# The c_element_kit bench runs at tt and ss only.
+# The benches against the kit run at tt and ss only.
 KIT_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
 KIT_FIGURES = (
-    ("rise", "ps", "rise delay from B (ps)"),
-    ("fall", "ps", "fall delay from B (ps)"),
+    ("rise", "ps", "rise delay from {pin} (ps)"),
+    ("fall", "ps", "fall delay from {pin} (ps)"),
     ("energy", "fj", "energy per cycle (fJ)"),
 )
+KIT_BENCHES = {
+    "sarail__th22_1": dict(
+        bench="c_element_kit", prefix="th22", pin="B",
+        text="The bench puts the extracted cell beside the kit's C-element, an extracted sky130_fd_sc_hd__maj3_1 "
+        "with X fed back to C. Each input of both is driven by two kit inv_1 in series and each output drives four inv_1. "
+        "B switches last, and each cell has its own supply.",
+    ),
+    "sarail__th12_1": dict(
+        bench="or_kit", prefix="th12", pin="A",
+        text="The bench puts the extracted cell beside an extracted sky130_fd_sc_hd__or2_1. Each input of both is driven "
+        "by two kit inv_1 in series and each output drives four inv_1. A toggles while B stays low, and each cell has "
+        "its own supply.",
+    ),
+}
 KIT_NEIGHBOURS = {
     "sarail__th22_1": "sky130_fd_sc_hd__maj3_1",
     "sarail__th22_2": "sky130_fd_sc_hd__maj3_2",
@@ -44,6 +65,14 @@ KIT_NEIGHBOURS = {
 
 class DatasheetError(Exception):
     pass
+
+
+class SpecValues(dict):
+    """Spec figures keyed by row and corner, with the file they were read from."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = path
 
 
 # INPUTS
@@ -59,7 +88,7 @@ def read_values(path):
     reader = csv.DictReader(line for _, line in numbered)
     if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
         raise DatasheetError(f"{path}: no row, where and value columns")
-    values, first = {}, {}
+    values, first = SpecValues(path), {}
     for record in reader:
         number = numbered[reader.line_num - 1][0]
         try:
@@ -68,7 +97,9 @@ def read_values(path):
             raise DatasheetError(f"{path}:{number}: {record.get('value')!r} is not a number") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{path}:{number}: {record['value']!r} is not a finite number")
-        key = (record["row"], record["where"])
+        key = ((record["row"] or "").strip(), (record["where"] or "").strip())
+        if not all(key):
+            raise DatasheetError(f"{path}:{number}: a figure needs both its row and its where")
         if key in first:
             raise DatasheetError(f"{path}:{number}: {key[0]} at {key[1]} repeats line {first[key]}")
         first[key] = number
@@ -76,17 +107,129 @@ def read_values(path):
     return values
 
 
+def _at_key(path, text, key):
+    """The file and the line of a key's first use."""
+    found = re.search(rf'"{key}"\s*:', text)
+    if found is None:
+        return str(path)
+    line = text.count("\n", 0, found.start()) + 1
+    return f"{path}:{line}"
+
+
 def whole_run(report):
+    """The report of a whole sign-off run that passed or is open, the only runs whose figures we publish."""
     report = Path(report)
     try:
-        data = json.loads(report.read_text())
+        text = report.read_text()
+        data = json.loads(text)
     except FileNotFoundError:
         raise DatasheetError(f"{report}: no such file; run signoff run signoff/sarail.toml whole first") from None
     except json.JSONDecodeError as error:
-        raise DatasheetError(f"{report}: not JSON ({error})") from None
-    if data.get("not_run"):
-        raise DatasheetError(f"{report}: the last sign-off run left out {', '.join(data['not_run'])}, so it was not whole")
+        raise DatasheetError(f"{report}:{error.lineno}: not JSON ({error.msg})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("not_run"), list):
+        raise DatasheetError(f"{report}: not the report of a sign-off run, it has no not_run list")
+    if data["not_run"]:
+        raise DatasheetError(
+            f"{_at_key(report, text, 'not_run')}: the last sign-off run left out {', '.join(map(str, data['not_run']))}, "
+            "so it was not whole"
+        )
+    if "verdict" not in data:
+        raise DatasheetError(f"{report}: the run gives no verdict")
+    if data["verdict"] not in PUBLISHED_VERDICTS:
+        raise DatasheetError(
+            f"{_at_key(report, text, 'verdict')}: the verdict of the run is {data['verdict']!r}, "
+            f"and only a {' or '.join(PUBLISHED_VERDICTS)} run is published"
+        )
+    if data.get("early"):
+        raise DatasheetError(f"{_at_key(report, text, 'early')}: an early run is no sign-off")
     return data
+
+
+# UNITS
+
+@dataclass(frozen=True)
+class Scales:
+    """Factors from one library's units to the page's ps, fF, fJ and pW."""
+    time: float
+    capacitance: float
+    energy: float
+    leakage: float
+
+
+def _page_factor(size, unit):
+    # Round to 12 digits, so that 1ns in ps is 1000 and not 1000.0000000000001.
+    return float(f"{size / unit:.12g}")
+
+
+def _figure(value, decimals):
+    # Round to 12 digits first, so that a figure at a half-way point prints alike whatever the library's units.
+    return f"{float(f'{value:.12g}'):.{decimals}f}"
+
+
+def _refuse_unit(library, name, text, offset, base):
+    raise DatasheetError(f"{library.path}:{library.group.source.line(offset)}: {name} {text!r} is not a unit of {base}")
+
+
+def _unit(library, name, base):
+    attribute = library.group.attributes.get(name)
+    if attribute is None:
+        raise DatasheetError(f"{library.path}:{library.line}: the library gives no {name}")
+    text = attribute.value
+    # unit_scale reads a prefix and any of its bases, so the base is checked here.
+    size = unit_scale(text) if text.strip().lower().endswith(base.lower()) else None
+    if size is None or size <= 0:
+        _refuse_unit(library, name, text, attribute.offset, base)
+    return size
+
+
+def _capacitance_unit(library):
+    name = "capacitive_load_unit"
+    load = library.group.complex_attribute(name)
+    if load is None:
+        raise DatasheetError(f"{library.path}:{library.line}: the library gives no {name}")
+    text = " ".join(load.args)
+    try:
+        count = float(load.args[0])
+    except (IndexError, ValueError):
+        count = math.nan
+    unit = load.args[1] if len(load.args) == 2 else ""
+    size = unit_scale(f"1{unit}") if unit.lower().endswith("f") else None
+    if size is None or not math.isfinite(count) or count <= 0:
+        _refuse_unit(library, name, text, load.offset, "F")
+    return count * size
+
+
+def scales(library):
+    time = _unit(library, "time_unit", "s")
+    voltage = _unit(library, "voltage_unit", "V")
+    leakage = _unit(library, "leakage_power_unit", "W")
+    capacitance = _capacitance_unit(library)
+    # Liberty gives internal energy in the capacitive load unit times the voltage unit squared.
+    energy = capacitance * voltage * voltage
+    return Scales(
+        _page_factor(time, PICOSECOND), _page_factor(capacitance, FEMTOFARAD),
+        _page_factor(energy, FEMTOJOULE), _page_factor(leakage, PICOWATT),
+    )
+
+
+def _grid_point(table, scale):
+    """Slew in ps and load in fF at POINT of a table."""
+    if len(table.index_1) <= POINT[0] or len(table.index_2) <= POINT[1]:
+        raise DatasheetError(
+            f"{table.path}:{table.line}: {table.kind} has {len(table.index_1)} by {len(table.index_2)} points, "
+            f"too few for point {POINT[0] + 1}, {POINT[1] + 1}"
+        )
+    return table.index_1[POINT[0]] * scale.time, table.index_2[POINT[1]] * scale.capacitance
+
+
+def _at_point(table, scale, point):
+    slew, load = _grid_point(table, scale)
+    if not (math.isclose(slew, point[0], rel_tol=1e-6) and math.isclose(load, point[1], rel_tol=1e-6)):
+        raise DatasheetError(
+            f"{table.path}:{table.line}: {table.kind} has its grid point at {slew:g} ps and {load:g} fF, "
+            f"but the page gives its figures at {point[0]:g} ps and {point[1]:g} fF"
+        )
+    return table.at(*POINT)
 
 
 # PAGE
@@ -109,7 +252,7 @@ def _table(header, rows):
     return lines
 
 
-def _arc_rows(topology, libraries):
+def _arc_rows(topology, libraries, scale, point):
     """Delay and energy rows of every pin and output edge that the topology has an arc for."""
     cell_name = topology.cell
     wanted = []
@@ -133,8 +276,10 @@ def _arc_rows(topology, libraries):
                 kind = f"cell_{edge}" if not timings else f"{edge}_power"
                 raise DatasheetError(f"{library.path}: {cell_name} has no {kind} from {pin} to {output}")
             when = timings[0].when
-            delay_cells.append(f"{max(timing.table(f'cell_{edge}').at(*POINT) for timing in timings) * 1000:.1f}")
-            energy_cells.append(f"{max(power.tables[f'{edge}_power'].at(*POINT) for power in powers) * 1000:.1f}")
+            delay = max(_at_point(timing.table(f"cell_{edge}"), scale[corner], point) for timing in timings)
+            energy = max(_at_point(power.tables[f"{edge}_power"], scale[corner], point) for power in powers)
+            delay_cells.append(_figure(delay * scale[corner].time, 1))
+            energy_cells.append(_figure(energy * scale[corner].energy, 1))
         arc = f"{pin} to {output} {edge}, when {when}"
         delay_rows.append([arc] + delay_cells)
         energy_rows.append([arc] + energy_cells)
@@ -142,33 +287,34 @@ def _arc_rows(topology, libraries):
 
 
 def _spec_rows(cell_name, values, holding):
+    """The invariant rows of every cell, and the hold rows of a cell with a held output, each at every corner."""
     short = cell_name.removeprefix("sarail__")
+    source = f"{values.path}: " if isinstance(values, SpecValues) else ""
     rows = []
     for row, label, unit, about in SPEC_ROWS:
         key = f"{row}_{short}"
-        if not any((key, corner) in values for corner in CORNERS):
-            continue
         if row in HOLD_ROWS and not holding:
-            raise DatasheetError(f"{key} is given, but {cell_name} holds no state")
+            if any((key, corner) in values for corner in CORNERS):
+                raise DatasheetError(f"{source}{key} is given, but {cell_name} holds no state")
+            continue
         cells = []
         for corner in CORNERS:
             if (key, corner) not in values:
-                raise DatasheetError(f"spec row {key} has no figure at {corner}")
+                raise DatasheetError(f"{source}spec row {key} has no figure at {corner}")
             value = values[(key, corner)]
             cells.append(f"{value:.1f}" if unit else f"{value:g}")
         rows.append([f"{label}{f' ({unit})' if unit else ''}", *cells])
-    if not rows:
-        raise DatasheetError(f"no spec figure of {cell_name} in the values")
     return rows
 
 
-def _kit_table(values):
-    """Rows of th22_1 against the kit's C-element, and the ratios above 1.0 by figure."""
+def _kit_table(values, bench="c_element_kit", prefix="th22", pin="B"):
+    """Rows of a cell against its kit neighbour in one bench, and the ratios above 1.0 by figure."""
     rows, above = [], []
     for name, unit, label in KIT_FIGURES:
+        label = label.format(pin=pin)
         cells, corners = [], []
         for corner in KIT_CORNERS:
-            keys = (f"c_element_kit_th22_{name}_{unit}", f"c_element_kit_kit_{name}_{unit}", f"c_element_kit_{name}_ratio")
+            keys = (f"{bench}_{prefix}_{name}_{unit}", f"{bench}_kit_{name}_{unit}", f"{bench}_{name}_ratio")
             for key in keys:
                 if (key, corner) not in values:
                     raise DatasheetError(f"spec row {key} has no figure at {corner}")
@@ -217,9 +363,8 @@ def page(topology, libraries, values, description, lef_folder=Path("lef")):
     pins, function_rows = _function_rows(topology)
     outputs = list(topology.outputs)
     holding = any(holds(topology, output) for output in outputs)
-    first_timing = typical.pin(outputs[0]).timing[0].table("cell_rise")
-    slew_ps = first_timing.index_1[POINT[0]] * 1000
-    load_ff = first_timing.index_2[POINT[1]] * 1000
+    scale = {corner: scales(libraries[corner]) for corner in CORNERS}
+    point = _grid_point(typical.pin(outputs[0]).timing[0].table("cell_rise"), scale[CORNERS[0]])
     lines = [f"# {cell_name}", "", description, ""]
 
     lines += ["## Function", ""]
@@ -232,7 +377,8 @@ def page(topology, libraries, values, description, lef_folder=Path("lef")):
     for name, kind in topology.ports.items():
         if kind == "input":
             pin = typical.pin(name)
-            rows.append([name, "input", f"{pin.capacitance * 1000:.2f}"])
+            capacitance = pin.group.number("capacitance", required=True) * scale[CORNERS[0]].capacitance
+            rows.append([name, "input", _figure(capacitance, 2)])
         elif kind == "output":
             rows.append([name, "output", ""])
         else:
@@ -247,31 +393,34 @@ def page(topology, libraries, values, description, lef_folder=Path("lef")):
         "## Delay and energy",
         "",
         f"Each figure is read from lib/sarail__CORNER.lib, written by `make models` from the extracted netlist, "
-        f"at an input slew of {slew_ps:g} ps and a load of {load_ff:g} fF. "
+        f"at an input slew of {point[0]:g} ps and a load of {point[1]:g} fF. "
         "The delay is the slowest side state's, and the energy is internal, less leakage and the load's C VDD^2.",
         "",
     ]
-    delay_rows, energy_rows = _arc_rows(topology, libraries)
+    delay_rows, energy_rows = _arc_rows(topology, libraries, scale, point)
     lines += _table(["arc", *(f"{corner} (ps)" for corner in CORNERS)], delay_rows)
     lines += [""]
     lines += _table(["arc", *(f"{corner} (fJ)" for corner in CORNERS)], energy_rows)
 
-    leakage = [f"{libraries[corner].cell(cell_name).group.number('cell_leakage_power') * 1000:.2f}" for corner in CORNERS]
+    leakage = [
+        _figure(libraries[corner].cell(cell_name).group.number("cell_leakage_power", required=True) * scale[corner].leakage, 2)
+        for corner in CORNERS
+    ]
     lines += ["", f"Mean leakage over the static states, from the same files, in pW: " + ", ".join(
         f"{corner} {value}" for corner, value in zip(CORNERS, leakage)) + ".", ""]
 
-    if cell_name == "sarail__th22_1":
-        kit_rows, above = _kit_table(values)
+    kit_bench = KIT_BENCHES.get(cell_name)
+    if kit_bench:
+        kit_rows, above = _kit_table(values, kit_bench["bench"], kit_bench["prefix"], kit_bench["pin"])
         lines += [
             "## Against the kit",
             "",
-            "These are spec figures of the c_element_kit bench in the same run. The bench puts the extracted cell beside "
-            "the kit's C-element, an extracted sky130_fd_sc_hd__maj3_1 with X fed back to C. Each input of both is driven "
-            "by two kit inv_1 in series and each output drives four inv_1. B switches last, and each cell has its own supply. "
-            "The ratio is our figure over the kit's, and the spec holds it at most 1.0. The bench does not run at ff.",
+            f"These are spec figures of the {kit_bench['bench']} bench in the same run. {kit_bench['text']} "
+            "The ratio is our figure over the kit's, and the spec allows at most 1.0. The bench does not run at ff.",
             "",
         ]
-        header = ["figure"] + [f"{who} at {corner}" for corner in KIT_CORNERS for who in ("th22_1", "kit", "ratio")]
+        short = cell_name.removeprefix("sarail__")
+        header = ["figure"] + [f"{who} at {corner}" for corner in KIT_CORNERS for who in (short, "kit", "ratio")]
         lines += _table(header, kit_rows)
         if above:
             listed = above[0] if len(above) == 1 else ", ".join(above[:-1]) + ", and " + above[-1]
@@ -304,26 +453,33 @@ def main(argv=None):
     parser.add_argument("--take", type=Path, help="report.json of a whole sign-off run whose spec/values.csv replaces --values first")
     arguments = parser.parse_args(argv)
     try:
+        copied = None
         if arguments.take is not None:
+            # signoff writes the spec figures of a run to spec/values.csv beside its report.json.
             report = whole_run(arguments.take)
             source = arguments.take.parent / "spec" / "values.csv"
-            read_values(source)
-            text = source.read_text()
-            write_text(
-                arguments.values,
-                f"# copied by {GENERATOR} from {source} of a whole run of signoff {report.get('version')}, verdict {report.get('verdict')}\n"
-                + text,
+            values = read_values(source)
+            copied = (
+                f"# copied by {GENERATOR} from {source} of a whole run of signoff {report.get('version')}, verdict {report['verdict']}\n"
+                + source.read_text()
             )
-        values = read_values(arguments.values)
-        arguments.out.mkdir(parents=True, exist_ok=True)
+        else:
+            values = read_values(arguments.values)
+
+        # Build every page before writing any, so that an error leaves the last published set whole.
+        pages = {}
         for cell in arguments.cells:
             topology = load(Path("cells") / cell / "topology.toml")
             description = DESCRIPTIONS.get(topology.cell)
             if description is None:
                 raise DatasheetError(f"no description of {topology.cell} in {GENERATOR}")
-            text = f"<!-- written by {GENERATOR} -->\n" + cell_datasheet(cell, arguments.lib, values, description, arguments.lef)
-            target = write_text(arguments.out / f"{topology.cell}.md", text)
-            print(f"wrote {target}")
+            pages[arguments.out / f"{topology.cell}.md"] = (
+                f"<!-- written by {GENERATOR} -->\n" + cell_datasheet(cell, arguments.lib, values, description, arguments.lef)
+            )
+        if copied is not None:
+            write_text(arguments.values, copied)
+        for target, text in pages.items():
+            print(f"wrote {write_text(target, text)}")
     except (DatasheetError, LibertyError, TopologyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import bisect
+import math
 import re
 from dataclasses import dataclass
 from functools import cached_property
@@ -237,7 +238,10 @@ def _number(source, text, offset, what):
     text = text.strip()
     if not _NUMBER.fullmatch(text):
         source.fail(offset, f"{what} is not a number, got {text!r}")
-    return float(text)
+    value = float(text)
+    if not math.isfinite(value):
+        source.fail(offset, f"{what} is not a finite number, got {text!r}")
+    return value
 
 
 def _numbers(source, text, offset, what):
@@ -245,14 +249,18 @@ def _numbers(source, text, offset, what):
     return tuple(_number(source, field, offset, what) for field in fields)
 
 
-def unit_scale(text):
-    """Return the size of a unit such as '1ns', '1pf' or '10ps' in seconds, farads or the base unit."""
+def unit_scale(text, bases=("s", "f", "v", "a", "w", "ohm")):
+    """Return the size of a unit such as '1ns', '1pf' or '10ps' in seconds, farads or the base unit,
+    or None for a unit of none of the bases given."""
     match = _UNIT.match(text)
     if match is None:
         return None
     count, unit = match.groups()
+    # Liberty writes units in either case, so only M, which would read as milli, is refused.
+    if unit.startswith("M"):
+        return None
     unit = unit.lower()
-    for base in ("s", "f", "v", "a", "w", "ohm"):
+    for base in bases:
         if unit.endswith(base) and unit[: -len(base)] in _PREFIXES:
             return float(count) * _PREFIXES[unit[: -len(base)]]
     return None
@@ -359,8 +367,8 @@ class Units:
     path: Path
     line: int
 
-    def _scale(self, text, what):
-        scale = None if text is None else unit_scale(text)
+    def _scale(self, text, what, base):
+        scale = None if text is None else unit_scale(text, (base,))
         if scale is None:
             given = "no" if text is None else f"an unknown {text!r} as"
             raise LibertyError(f"{self.path}:{self.line}: the library gives {given} {what}")
@@ -368,14 +376,14 @@ class Units:
 
     @property
     def time_seconds(self):
-        return self._scale(self.time, "time_unit")
+        return self._scale(self.time, "time_unit", "s")
 
     @property
     def capacitance_farads(self):
         if self.capacitive_load is None:
-            return self._scale(None, "capacitive_load_unit")
+            return self._scale(None, "capacitive_load_unit", "f")
         count, unit = self.capacitive_load
-        return count * self._scale(f"1{unit}", "capacitive_load_unit")
+        return count * self._scale(f"1{unit}", "capacitive_load_unit", "f")
 
 
 @dataclass(frozen=True)

@@ -11,7 +11,7 @@ make          # all views of all drawn cells: tech tables, CDL, stimulus sets, G
 make check    # the test command: rebuilt views and models, the routed block, pytest, then signoff run whole
 ```
 
-Two more targets serve the documents. `make datasheets` writes `doc/datasheets/` from the Liberty and the spec figures of the last whole sign-off run, and refuses a run that left checks out. `make char-timing` times the characteriser against one ngspice process per grid point (doc/characterisation.rst).
+Two more targets serve the documents. `make datasheets` writes `doc/datasheets/` from the Liberty and the spec figures of the last whole sign-off run, and refuses a run whose verdict is not SIGNOFF PASS or SIGNOFF OPEN or that left checks out. `make char-timing` times the characteriser against one ngspice process per grid point (doc/characterisation.rst).
 
 Python 3.11 must be `python3` (gdsfactory is pinned at 9.45.0, the last release that runs on Python 3.11). The other Python packages are pinned in `constraints.txt`, which `make constraints` writes from the venv. The kit is read from `$PDK_ROOT/sky130A` (default `/opt/pdk`).
 
@@ -32,7 +32,7 @@ The project also needs these tools on the path, as the machine provides them: `s
 | sarail__th12_1 | Z = A + B, no state, for completion | 2.30 x 2.72 |
 | sarail__th44_1 | TH44, a four-input C-element, static | 5.52 x 2.72 |
 
-Each is drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with a datasheet in doc/datasheets. The TH22 cells use met1 only for their rails (doc/layout.rst), and the bench `c_element_kit` compares sarail__th22_1 with the kit's sky130_fd_sc_hd__maj3_1 wired as a C-element. The block `register_rank` (doc/block.rst) places and routes them with the kit's tap and inverter cells.
+Each is drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with a datasheet in doc/datasheets. The TH22 cells and sarail__th12_1 use met1 only for their rails (doc/layout.rst). sarail__th44_1 still joins some nets in met1, a miss listed in `signoff/pending`. The bench `c_element_kit` compares sarail__th22_1 with the kit's sky130_fd_sc_hd__maj3_1 wired as a C-element, and `or_kit` compares sarail__th12_1 with sky130_fd_sc_hd__or2_1. The block `register_rank` (doc/block.rst) places and routes them with the kit's tap and inverter cells.
 
 The rest of the library is planned in the architecture and listed in `signoff/pending`.
 

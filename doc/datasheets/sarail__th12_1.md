@@ -18,8 +18,8 @@ Capacitance is read from lib/sarail__tt_025C_1v80.lib.
 
 | pin | direction | capacitance (fF) |
 |---|---|---|
-| A | input | 1.80 |
-| B | input | 1.61 |
+| A | input | 1.74 |
+| B | input | 1.67 |
 | Z | output |  |
 | VGND | ground |  |
 | VNB | pwell |  |
@@ -36,8 +36,10 @@ A horizontal met1 routing track is free when a minimum-width met1 wire on it, ac
 
 | cell | free met1 tracks |
 |---|---|
-| sarail__th12_1 | 0 |
+| sarail__th12_1 | 6 |
 | sky130_fd_sc_hd__or2_1 | 6 |
+
+The free tracks of sarail__th12_1 lie at y = 0.51, 0.85, 1.19, 1.53, 1.87, 2.21 um.
 
 ## Delay and energy
 
@@ -45,19 +47,29 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when !B | 100.7 | 170.5 | 70.5 |
-| A to Z fall, when !B | 205.4 | 333.3 | 140.6 |
-| B to Z rise, when !A | 94.4 | 156.7 | 65.9 |
-| B to Z fall, when !A | 186.0 | 303.7 | 127.6 |
+| A to Z rise, when !B | 98.5 | 141.6 | 77.6 |
+| A to Z fall, when !B | 241.9 | 391.4 | 165.7 |
+| B to Z rise, when !A | 94.6 | 135.4 | 75.0 |
+| B to Z fall, when !A | 223.3 | 361.2 | 153.5 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
-| A to Z rise, when !B | 9.2 | 7.6 | 10.4 |
-| A to Z fall, when !B | 15.1 | 11.9 | 18.5 |
-| B to Z rise, when !A | 8.4 | 6.9 | 9.4 |
-| B to Z fall, when !A | 13.5 | 10.6 | 16.5 |
+| A to Z rise, when !B | 7.4 | 6.2 | 8.0 |
+| A to Z fall, when !B | 13.0 | 10.5 | 15.2 |
+| B to Z rise, when !A | 6.8 | 5.7 | 7.4 |
+| B to Z fall, when !A | 11.9 | 9.6 | 13.8 |
 
-Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 2.78, ss_125C_1v60 32.96, ff_n40C_1v95 7.43.
+Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 2.43, ss_125C_1v60 43.45, ff_n40C_1v95 6.20.
+
+## Against the kit
+
+These are spec figures of the or_kit bench in the same run. The bench puts the extracted cell beside an extracted sky130_fd_sc_hd__or2_1. Each input of both is driven by two kit inv_1 in series and each output drives four inv_1. A toggles while B stays low, and each cell has its own supply. The ratio is our figure over the kit's, and the spec allows at most 1.0. The bench does not run at ff.
+
+| figure | th12_1 at tt_025C_1v80 | kit at tt_025C_1v80 | ratio at tt_025C_1v80 | th12_1 at ss_125C_1v60 | kit at ss_125C_1v60 | ratio at ss_125C_1v60 |
+|---|---|---|---|---|---|---|
+| rise delay from A (ps) | 140.7 | 142.7 | 0.986 | 201.7 | 208.3 | 0.968 |
+| fall delay from A (ps) | 260.7 | 268.8 | 0.970 | 431.1 | 453.8 | 0.950 |
+| energy per cycle (fJ) | 52.6 | 53.0 | 0.992 | 41.7 | 42.0 | 0.993 |
 
 ## Invariants
 

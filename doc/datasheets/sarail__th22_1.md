@@ -65,7 +65,7 @@ Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 5.
 
 ## Against the kit
 
-These are spec figures of the c_element_kit bench in the same run. The bench puts the extracted cell beside the kit's C-element, an extracted sky130_fd_sc_hd__maj3_1 with X fed back to C. Each input of both is driven by two kit inv_1 in series and each output drives four inv_1. B switches last, and each cell has its own supply. The ratio is our figure over the kit's, and the spec holds it at most 1.0. The bench does not run at ff.
+These are spec figures of the c_element_kit bench in the same run. The bench puts the extracted cell beside the kit's C-element, an extracted sky130_fd_sc_hd__maj3_1 with X fed back to C. Each input of both is driven by two kit inv_1 in series and each output drives four inv_1. B switches last, and each cell has its own supply. The ratio is our figure over the kit's, and the spec allows at most 1.0. The bench does not run at ff.
 
 | figure | th22_1 at tt_025C_1v80 | kit at tt_025C_1v80 | ratio at tt_025C_1v80 | th22_1 at ss_125C_1v60 | kit at ss_125C_1v60 | ratio at ss_125C_1v60 |
 |---|---|---|---|---|---|---|

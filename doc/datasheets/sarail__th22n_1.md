@@ -54,7 +54,7 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B&!RST | 253.7 | 387.2 | 190.0 |
+| A to Z rise, when B&!RST | 253.8 | 387.2 | 190.0 |
 | A to Z fall, when !B&!RST | 385.9 | 599.4 | 261.2 |
 | B to Z rise, when A&!RST | 257.7 | 391.9 | 192.9 |
 | B to Z fall, when !A&!RST | 396.8 | 618.7 | 267.8 |
