@@ -506,7 +506,7 @@ A review of the characterisation and register-cell landings (issue 15) probed th
    * - V10
      - th12_1 and th44_1 carried Z on a vertical met1 bar and joined nets in met1, so no horizontal met1 track crossed either cell.
      - medium
-     - th12_1 now uses met1 only for its rails and leaves all six inner tracks free, against six for or2_1. For th44_1 we found no drawing on the grid template: a scratch router, not committed, found no li1 routing for the cell at 12 sites, for a form split into Z·(A+B) and Z·(C+D) in its 120 best-ranked column orders at 14 sites, or for a form split into four branches in all its 120 orders at 14 sites (Cell layout). Each input drives a set column and a hold column whose join the four li1 levels cannot carry beside X_Z and Z.
+     - th12_1 now uses met1 only for its rails and leaves all six inner tracks free, against six for or2_1. For th44_1 we found no drawing on the grid template: a scratch router, not committed, found no li1 routing for the cell at 12 sites, for a form split into Z·(A+B) and Z·(C+D) in its 120 best-ranked column orders at 14 sites, or for a form split into four branches in all its 120 orders at 14 sites, nor with a two-finger inverter in the 8 orders of 5760 whose joins need at most two li1 levels at any point at 15 sites (Cell layout). Each input drives a set column and a hold column whose join the four li1 levels cannot carry beside X_Z and Z.
      - The track tables of both datasheets and ``test_track_table_names_both_cells_and_counts`` in ``tests/test_datasheet.py``. The row ``layout:sarail__th44_1_met1`` stays in ``signoff/pending``.
      - open
    * - V11

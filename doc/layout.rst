@@ -101,4 +101,4 @@ sarail__th44_1
 
 The cell is the static TH44: a four-high set stack, a hold-1 network of Z in series with A to D in parallel, their duals, and an inverter of two fingers. Both strips read C, B, A, A, B, C, D, Z, D and the two inverter fingers, so the inputs sit in two groups apart from X_Z and every input is on li1. Z runs in met1 from its gate contact to a band on the met1 routing track at y = 1.87 um and on to the output strap, and met1 joins the hold nodes at contact height. The cell is 12 sites wide (5.52 um by 2.72 um).
 
-We did not find a drawing of th44_1 on the grid template. A scratch router (the one of the TH22 family, not committed) placed li1 and poly on the grid for the cell as it stands and for two split forms, and found none of them routable under its rules, which keep a device's whole diffusion node at the wider width where the grid steps it. It tried 238 column orders of the 20-transistor cell at 12 sites, the 120 best-ranked orders of a form whose hold networks split into Z·(A+B) and Z·(C+D) at 14 sites, and all 120 orders of a form split into four branches like the TH22 family's at 14 sites. In each, every input drives a set column and a hold column that must be joined, and the four li1 levels between the strips cannot carry those joins beside X_Z and Z. The cell keeps its met1 joins, listed in ``signoff/pending``.
+We did not find a drawing of th44_1 on the grid template. A scratch router (the one of the TH22 family, not committed) placed li1 and poly on the grid for the cell as it stands and for two split forms, and found none of them routable under its rules, which keep a device's whole diffusion node at the wider width where the grid steps it. It tried 238 column orders of the 20-transistor cell at 12 sites, the 120 best-ranked orders of a form whose hold networks split into Z·(A+B) and Z·(C+D) at 14 sites, and all 120 orders of a form split into four branches like the TH22 family's at 14 sites. With a two-finger inverter, the four-branch form has 5760 column orders, and it found no routing at 15 sites for the 8 of them whose input and output joins need at most two li1 levels at any point. In each, every input drives a set column and a hold column that must be joined, and the four li1 levels between the strips cannot carry those joins beside X_Z and Z. The cell keeps its met1 joins, listed in ``signoff/pending``.
