@@ -311,3 +311,39 @@ The redrawn TH22 cells are wider and carry two more transistors, and the spec ga
      - 26.1
 
 The 2-core total of 36.1 minutes is under the 50 minutes of the architecture's rule (section 9), and under the 60-minute limit, so the ff_n40C_1v95 Liberty stays in CI. In that signoff run ``spec`` took 15.5 minutes and ``arcs`` 4.2, side by side. pytest ran 721 tests. The 8-core run shared the machine with other jobs, which is why its block and pytest stages took longer than on two cores.
+
+CI minutes of the review repairs
+--------------------------------
+
+The repairs of issue 15 added the bench ``or_kit`` at tt and ss, a simulation of th22n_1 at its ``max_capacitance``, the or_kit tests and a block bench of 389 steps. We ran ``.ci/run`` on a fresh clone of commit e8c3c6c under ``taskset -c 0,1``, with HOME an empty folder. The minutes are those that ``.ci/run`` printed, beside the 2-core run of the TH22 sizing landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - stage
+     - TH22 sizing, 2 cores
+     - review repairs, 2 cores
+   * - apt and venv
+     - 2.5
+     - 2.6
+   * - views
+     - 0.2
+     - 0.2
+   * - characterisation, three corners
+     - 12.0
+     - 14.2
+   * - block (ORFS)
+     - 1.5
+     - 1.7
+   * - pytest
+     - 4.0
+     - 6.0
+   * - signoff run with faults
+     - 15.9
+     - 19.6
+   * - whole run, sum of the stages
+     - 36.1
+     - 44.3
+
+The 2-core total of 44.3 minutes is under the 50 minutes of the architecture's rule (section 9) and the 60-minute limit, with less room than before. In that signoff run ``spec`` took 18.9 minutes and ``arcs`` 12.9, side by side. pytest ran 852 tests. The next cell family should measure again before it adds benches to CI.

@@ -1,7 +1,7 @@
 <!-- written by python -m sarail.views.datasheet -->
 # sarail__th12_1
 
-A TH12, the OR of a dual-rail pair: a NOR of A and B into the output inverter, with no hold network. Z is high while either input is high.
+A TH12, the OR of a dual-rail pair: a NOR of A and B into the output inverter, with no hold network. Z is high while either input is high. The cell has the area of the kit's or2_1 and uses met1 only for its rails. Its NOR is sized so that it rises, falls and spends energy a little below or2_1 in the bench below, and its inputs load their drivers a little more.
 
 ## Function
 
