@@ -437,7 +437,7 @@ The work of issue 10 redrew ``sarail__th22_1``, ``sarail__th22_2``, ``sarail__th
 Findings of the review of the register-cell landing
 ---------------------------------------------------
 
-A review of the characterisation and register-cell landings (issue 15) probed the readers, the datasheet path and the completion cells, and found cases V1 to V10. V11 to V13 were found while we fixed them. None changes the architecture. For V1 to V8, V11 and V12 the tests named in the row were written first and seen to fail on the code before the fix, except where the row says they passed already. The figures come from the whole ``signoff run`` of this landing.
+A review of the characterisation and register-cell landings (issue 15) probed the readers, the datasheet path and the completion cells, and found cases V1 to V10. V11 to V14 were found while we fixed them, and V13 and V14 in a last reading of the change. None changes the architecture. For V1 to V8, V11, V12 and V14 the tests named in the row were written first and seen to fail on the code before the fix, except where the row says they passed already. The figures come from the whole ``signoff run`` of this landing.
 
 .. list-table::
    :header-rows: 1
@@ -501,7 +501,7 @@ A review of the characterisation and register-cell landings (issue 15) probed th
      - th12_1 against the kit's ``sky130_fd_sc_hd__or2_1`` of the same area was 1.14 in rise, 1.09 in fall and 1.28 in energy at tt and 1.36 in rise at ss.
      - medium
      - th12_1 is redrawn on the grid template at 5 sites with one output finger (n 0.65 um, p 0.97 um) and NOR widths of n 0.47 um and p 0.44 um, chosen with ``signoff sim`` of the new bench ``or_kit``. The whole run gives 0.986 rise, 0.970 fall and 0.992 energy at tt (140.7 against 142.7 ps, 260.7 against 268.8 ps, 52.6 against 53.0 fJ), and 0.968, 0.950 and 0.993 at ss.
-     - The spec rows ``or_kit_*_ratio`` and ``area_th12_1``, the section Against the kit of th12_1's datasheet, and ``tests/test_or_kit.py``, whose extra 20 fF load adds its C VDD^2 to each cell's energy within 10 %. These tests were written with the bench, so none was seen failing first.
+     - The spec rows ``or_kit_*_ratio`` and ``area_th12_1``, the section Against the kit of th12_1's datasheet, and ``tests/test_kit_benches.py``, whose extra 20 fF load adds its C VDD^2 to each cell's energy within 10 %. These tests were written with the bench, so none was seen failing first.
      - closed
    * - V10
      - th12_1 and th44_1 carried Z on a vertical met1 bar and joined nets in met1, so no horizontal met1 track crossed either cell.
@@ -516,14 +516,20 @@ A review of the characterisation and register-cell landings (issue 15) probed th
      - ``test_command_fails_on_a_supply_that_is_no_finite_number`` in ``tests/test_invariants.py`` and ``test_supply_that_is_no_finite_number_fails`` in ``tests/test_hold.py``.
      - closed
    * - V12
-     - Found in this work: the Liberty reader took ``1e999`` as infinity, read a ``time_unit`` of ``1pf`` as 1e-12 s, and read an ``M`` prefix as milli. The test helpers that read ngspice's printed figures in ``tests/test_c_element_kit.py``, ``tests/test_extracted_op.py`` and ``tests/test_characterise_spice.py`` also let ``1e999`` through.
+     - Found in this work: the Liberty reader took ``1e999`` as infinity, read a ``time_unit`` of ``1pf`` as 1e-12 s, and read an ``M`` prefix as milli. The test helpers that read ngspice's printed figures in ``tests/test_kit_benches.py``, ``tests/test_extracted_op.py`` and ``tests/test_characterise_spice.py`` also let ``1e999`` through.
      - low
      - The reader refuses a non-finite number and a unit of another base or with an ``M`` prefix. The test helpers refuse a figure that is not finite.
-     - The cases ``overflowing value``, ``time unit of another base`` and ``time unit in megaseconds`` of ``test_refusals`` in ``tests/test_liberty.py``, seen failing before the fix, and ``test_a_figure_that_overflows_fails_by_name`` in ``tests/test_c_element_kit.py``.
+     - The cases ``overflowing value``, ``time unit of another base`` and ``time unit in megaseconds`` of ``test_refusals`` in ``tests/test_liberty.py``, seen failing before the fix, and ``test_a_figure_that_overflows_fails_by_name`` in ``tests/test_kit_benches.py``.
      - closed
    * - V13
-     - Found in this work: the Liberty reader names the library's first line, not the attribute's, for a unit it cannot read, and the characteriser's configuration reader names no line for a corner entry that lacks a key.
+     - Found in this work: the Liberty reader named the library's first line, not the attribute's, for a unit it cannot read, and the characteriser's configuration reader names no line for a corner entry that lacks a key. The datasheet also read the library's units with code of its own beside the reader's ``Units``.
      - low
-     - None in this landing. Both messages name the file and the entry, which is enough to find it.
-     - No test checks these two messages. They were found by reading the code.
+     - The units are read in one place, ``Units`` of the Liberty reader, which now gives voltage and leakage as well, refuses a zero unit and names the attribute's line. The datasheet and the Verilog writer both call it. The configuration reader's message is unchanged, since it names the file and the entry.
+     - The refusal cases of ``tests/test_liberty.py`` and ``test_unit_the_page_cannot_read_is_refused`` in ``tests/test_datasheet.py``, which expect the attribute's line. No test checks the configuration reader's message for a missing key.
      - open
+   * - V14
+     - Found in this work: a transition of exactly 1.5 ns at the two smallest loads made the ``max_capacitance`` rule divide by zero.
+     - low
+     - A transition of exactly 1.5 ns at the smallest load gives that load.
+     - ``test_transition_at_max_transition_on_the_smallest_load_gives_that_load`` in ``tests/test_max_capacitance.py``, seen failing with the division by zero before the fix.
+     - closed

@@ -529,14 +529,14 @@ def test_slew_in_picoseconds_is_stated_in_picoseconds(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('time_unit : "1ns";', 'time_unit : "1pf";', r"sarail__tt_025C_1v80.lib:5: time_unit '1pf' is not a unit of s"),
-    ('time_unit : "1ns";', 'time_unit : "one ns";', r"sarail__tt_025C_1v80.lib:5: time_unit 'one ns' is not a unit of s"),
-    ('time_unit : "1ns";', 'time_unit : "0ns";', r"sarail__tt_025C_1v80.lib:5: time_unit '0ns' is not a unit of s"),
+    ('time_unit : "1ns";', 'time_unit : "1pf";', r"sarail__tt_025C_1v80.lib:5: the library gives an unknown '1pf' as time_unit"),
+    ('time_unit : "1ns";', 'time_unit : "one ns";', r"sarail__tt_025C_1v80.lib:5: the library gives an unknown 'one ns' as time_unit"),
+    ('time_unit : "1ns";', 'time_unit : "0ns";', r"sarail__tt_025C_1v80.lib:5: the library gives an unknown '0ns' as time_unit"),
     ('    time_unit : "1ns";\n', "", r"sarail__tt_025C_1v80.lib:2: the library gives no time_unit"),
-    ('voltage_unit : "1V";', 'voltage_unit : "1mA";', r"sarail__tt_025C_1v80.lib:6: voltage_unit '1mA' is not a unit of V"),
-    ('leakage_power_unit : "1nW";', 'leakage_power_unit : "1nA";', r"sarail__tt_025C_1v80.lib:8: leakage_power_unit '1nA' is not a unit of W"),
-    ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, "ps");', r"sarail__tt_025C_1v80.lib:10: capacitive_load_unit '1.0 ps' is not a unit of F"),
-    ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (0, "pf");', r"sarail__tt_025C_1v80.lib:10: capacitive_load_unit '0 pf' is not a unit of F"),
+    ('voltage_unit : "1V";', 'voltage_unit : "1mA";', r"sarail__tt_025C_1v80.lib:6: the library gives an unknown '1mA' as voltage_unit"),
+    ('leakage_power_unit : "1nW";', 'leakage_power_unit : "1nA";', r"sarail__tt_025C_1v80.lib:8: the library gives an unknown '1nA' as leakage_power_unit"),
+    ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (1.0, "ps");', r"sarail__tt_025C_1v80.lib:10: the library gives an unknown '1ps' as capacitive_load_unit"),
+    ('capacitive_load_unit (1.0, "pf");', 'capacitive_load_unit (0, "pf");', r"sarail__tt_025C_1v80.lib:10: the library gives an unknown '0 pf' as capacitive_load_unit"),
     ('    capacitive_load_unit (1.0, "pf");\n', "", r"sarail__tt_025C_1v80.lib:2: the library gives no capacitive_load_unit"),
 ])
 def test_unit_the_page_cannot_read_is_refused(old, new, message, tmp_path, monkeypatch):

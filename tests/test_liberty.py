@@ -255,10 +255,10 @@ REFUSALS = {
     "no area": (("area : 2.5;", ""), 9, "cell (buffer) has no area", lambda library: library.cell("buffer").area),
     "no related pin": (('related_pin : "A";', ""), 13, "timing () has no related_pin", lambda library: library.cell("buffer").pin("X").timing),
     "no time unit": (('time_unit : "1ns";', ""), 1, "the library gives no time_unit", lambda library: library.units.time_seconds),
-    "unknown time unit": (('"1ns"', '"1 parsec"'), 1, "the library gives an unknown '1 parsec' as time_unit", lambda library: library.units.time_seconds),
+    "unknown time unit": (('"1ns"', '"1 parsec"'), 2, "the library gives an unknown '1 parsec' as time_unit", lambda library: library.units.time_seconds),
     "overflowing value": (('"0.1, 0.2", "0.3, 0.4"', '"0.1, 0.2", "0.3, 1e999"'), 16, "values is not a finite number, got '1e999'", first_table),
-    "time unit of another base": (('"1ns"', '"1pf"'), 1, "the library gives an unknown '1pf' as time_unit", lambda library: library.units.time_seconds),
-    "time unit in megaseconds": (('"1ns"', '"1Ms"'), 1, "the library gives an unknown '1Ms' as time_unit", lambda library: library.units.time_seconds),
+    "time unit of another base": (('"1ns"', '"1pf"'), 2, "the library gives an unknown '1pf' as time_unit", lambda library: library.units.time_seconds),
+    "time unit in megaseconds": (('"1ns"', '"1Ms"'), 2, "the library gives an unknown '1Ms' as time_unit", lambda library: library.units.time_seconds),
 }
 
 

@@ -103,6 +103,12 @@ def test_transition_at_max_transition_on_a_grid_load_gives_that_load():
     assert limit_of(measured({(0, "fall"): [0.2, 0.4, 1.5, 1.8, 2.4]})) == pytest.approx(LOADS_PF[2], rel=1e-12)
 
 
+# The rows go to load_at_transition directly, since a row through the seconds of Measured comes back off by a rounding.
+@pytest.mark.parametrize("row", [[1.5, 1.5, 2.0, 2.4, 3.0], [1.5, 1.8, 2.0, 2.4, 3.0]])
+def test_transition_at_max_transition_on_the_smallest_load_gives_that_load(row):
+    assert liberty.load_at_transition(row, "case") == LOADS_PF[0]
+
+
 def test_transition_past_max_transition_at_the_smallest_load_is_refused():
     with pytest.raises(CharacteriseError) as error:
         limit_of(measured({(0, "rise"): [1.6, 1.8, 2.0, 2.4, 3.0]}))

@@ -110,6 +110,8 @@ def load_at_transition(transitions, where):
             f"{where}: the transition is {_number(transitions[0])} ns at the smallest load, "
             f"{_number(LOADS_PF[0])} pF, past max_transition {_number(DEFAULT_MAX_TRANSITION_NS)} ns"
         )
+    if transitions[0] == DEFAULT_MAX_TRANSITION_NS:
+        return LOADS_PF[0]
     for index in range(1, len(LOADS_PF)):
         upper = transitions[index]
         if upper >= DEFAULT_MAX_TRANSITION_NS:

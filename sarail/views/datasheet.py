@@ -15,7 +15,7 @@ from sarail.layout.tracks import free_tracks, kit_lef
 from sarail.tech import TechError
 from sarail.topology.loader import TopologyError, load
 from sarail.topology.model import input_pins, next_state
-from sarail.views.liberty import LibertyError, read, unit_scale
+from sarail.views.liberty import LibertyError, read
 
 GENERATOR = "python -m sarail.views.datasheet"
 CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
@@ -166,44 +166,12 @@ def _figure(value, decimals):
     return f"{float(f'{value:.12g}'):.{decimals}f}"
 
 
-def _refuse_unit(library, name, text, offset, base):
-    raise DatasheetError(f"{library.path}:{library.group.source.line(offset)}: {name} {text!r} is not a unit of {base}")
-
-
-def _unit(library, name, base):
-    attribute = library.group.attributes.get(name)
-    if attribute is None:
-        raise DatasheetError(f"{library.path}:{library.line}: the library gives no {name}")
-    text = attribute.value
-    # unit_scale reads a prefix and any of its bases, so the base is checked here.
-    size = unit_scale(text) if text.strip().lower().endswith(base.lower()) else None
-    if size is None or size <= 0:
-        _refuse_unit(library, name, text, attribute.offset, base)
-    return size
-
-
-def _capacitance_unit(library):
-    name = "capacitive_load_unit"
-    load = library.group.complex_attribute(name)
-    if load is None:
-        raise DatasheetError(f"{library.path}:{library.line}: the library gives no {name}")
-    text = " ".join(load.args)
-    try:
-        count = float(load.args[0])
-    except (IndexError, ValueError):
-        count = math.nan
-    unit = load.args[1] if len(load.args) == 2 else ""
-    size = unit_scale(f"1{unit}") if unit.lower().endswith("f") else None
-    if size is None or not math.isfinite(count) or count <= 0:
-        _refuse_unit(library, name, text, load.offset, "F")
-    return count * size
-
-
 def scales(library):
-    time = _unit(library, "time_unit", "s")
-    voltage = _unit(library, "voltage_unit", "V")
-    leakage = _unit(library, "leakage_power_unit", "W")
-    capacitance = _capacitance_unit(library)
+    try:
+        units = library.units
+        time, voltage, leakage, capacitance = units.time_seconds, units.voltage_volts, units.leakage_watts, units.capacitance_farads
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
     # Liberty gives internal energy in the capacitive load unit times the voltage unit squared.
     energy = capacitance * voltage * voltage
     return Scales(
@@ -309,6 +277,7 @@ def _spec_rows(cell_name, values, holding):
 
 def _kit_table(values, bench="c_element_kit", prefix="th22", pin="B"):
     """Rows of a cell against its kit neighbour in one bench, and the ratios above 1.0 by figure."""
+    source = f"{values.path}: " if isinstance(values, SpecValues) else ""
     rows, above = [], []
     for name, unit, label in KIT_FIGURES:
         label = label.format(pin=pin)
@@ -317,7 +286,7 @@ def _kit_table(values, bench="c_element_kit", prefix="th22", pin="B"):
             keys = (f"{bench}_{prefix}_{name}_{unit}", f"{bench}_kit_{name}_{unit}", f"{bench}_{name}_ratio")
             for key in keys:
                 if (key, corner) not in values:
-                    raise DatasheetError(f"spec row {key} has no figure at {corner}")
+                    raise DatasheetError(f"{source}spec row {key} has no figure at {corner}")
             ours, kit, ratio = (values[(key, corner)] for key in keys)
             cells += [f"{ours:.1f}", f"{kit:.1f}", f"{ratio:.3f}"]
             if ratio > 1.0:

@@ -366,24 +366,35 @@ class Units:
     capacitive_load: tuple | None
     path: Path
     line: int
+    lines: dict
 
-    def _scale(self, text, what, base):
+    def _scale(self, text, what, base, count=1.0):
         scale = None if text is None else unit_scale(text, (base,))
-        if scale is None:
+        if scale is None or scale <= 0 or count <= 0:
             given = "no" if text is None else f"an unknown {text!r} as"
-            raise LibertyError(f"{self.path}:{self.line}: the library gives {given} {what}")
-        return scale
+            if text is not None and count != 1.0:
+                given = f"an unknown {f'{count:g} {text[1:]}'!r} as"
+            raise LibertyError(f"{self.path}:{self.lines.get(what, self.line)}: the library gives {given} {what}")
+        return count * scale
 
     @property
     def time_seconds(self):
         return self._scale(self.time, "time_unit", "s")
 
     @property
+    def voltage_volts(self):
+        return self._scale(self.voltage, "voltage_unit", "v")
+
+    @property
+    def leakage_watts(self):
+        return self._scale(self.leakage_power, "leakage_power_unit", "w")
+
+    @property
     def capacitance_farads(self):
         if self.capacitive_load is None:
             return self._scale(None, "capacitive_load_unit", "f")
         count, unit = self.capacitive_load
-        return count * self._scale(f"1{unit}", "capacitive_load_unit", "f")
+        return self._scale(f"1{unit}", "capacitive_load_unit", "f", count)
 
 
 @dataclass(frozen=True)
@@ -595,16 +606,11 @@ class Library:
             if len(load.args) != 2:
                 self.group.fail("capacitive_load_unit needs a number and a unit", load.offset)
             capacitive_load = (_number(self.group.source, load.args[0], load.offset, "capacitive_load_unit"), load.args[1])
-        return Units(
-            self.value("time_unit"),
-            self.value("voltage_unit"),
-            self.value("current_unit"),
-            self.value("leakage_power_unit"),
-            self.value("pulling_resistance_unit"),
-            capacitive_load,
-            self.path,
-            self.line,
-        )
+        names = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
+        lines = {name: self.group.source.line(self.group.attributes[name].offset) for name in names if name in self.group.attributes}
+        if load is not None:
+            lines["capacitive_load_unit"] = self.group.source.line(load.offset)
+        return Units(*(self.value(name) for name in names), capacitive_load, self.path, self.line, lines)
 
 
 # READER
