@@ -1,4 +1,4 @@
-CELLS := th22_1 th22_2 th22n_1 th22d_1 th12_1 th44_1
+CELLS := th22_1 th22_2 th22n_1 th22d_1 th12_1 th24comp_1 thand0_1 th44_1
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -26,6 +26,7 @@ views: $(VENV)/installed
 	for cell in $(CELLS); do $(PY) -m sarail.topology cells/$$cell/topology.toml --check-network --cdl cells/$$cell/sarail__$$cell.cdl --vectors tests/cases/sarail__$$cell.vectors || exit 1; done
 	$(PY) -m sarail.layout $(CELLS) --out $(BUILD)/gds
 	$(PY) -m sarail.layout.lef $(CELLS) --gds $(BUILD)/gds --out lef
+	$(PY) -m sarail.benches.pairs
 
 # LIBERTY AND VERILOG
 models: $(VENV)/installed

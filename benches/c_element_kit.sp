@@ -14,11 +14,13 @@ va a 0 pulse(0 {vdd} {period/8} {ramp} {ramp} {period/2-ramp} {period})
 vb b 0 pulse(0 {vdd} {3*period/8} {ramp} {ramp} {period/2-ramp} {period})
 
 * TH22_1 WITH ITS DRIVERS AND LOADS
+* The 0 V source between B's driver and the pin reads the charge that the pin takes.
 xth22_a1 a 0 0 drive drive th22_a_inverted sky130_fd_sc_hd__inv_1
 xth22_a2 th22_a_inverted 0 0 drive drive th22_a sky130_fd_sc_hd__inv_1
 xth22_b1 b 0 0 drive drive th22_b_inverted sky130_fd_sc_hd__inv_1
 xth22_b2 th22_b_inverted 0 0 drive drive th22_b sky130_fd_sc_hd__inv_1
-xth22 th22_a th22_b 0 0 th22_supply th22_supply th22_z sarail__th22_1
+vth22_b th22_b th22_b_pin 0
+xth22 th22_a th22_b_pin 0 0 th22_supply th22_supply th22_z sarail__th22_1
 xth22_load1 th22_z 0 0 drive drive th22_load1 sky130_fd_sc_hd__inv_1
 xth22_load2 th22_z 0 0 drive drive th22_load2 sky130_fd_sc_hd__inv_1
 xth22_load3 th22_z 0 0 drive drive th22_load3 sky130_fd_sc_hd__inv_1
@@ -29,7 +31,8 @@ xkit_a1 a 0 0 drive drive kit_a_inverted sky130_fd_sc_hd__inv_1
 xkit_a2 kit_a_inverted 0 0 drive drive kit_a sky130_fd_sc_hd__inv_1
 xkit_b1 b 0 0 drive drive kit_b_inverted sky130_fd_sc_hd__inv_1
 xkit_b2 kit_b_inverted 0 0 drive drive kit_b sky130_fd_sc_hd__inv_1
-xkit kit_a kit_b kit_z 0 0 kit_supply kit_supply kit_z sky130_fd_sc_hd__maj3_1
+vkit_b kit_b kit_b_pin 0
+xkit kit_a kit_b_pin kit_z 0 0 kit_supply kit_supply kit_z sky130_fd_sc_hd__maj3_1
 xkit_load1 kit_z 0 0 drive drive kit_load1 sky130_fd_sc_hd__inv_1
 xkit_load2 kit_z 0 0 drive drive kit_load2 sky130_fd_sc_hd__inv_1
 xkit_load3 kit_z 0 0 drive drive kit_load3 sky130_fd_sc_hd__inv_1
@@ -47,16 +50,23 @@ xkit_load4 kit_z 0 0 drive drive kit_load4 sky130_fd_sc_hd__inv_1
 .meas tran th22_charge integ i(vth22) from=0 to='period'
 .meas tran kit_charge integ i(vkit) from=0 to='period'
 
+* CHARGE INTO B AS IT RISES
+.meas tran th22_b_charge integ i(vth22_b) from='3*period/8' to='period/2'
+.meas tran kit_b_charge integ i(vkit_b) from='3*period/8' to='period/2'
+
 * FIGURES
 .meas tran th22_rise_ps param='th22_rise*1e12'
 .meas tran th22_fall_ps param='th22_fall*1e12'
 .meas tran th22_energy_fj param='-vdd*th22_charge*1e15'
+.meas tran th22_capacitance_ff param='th22_b_charge/vdd*1e15'
 .meas tran kit_rise_ps param='kit_rise*1e12'
 .meas tran kit_fall_ps param='kit_fall*1e12'
 .meas tran kit_energy_fj param='-vdd*kit_charge*1e15'
+.meas tran kit_capacitance_ff param='kit_b_charge/vdd*1e15'
 .meas tran rise_ratio param='th22_rise_ps/kit_rise_ps'
 .meas tran fall_ratio param='th22_fall_ps/kit_fall_ps'
 .meas tran energy_ratio param='th22_energy_fj/kit_energy_fj'
+.meas tran capacitance_ratio param='th22_capacitance_ff/kit_capacitance_ff'
 
 * Give no run command here. Batch mode runs the .tran already, and a second run fails the param measures.
 .control

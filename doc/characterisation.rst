@@ -23,7 +23,7 @@ Sessions
 
 - Inputs are straight ramps from rail to rail, the driver that signoff's arcs check assumes. Delay is taken at 50 % and slew from 20 % to 80 %, as in the kit's Liberty.
 - Each arc is measured with its pin as the last input, in every legal side state that allows it. One transient raises the side inputs, raises the pin (the rise), moves the side inputs to the fall side state and lowers the pin (the fall). For each grid point the slowest side state is written, and each timing group carries the matching ``when``. In ``sarail__th22_1`` each pin has one side state per edge, the other input high for the rise and low for the fall. A reset pin's arc uses the side states where raising and lowering it moves the output both ways (A and B high for ``sarail__th22n_1``, both low for ``sarail__th22d_1``), and a reset to 0 is a negative arc, whose output falls on the pin's rise.
-- Every phase of the transient lasts 1 ns plus two input ramps plus 200 ns per pF of load. At the end of each phase the output must lie within 0.2 % of VDD of its rail, or the grid point fails, because a window that closes early drops charge from the energy without any other sign. At 60 ns per pF ``sarail__th22n_1``'s rise at 155.6 fF, through its series reset pfet, was still 1.5 % short at ss 125 C and its rise energy read -18 fJ.
+- Every phase of the transient lasts 2 ns plus two input ramps plus 200 ns per pF of load. At the end of each phase the output must lie within 0.2 % of VDD of its rail, or the grid point fails, because a window that closes early drops charge from the energy without any other sign. At 60 ns per pF ``sarail__th22n_1``'s rise at 155.6 fF, through its series reset pfet, was still 1.5 % short at ss 125 C and its rise energy read -18 fJ. With a base of 1 ns, ``sarail__thand0_1``'s fall at the smallest load and fastest slew at ss 125 C, 0.88 ns through four series hvt pfets, left Z at 0.73 % of VDD, so the base is 2 ns.
 - The maximum time step is a tenth of the input ramp and a rough output edge of 5 ns per pF together, at least 1 ps and at most 10 ps. It is 1.9 ps at the fastest point and 10 ps from the middle load on.
 - gmin is read from ``[spice] options`` of ``signoff/sarail.toml`` (1e-15) and written into every deck.
 
@@ -45,7 +45,7 @@ Figures
    * - leakage
      - an operating point for every reachable static state, power from VPWR and VPB. A ``.nodeset`` sets the output and every inner net to its switch-level value in that state
 
-A transient's flat tail is no measure of leakage. At tt it read 280 to 320 pA for the state A = 0, B = 1, Z = 0 after 40 ns, where the operating point gives 2.9 pA, because trapezoidal ringing and the slow drift of floating inner nodes dominate at that level. That is why leakage comes from operating points. The nodesets cover every inner net, not only Z and X_Z, because with those two alone ``sarail__th22n_1``'s held-high state at ff -40 C converged to the latch's metastable point (Z at 0.77 V, 31 uA).
+A transient's flat tail is no measure of leakage. At tt it read 280 to 320 pA for the state A = 0, B = 1, Z = 0 after 40 ns, where the operating point gives 2.9 pA, because trapezoidal ringing and the slow drift of floating inner nodes dominate at that level. That is why leakage comes from operating points. The nodesets cover every inner net, not only Z and X_Z, because with those two alone ``sarail__th22n_1``'s held-high state at ff -40 C converged to the latch's metastable point (Z at 0.77 V, 31 uA). A net that reaches its rail only through a device of the other kind stops a threshold short of it, and a nodeset at the rail there is no solution nearby. In ``sarail__thand0_1`` with D alone high and Z held low, n_bd sits at 1.07 V behind the nfet of D at ss 125 C, and with n_bd set to 1.6 V the operating point fell into the held-high state. Setting such nets midway cured it, but flipped ``sarail__th44_1``'s state B = C = 1 with Z high, whose p_release3 stands behind the pfet of D. So every state is taken first with every net at its rail, and only a state whose output misses its held value is taken again with those nets midway. The reader's check of the held value still judges the result.
 
 A failed measure leaves an empty field in ``results.txt``. The reader refuses it, and any missing, non-numeric or out-of-grid field, a missing point or state, a file that ends before the session did, and a held state whose output is not within 10 % of its rail. Each error names the cell, the corner and the point.
 

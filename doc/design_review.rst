@@ -3,7 +3,7 @@ Design review findings
 
 We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
 
-The states are those of the landing of issue 15, the repairs of the review of the register-cell landing, whose findings are the last section. Issue 10 resized the TH22 family against the kit's C-element and redrew it with met1 only in its rails. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
+The states are those of the landing of issue 9, the incrementer's gates, whose findings are the last section. Issue 15 brought the repairs of the review of the register-cell landing. Issue 10 resized the TH22 family against the kit's C-element and redrew it with met1 only in its rails. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +31,8 @@ The states are those of the landing of issue 15, the repairs of the review of th
      - The dual-rail observability rule fails a lone THAND0_1 under any grouping, because at one code two inputs are high and Z stays low.
      - high
      - The dual-rail rule applies to cells with complete dual-rail outputs and to paired benches. A lone gate needs every input in some prime implicant of its set function.
-     - The lone-gate rule is in ``sarail/topology/invariants.py``, and ``tests/test_invariants.py`` fails a TH22 with a rail that its set function leaves unused (``tests/cases/vectors/unused_rail.toml``). The case of THAND0_1 itself will be covered when that cell is built.
-     - open
+     - The lone-gate rule is in ``sarail/topology/invariants.py``. ``test_thand0_is_observable`` in ``tests/test_stimulus.py`` passes on THAND0_1, and ``test_thand0_with_d_unused_is_not_observable`` fails its mutant Z = A·B + B·C (``tests/cases/topology/thand0_d_unused.toml``). The dual-rail rule for pairs (``pair_observability``) passes the XOR of two TH24COMP_1 and the AND of THAND0_1 with TH22_1 and refuses the AND with that mutant, in ``tests/test_pairs.py``, which also runs both pairs in Icarus from x. The spec rows ``observability_errors_xor`` and ``observability_errors_and`` give 0 errors on the extracted cells at tt, ss and ff in the whole ``signoff run`` of issue 9.
+     - closed
    * - R4
      - One shared hold state cannot serve the four outputs of INCB_MERGED_1, because the same input set is reached from two histories that hold different output pairs.
      - high
@@ -533,3 +533,73 @@ A review of the characterisation and register-cell landings (issue 15) probed th
      - A transition of exactly 1.5 ns at the smallest load gives that load.
      - ``test_transition_at_max_transition_on_the_smallest_load_gives_that_load`` in ``tests/test_max_capacitance.py``, seen failing with the division by zero before the fix.
      - closed
+
+Findings of the incrementer gates landing
+-----------------------------------------
+
+The work of issue 9 drew and characterised ``sarail__th24comp_1`` and ``sarail__thand0_1``, added the paired benches ``observability_xor`` and ``observability_and``, the benches that put both gates beside the kit, and the fault ``thand0_inputs_swapped``. It found the cases below, each by the run or the test named in its row. G1 departs from the plain reading of the work order, which asks for set, release, hold-1 and hold-0 networks, and the row says how. For G3 and G4, and in an earlier form for G6, the tests named were seen to fail on the code before the fix. The figures come from the whole ``signoff run`` of this landing unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30 7
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - G1
+     - With separate set, release, hold-1 and hold-0 networks (20 transistors for th24comp_1, 22 for thand0_1), every column order of th24comp_1 on one strip a side carries six nets across some gap, and a scratch router found no routing of its best orders within ten minutes at 16 sites with met1 allowed. The n networks of thand0_1 have four nodes of odd degree.
+     - medium
+     - Each cell pulls X_Z down through one series-parallel network that gives the set and hold-1 terms together, and up through one that gives the release and hold-0 terms, with 18 transistors (Cell layout, section The incrementer gates on the grid). The four terms are all there and every input state drives X_Z, so the cells stay static. The inputs then need li1 joins only for B and Z in th24comp_1 and Z in thand0_1.
+     - ``python -m sarail.topology --check-network`` in ``make views`` checks both pull networks at every state. In the whole run both cells pass lvs, logic, liberty and arcs, and their invariant, partial-NULL and hold-margin rows at tt, ss and ff.
+     - closed
+   * - G2
+     - Both gates join inner nets in met1: X_Z and Z in th24comp_1, with a met1 bar that carries X_Z up the whole cell, and X_Z, Z, n_ac, n_bd and p_middle in thand0_1. The architecture (section 2) keeps met1 for the rails.
+     - medium
+     - None yet. Their routes came from the scratch router with met1 allowed, and it found none with li1 alone.
+     - ``python -m sarail.layout.tracks`` reads 0 free inner met1 tracks for th24comp_1 and 2 of 6 for thand0_1. The rows ``layout:sarail__th24comp_1_met1`` and ``layout:sarail__thand0_1_met1`` stand in ``signoff/pending``.
+     - open
+   * - G3
+     - The hold bench refused both gates: at C = D = 1 they hold Z high only after a rail rose again while the input was partly NULL, and the bench reached held states only by dropping rails from a set state.
+     - medium
+     - A held state that dropping rails cannot reach is reached by the shortest walk of legal one-rail steps from NULL that the function model takes to it.
+     - ``test_held_states_of_two_rail_groups_have_routes_the_model_takes`` in ``tests/test_hold.py``, and the hold-margin rows of both cells at three corners.
+     - closed
+   * - G4
+     - The grid canvas counted a diffusion net as shared only within its own strip, so a net that ends one strip and stands inside the next (n_hold of th24comp_1) took no contact in the second.
+     - medium
+     - A net counts as shared when it stands twice anywhere on its side.
+     - ``test_node_shared_across_two_strips_is_contacted_in_both`` in ``tests/test_grid.py``, seen failing with the old rule put back.
+     - closed
+   * - G5
+     - The characteriser's phase of 1 ns plus ramps was too short for thand0_1's release through four series hvt pfets at ss 125 C at the smallest load (0.88 ns), and its settling check refused the point with Z at 0.73 % of VDD.
+     - medium
+     - Each phase starts at 2 ns (Characterisation and models, section Sessions). Every cell's Liberty was written again with the longer phases.
+     - The settling check itself, which stopped that run, and the whole run's ``liberty``, ``arcs`` and ``rebuilt`` checks.
+     - closed
+   * - G6
+     - The leakage operating point of thand0_1 with D alone high and Z held low fell into the held-high state at ss 125 C, because the nodeset put n_bd at 1.6 V where the nfet of D leaves it at 1.07 V. Setting such nets midway flipped a state of th44_1 instead.
+     - medium
+     - Each state is taken with every net at its rail, and a state whose output misses its held value is taken again with the nets that reach their rail only through a device of the other kind set midway. The reader still checks the held value.
+     - ``test_nets_reached_through_a_device_of_the_other_kind_are_weak``, ``test_operating_point_is_taken_again_with_weak_nets_midway`` and ``test_state_without_weak_nets_is_taken_once`` in ``tests/test_characterise.py``. An earlier form of the first, which asked for n_bd midway in every case, was seen failing before the first fix. The leakage of every state of all eight cells in the whole run.
+     - closed
+   * - G7
+     - The scratch router of the TH22 family read the solver's verdict by searching its whole output for a word, and its pin rule let a pin join two pieces of a net. We found both while drawing these gates, and fixed them in the copy we used, which reads the solver's status line and keeps each pin a leaf. The verdicts on th44_1 in V10 came from the older copy and were not run again.
+     - low
+     - The router is not part of the repository. V10's account of th44_1 rests on runs we did not repeat, and th44_1 was not tried with shared networks like G1's.
+     - Nothing in the repository. ``signoff run`` judges every drawing that came from the router.
+     - open
+   * - G8
+     - On the shared network of thand0_1 the arcs of the kit bench as first written (B rising last, A falling last) are not its slowest. On the schematic at tt, A rising last and B falling last took 155 and 480 ps against 149 and 363 ps.
+     - low
+     - The bench ``thand0_kit`` raises A last and lowers B last, the slowest of the two orders. The kit's a22o_1 gets the same drivers.
+     - The figures of ``thand0_kit`` in the whole run and the datasheet of thand0_1.
+     - closed
+   * - G9
+     - Beside the kit, both gates release far slower than their neighbours: at tt the fall of th24comp_1 is 4.38 times that of o22a_1 and the fall of thand0_1 4.42 times that of a22o_1, and both rise more slowly and spend more energy per cycle (the datasheets give every ratio).
+     - medium
+     - None in this landing. Z falls only after four series hvt pfets of 0.63 um charge X_Z, where the kit's cells charge their inner node through two series pfets of 1.0 um. Wider release pfets need a new routing, since the poly contacts on level 3 keep the p diffusion at 0.63 um. The work order sets no limit on these ratios, so their rows are stretch rows.
+     - The stretch rows of ``th24comp_kit`` and ``thand0_kit`` in the whole run, and the table Beside the kit of both datasheets.
+     - open

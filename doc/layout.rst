@@ -1,7 +1,7 @@
 Cell layout
 ===========
 
-We draw every row cell so that it abuts the kit's ``sky130_fd_sc_hd`` cells in their rows. The TH22 family and ``sarail__th12_1`` are drawn on the grid template, where li1 and poly carry every inner net and met1 carries only the rails, as in the kit's small cells. ``sarail__th44_1`` still stands on the first landing's track template, which joins some nets in met1. This note gives the frame both share, then each template and the cells drawn on it.
+We draw every row cell so that it abuts the kit's ``sky130_fd_sc_hd`` cells in their rows. The TH22 family and ``sarail__th12_1`` are drawn on the grid template, where li1 and poly carry every inner net and met1 carries only the rails, as in the kit's small cells. ``sarail__th24comp_1`` and ``sarail__thand0_1`` are drawn on the same grid but join some nets in met1. ``sarail__th44_1`` still stands on the first landing's track template, which joins some nets in met1 too. This note gives the frame both templates share, then each template and the cells drawn on it.
 
 Frame
 -----
@@ -26,6 +26,8 @@ Grid template
 - An input or output pin is a square on the met1 track crossing nearest a grid point, with li1 under all of it.
 
 The routes of each cell were found with a scratch router that placed li1 on this grid under the rule table's spacings, and then transcribed into the cell's ``layout.py``. That router is not committed. ``signoff run`` judges each drawing.
+
+The canvas also draws mcons and met1 routes by position and level. On levels 1 to 4 met1 runs on the routing tracks. On the contact levels it stands one met1 space clear of the rail, at y = 0.495 and 2.225 um, still over the contact's li1 pad, as the track template's jumpers do. A strip may break into pieces, and a diffusion net that stands on two pieces takes a contact on each.
 
 The TH22 family on the grid
 ---------------------------
@@ -62,6 +64,34 @@ sarail__th12_1 on the grid
 A NOR of A and B drives X_Z, and an inverter of one finger drives Z. X_Z holds no state here, but it keeps its label so that the benches reach the inverter input by the same name as in the other cells. Both strips read B, A and the inverter, with the columns at positions 2, 4 and 7, so the inverter's wider diffusion steps up a poly.7 overhang from its gate. All three poly contacts stand on level 2, the only level that keeps licon.9 from the 0.97 um output pfet, and B's stands on a stub at position 1 so that it keeps the poly spacing from A's. X_Z comes down from the p drain to level 3 and up from the n drain to level 1, and both meet the inverter's contact from the left. Z's drains meet round the right of that contact. The cell is 5 sites wide (2.30 um by 2.72 um), the width of the kit's ``sky130_fd_sc_hd__or2_1``, and leaves all six inner horizontal met1 tracks free.
 
 The NOR's widths (n 0.47 um, p 0.44 um) and the output nfet's 0.65 um were chosen with ``signoff sim`` of the bench ``or_kit`` at tt and ss, so that rise, fall and energy per cycle all come out below those of or2_1. Wider NOR nfets speed the rise and slow the fall, and a small step in the NOR pfets moves the fall by a few percent. The figures of the whole run are in the datasheet.
+
+The incrementer gates on the grid
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``sarail__th24comp_1`` and ``sarail__thand0_1`` are the gates of the incrementer bit (the architecture, section 4). Each is static, with 18 transistors, and A with C and B with D are the rails of its two dual-rail groups.
+
+In each cell one series-parallel network pulls X_Z down for the set and the hold-1 terms together, and one pulls it up for the release and the hold-0 terms, so the four networks share devices. Every input state still drives X_Z through one of them, which the switch-level check of ``python -m sarail.topology --check-network`` confirms for every state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - cell
+     - pull-down of X_Z
+     - pull-up of X_Z
+   * - th24comp_1
+     - (A + B + Z)·(C + D) + Z·(A + B)
+     - !A·!B·!C·!D + !Z·!C·!D, shared through a Z-gated pfet beside A and B, and !Z·!A·!B
+   * - thand0_1
+     - (B + Z)·(A + C) + (B + D)·(A + Z)
+     - its dual, (!B·!Z + !A·!C)·(!A·!Z + !B·!D)
+
+We took these forms because the separate networks of 20 and 22 transistors found no drawing. With them, every column order of th24comp_1 on one strip a side has six nets to carry across some gap between two columns, and a scratch router (the one of the TH22 family, not committed, now with met1 on every level) found no routing for the best orders within ten minutes at 16 sites. The n networks of thand0_1 have four nodes of odd degree, so they need two strips. With the shared forms, th24comp_1 needs li1 joins for B and Z only, and thand0_1 for Z only, since every other input stands on one column or on two neighbouring columns bridged in poly. The n side of each cell still breaks once.
+
+- th24comp_1 reads C, D, Z, B, A, A, B, Z and the inverter, at positions 2, 5, 8, 11, 14, 17, 22, 25 and 29. It is 16 sites wide (7.36 um by 2.72 um).
+- thand0_1 reads D, B, B, Z, C, A, A, Z and the inverter, at positions 2, 5, 8, 11, 16, 19, 22, 25 and 29. It is 15 sites wide (6.90 um by 2.72 um).
+
+The routes of both cells came from the scratch router with met1 allowed, and were transcribed into ``layout.py``. Both join some nets in met1: X_Z and Z in th24comp_1, where a met1 bar carries X_Z up the whole cell, and X_Z, Z, n_ac, n_bd and p_middle in thand0_1. Each is a miss against the template and has its row in ``signoff/pending``. The input pins take the gate net of the column they reach, so that the planted fault, which swaps A and C in the transistor list of thand0_1, moves their pins with their columns and LVS still passes.
 
 Track template
 --------------

@@ -9,7 +9,7 @@ from sarail.characterise.config import CharacteriseError, Corner, load_config
 from sarail.characterise.liberty import Measured, arc_energy_pj, leakage_nw, lef_area, library_text, slowest, statetable_lines
 from sarail.characterise.__main__ import main
 from sarail.characterise.schematic import schematic_spice
-from sarail.characterise.session import LOADS_PF, SLEWS_NS, STEP_LIMIT_PS, Job, deck_text, inner_nets, read_results, state_levels, step_ps
+from sarail.characterise.session import LOADS_PF, SLEWS_NS, STEP_LIMIT_PS, Job, deck_text, inner_nets, read_results, state_levels, step_ps, weak_nets
 from sarail.topology import cdl_text, load
 from sarail.views.liberty import read
 
@@ -624,6 +624,32 @@ def test_held_one_of_th22n_sets_every_inner_net():
         "Z": 1, "X_Z": 0, "n_set": 0, "n_hold_a": 0, "n_hold_b": 0,
         "p_release": 1, "p_hold_a": 1, "p_hold_b": 0, "p_out": 1,
     }
+
+
+@pytest.mark.parametrize("cell, name, weak", [("thand0_1", "in0001_out0", ["n_bd"]), ("th44_1", "in0110_out1", ["p_release3"])])
+def test_nets_reached_through_a_device_of_the_other_kind_are_weak(cell, name, weak):
+    # With D alone high and Z held low, n_bd of thand0_1 reaches the high X_Z only through the nfet of D. In th44_1
+    # with B and C high and Z held high, p_release3 reaches the low X_Z only through the pfet of D.
+    topology = load(ROOT / "cells" / cell / "topology.toml")
+    state = state_named(topology, name)
+    assert weak_nets(topology, state) == weak
+    assert state_levels(topology, state)[weak[0]] == (1 if cell == "thand0_1" else 0)
+
+
+def test_operating_point_is_taken_again_with_weak_nets_midway():
+    topology = load(ROOT / "cells" / "thand0_1" / "topology.toml")
+    text = deck_text(job(topology=topology))
+    block = text[text.index("* state in0001_out0"):text.index("* state in0001_out1")]
+    assert "op\nif abs(v(z) - 0) > 0.9\n  alterparam guess_n_bd=0.9\n  reset\n  op\nend\n" in block
+
+
+def test_state_without_weak_nets_is_taken_once():
+    topology = load(ROOT / "cells" / "thand0_1" / "topology.toml")
+    state = state_named(topology, "in0000_out0")
+    assert weak_nets(topology, state) == []
+    text = deck_text(job(topology=topology))
+    block = text[text.index("* state in0000_out0"):text.index("* state in0001_out0")]
+    assert "reset\n  op" not in block
 
 
 @pytest.mark.parametrize("cell, name, storage", [("th22n_1", "in111_out0", 0), ("th22n_1", "in001_out0", 1), ("th22d_1", "in001_out1", 0)])

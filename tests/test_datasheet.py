@@ -1,7 +1,9 @@
 import json
 import re
+import tomllib
 from pathlib import Path
 
+import klayout.db
 import pytest
 
 from sarail.characterise.arcs import arcs, states
@@ -10,12 +12,14 @@ from sarail.characterise.liberty import Measured, library_text
 from sarail.characterise.session import LOADS_PF, SLEWS_NS
 from sarail.topology import load
 from sarail.views.datasheet import (
-    CORNERS, DESCRIPTIONS, KIT_CORNERS, KIT_NEIGHBOURS, DatasheetError, cell_datasheet, main, read_values, whole_run,
+    CORNERS, DESCRIPTIONS, KIT_CAUSES, KIT_CORNERS, KIT_NEIGHBOURS, DatasheetError, cell_datasheet, kit_area, kit_gds, main,
+    read_values, whole_run,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = ROOT / "doc" / "datasheets" / "spec_values.csv"
 SIX = ("th22_1", "th22_2", "th22n_1", "th22d_1", "th12_1", "th44_1")
+NEW = ("th24comp_1", "thand0_1")
 SUPPLIES = {"tt_025C_1v80": ("tt", 1.8, 25.0), "ss_125C_1v60": ("ss", 1.6, 125.0), "ff_n40C_1v95": ("ff", 1.95, -40.0)}
 
 
@@ -112,7 +116,7 @@ def synthetic(topology, corner, skip=()):
     return Measured(topology, corner, points, leakage, 10.0096)
 
 
-def libraries(folder, names=SIX):
+def libraries(folder, names=SIX + NEW):
     for name, (process, vdd, temp) in SUPPLIES.items():
         corner = Corner(name, process, vdd, temp)
         measured = [synthetic(load(ROOT / "cells" / cell / "topology.toml"), corner) for cell in names]
@@ -126,25 +130,37 @@ def spec_values(cell, rows):
 
 HELD_ROWS = {"hold_margin": 30.0, "invariant_errors": 0.0, "partial_null_errors": 0.0}
 KIT_FIGURES = {
-    "rise": (193.0, 166.0, 1.163), "fall": (279.0, 279.0, 1.0), "energy": (64.9, 51.7, 1.255),
+    "rise": (193.0, 166.0, 1.163), "fall": (279.0, 279.0, 1.0), "energy": (64.9, 51.7, 1.255), "capacitance": (3.77, 2.86, 1.318),
 }
+UNITS = {"rise": "ps", "fall": "ps", "energy": "fj", "capacitance": "ff"}
+# The kit's GDS gives maj3_1 a bounding box of 4.06 by 3.2 um.
+MAJ3_AREA = 12.992
 
 
-def kit_values(figures=KIT_FIGURES, corners=KIT_CORNERS, bench="c_element_kit", prefix="th22"):
+def kit_values(figures=KIT_FIGURES, corners=KIT_CORNERS, bench="c_element_kit", prefix="th22", area=14.464, cell="th22_1"):
     values = {}
     for name, (ours, kit, ratio) in figures.items():
-        unit = "fj" if name == "energy" else "ps"
         for corner in corners:
-            values[(f"{bench}_{prefix}_{name}_{unit}", corner)] = ours
-            values[(f"{bench}_kit_{name}_{unit}", corner)] = kit
+            values[(f"{bench}_{prefix}_{name}_{UNITS[name]}", corner)] = ours
+            values[(f"{bench}_kit_{name}_{UNITS[name]}", corner)] = kit
             values[(f"{bench}_{name}_ratio", corner)] = ratio
+    if area is not None:
+        values[(f"area_{cell}", f"the bounding box of sarail__{cell}")] = area
     return values
 
 
 KIT_VALUES = kit_values()
 OR_FIGURES = {"rise": (140.7, 142.7, 0.986), "fall": (260.7, 268.9, 0.970), "energy": (52.6, 53.0, 0.992)}
-OR_VALUES = kit_values(OR_FIGURES, bench="or_kit", prefix="th12")
-BENCH_VALUES = {"th22_1": KIT_VALUES, "th12_1": OR_VALUES}
+OR_VALUES = kit_values(OR_FIGURES, bench="or_kit", prefix="th12", area=None)
+TH24COMP_FIGURES = {
+    "rise": (201.2, 128.7, 1.563), "fall": (378.4, 129.0, 2.934), "energy": (57.8, 45.8, 1.262), "capacitance": (2.63, 2.06, 1.280),
+}
+TH24COMP_VALUES = kit_values(TH24COMP_FIGURES, bench="th24comp_kit", prefix="th24comp", area=12.0, cell="th24comp_1")
+THAND0_FIGURES = {
+    "rise": (231.4, 140.0, 1.653), "fall": (380.3, 138.4, 2.748), "energy": (59.7, 51.6, 1.156), "capacitance": (3.91, 1.97, 1.986),
+}
+THAND0_VALUES = kit_values(THAND0_FIGURES, bench="thand0_kit", prefix="thand0", area=13.0, cell="thand0_1")
+BENCH_VALUES = {"th22_1": KIT_VALUES, "th12_1": OR_VALUES, "th24comp_1": TH24COMP_VALUES, "thand0_1": THAND0_VALUES}
 
 
 @pytest.fixture(scope="module")
@@ -209,48 +225,134 @@ def test_every_cell_has_a_description(cell, lib_folder, tmp_path, monkeypatch):
     assert f"sarail__{cell}" in KIT_NEIGHBOURS
 
 
-# AGAINST THE KIT
+# BESIDE THE KIT
 
 def th22_page(lib_folder, values):
     return cell_datasheet("th22_1", lib_folder, spec_values("th22_1", HELD_ROWS) | values, "")
 
 
+def new_page(cell, lib_folder, values, lef_folder):
+    """The page of a cell without a layout, with the LEF of a test case under its name."""
+    text = (ROOT / "tests" / "cases" / "lef" / "tracks_met1_pin.lef").read_text().replace("sarail__case_1", f"sarail__{cell}")
+    (lef_folder / f"sarail__{cell}.lef").write_text(text)
+    return cell_datasheet(cell, lib_folder, spec_values(cell, HELD_ROWS) | values, "", lef_folder=lef_folder)
+
+
+def above_lines(text):
+    return [line for line in text.splitlines() if line.startswith("- ")]
+
+
 def test_kit_table_gives_both_figures_and_the_ratio_at_tt_and_ss(lib_folder, monkeypatch):
     monkeypatch.chdir(ROOT)
     lines = th22_page(lib_folder, KIT_VALUES).splitlines()
-    assert "## Against the kit" in lines
-    assert "| rise delay from B (ps) | 193.0 | 166.0 | 1.163 | 193.0 | 166.0 | 1.163 |" in lines
-    assert "| energy per cycle (fJ) | 64.9 | 51.7 | 1.255 | 64.9 | 51.7 | 1.255 |" in lines
+    assert "## Beside the kit" in lines
+    assert (
+        "| figure | th22_1 at tt_025C_1v80 | maj3_1 at tt_025C_1v80 | ratio at tt_025C_1v80 "
+        "| th22_1 at ss_125C_1v60 | maj3_1 at ss_125C_1v60 | ratio at ss_125C_1v60 | from |"
+    ) in lines
+    assert "| rise delay from B (ps) | 193.0 | 166.0 | 1.163 | 193.0 | 166.0 | 1.163 | c_element_kit bench |" in lines
+    assert "| energy per cycle (fJ) | 64.9 | 51.7 | 1.255 | 64.9 | 51.7 | 1.255 | c_element_kit bench |" in lines
+    assert "| input capacitance of B (fF) | 3.77 | 2.86 | 1.318 | 3.77 | 2.86 | 1.318 | c_element_kit bench |" in lines
     assert not [line for line in lines if line.startswith("| rise delay") and "ff_n40C_1v95" in line]
 
 
-def test_ratio_above_one_is_stated_and_one_is_not(lib_folder, monkeypatch):
+def test_kit_table_rows_come_in_the_order_of_the_work_order(lib_folder, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lines = th22_page(lib_folder, KIT_VALUES).splitlines()
+    start = lines.index("## Beside the kit")
+    rows = [line for line in lines[start:] if line.startswith("| ") and line.endswith(("bench |", "GDS |"))]
+    labels = [line.split(" | ")[0][2:] for line in rows]
+    assert labels == ["area (um2)", "rise delay from B (ps)", "fall delay from B (ps)", "energy per cycle (fJ)", "input capacitance of B (fF)"]
+
+
+def test_area_row_sets_our_bounding_box_beside_the_kit_gds(lib_folder, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    ratio = 14.464 / MAJ3_AREA
+    line = f"| area (um2) | 14.464 | 12.992 | {ratio:.3f} | 14.464 | 12.992 | {ratio:.3f} | lvs check, and the kit's GDS |"
+    assert line in th22_page(lib_folder, KIT_VALUES).splitlines()
+
+
+@pytest.mark.parametrize("kit, area", [("sky130_fd_sc_hd__maj3_1", "area_th22_1"), ("sky130_fd_sc_hd__or2_1", "area_th12_1")])
+def test_kit_area_is_the_gds_bounding_box_that_the_area_limits_take(kit, area):
+    rows = tomllib.loads((ROOT / "signoff" / "sarail.toml").read_text())["spec"]
+    limit = next(row["max"] for row in rows if row["name"] == area)
+    assert kit_area(kit) == pytest.approx(limit, abs=1e-9)
+
+
+def test_missing_kit_gds_is_named(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(DatasheetError, match=re.escape(f"{kit_gds()}: no such file")):
+        kit_area("sky130_fd_sc_hd__maj3_1")
+
+
+def test_kit_cell_missing_from_the_gds_is_named(tmp_path):
+    gds = tmp_path / "kit.gds"
+    layout = klayout.db.Layout()
+    layout.cell(layout.add_cell("sky130_fd_sc_hd__or2_1")).shapes(layout.layer(64, 20)).insert(klayout.db.Box(0, 0, 460, 2720))
+    layout.write(str(gds))
+    assert kit_area("sky130_fd_sc_hd__or2_1", gds) == pytest.approx(0.46 * 2.72)
+    with pytest.raises(DatasheetError, match=re.escape(f"{gds}: no cell sky130_fd_sc_hd__maj3_1")):
+        kit_area("sky130_fd_sc_hd__maj3_1", gds)
+
+
+def test_garbled_kit_gds_is_named(tmp_path):
+    gds = tmp_path / "kit.gds"
+    gds.write_text("not a stream file\n")
+    with pytest.raises(DatasheetError, match=re.escape(f"{gds}:")):
+        kit_area("sky130_fd_sc_hd__maj3_1", gds)
+
+
+def test_ratio_above_one_is_stated_with_its_cause_and_one_is_not(lib_folder, monkeypatch):
     monkeypatch.chdir(ROOT)
     figures = dict(KIT_FIGURES, energy=(52.0, 51.7, 1.001))
     values = kit_values(figures)
     values[("c_element_kit_rise_ratio", "tt_025C_1v80")] = 0.99
-    text = th22_page(lib_folder, values)
-    above = [line for line in text.splitlines() if "above 1.0" in line]
-    assert len(above) == 1
-    assert "rise delay from B at ss_125C_1v60 (1.163)" in above[0]
-    assert "energy per cycle at tt_025C_1v80 (1.001) and ss_125C_1v60 (1.001)" in above[0]
-    assert "tt_025C_1v80 (0.990)" not in above[0]
-    assert "fall" not in above[0]
+    above = above_lines(th22_page(lib_folder, values))
+    assert (
+        "- The ratio is above 1.0 in rise delay from B at ss_125C_1v60 (1.163), and in energy per cycle at "
+        f"tt_025C_1v80 (1.001) and ss_125C_1v60 (1.001). {KIT_CAUSES[('sarail__th22_1', 'rise')]}"
+    ) in above
+    assert KIT_CAUSES[("sarail__th22_1", "energy")] == KIT_CAUSES[("sarail__th22_1", "rise")]
+    assert not [line for line in above if "fall" in line or "tt_025C_1v80 (0.990)" in line]
+
+
+def test_ratio_above_one_without_a_cause_says_so(lib_folder, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.delitem(KIT_CAUSES, ("sarail__th22_1", "area"))
+    above = above_lines(th22_page(lib_folder, KIT_VALUES))
+    area = [line for line in above if "in area" in line]
+    assert area == [f"- The ratio is above 1.0 in area ({14.464 / MAJ3_AREA:.3f}). The cause is not stated yet."]
+
+
+def test_area_just_under_the_kit_gives_no_sentence(lib_folder, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    values = kit_values(area=12.991)
+    assert not [line for line in above_lines(th22_page(lib_folder, values)) if "area" in line]
+    values = kit_values(area=12.993)
+    assert [line for line in above_lines(th22_page(lib_folder, values)) if "area" in line]
 
 
 def test_no_ratio_above_one_gives_no_sentence(lib_folder, monkeypatch):
     monkeypatch.chdir(ROOT)
     figures = {name: (ours, kit, 1.0) for name, (ours, kit, _) in KIT_FIGURES.items()}
-    assert "above 1.0" not in th22_page(lib_folder, kit_values(figures))
+    text = th22_page(lib_folder, kit_values(figures, area=MAJ3_AREA))
+    assert "above 1.0" not in text
+    assert not above_lines(text)
 
 
-def test_th12_page_gives_the_or_kit_figures_from_a(lib_folder, monkeypatch):
+def test_th12_page_keeps_its_or_kit_rows_from_a(lib_folder, monkeypatch):
     monkeypatch.chdir(ROOT)
     lines = cell_datasheet("th12_1", lib_folder, spec_values("th12_1", {"invariant_errors": 0.0}) | OR_VALUES, "").splitlines()
-    assert "## Against the kit" in lines
-    assert "| figure | th12_1 at tt_025C_1v80 | kit at tt_025C_1v80 | ratio at tt_025C_1v80 | th12_1 at ss_125C_1v60 | kit at ss_125C_1v60 | ratio at ss_125C_1v60 |" in lines
-    assert "| rise delay from A (ps) | 140.7 | 142.7 | 0.986 | 140.7 | 142.7 | 0.986 |" in lines
-    assert not [line for line in lines if "above 1.0" in line]
+    assert "## Beside the kit" in lines
+    assert (
+        "| figure | th12_1 at tt_025C_1v80 | or2_1 at tt_025C_1v80 | ratio at tt_025C_1v80 "
+        "| th12_1 at ss_125C_1v60 | or2_1 at ss_125C_1v60 | ratio at ss_125C_1v60 | from |"
+    ) in lines
+    assert "| rise delay from A (ps) | 140.7 | 142.7 | 0.986 | 140.7 | 142.7 | 0.986 | or_kit bench |" in lines
+    assert "| fall delay from A (ps) | 260.7 | 268.9 | 0.970 | 260.7 | 268.9 | 0.970 | or_kit bench |" in lines
+    assert "| energy per cycle (fJ) | 52.6 | 53.0 | 0.992 | 52.6 | 53.0 | 0.992 | or_kit bench |" in lines
+    assert not [line for line in lines if line.startswith("| area") or line.startswith("| input capacitance")]
+    assert not above_lines("\n".join(lines))
 
 
 def test_th12_page_without_an_or_kit_row_is_refused(lib_folder, monkeypatch):
@@ -261,11 +363,72 @@ def test_th12_page_without_an_or_kit_row_is_refused(lib_folder, monkeypatch):
         cell_datasheet("th12_1", lib_folder, values, "")
 
 
+@pytest.mark.parametrize("cell, kit, values, pin", [
+    ("th24comp_1", "o22a_1", TH24COMP_VALUES, "D"),
+    ("thand0_1", "a22o_1", THAND0_VALUES, "A"),
+])
+def test_new_cells_stand_beside_their_kit_cells(cell, kit, values, pin, lib_folder, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lines = new_page(cell, lib_folder, values, tmp_path).splitlines()
+    bench = f"{cell.removesuffix('_1')}_kit bench"
+    assert "## Beside the kit" in lines
+    assert (
+        f"| figure | {cell} at tt_025C_1v80 | {kit} at tt_025C_1v80 | ratio at tt_025C_1v80 "
+        f"| {cell} at ss_125C_1v60 | {kit} at ss_125C_1v60 | ratio at ss_125C_1v60 | from |"
+    ) in lines
+    labels = (
+        f"rise delay from {pin} (ps)", "fall delay from the releasing input (ps)", "energy per cycle (fJ)",
+        f"input capacitance of {pin} (fF)",
+    )
+    for label in labels:
+        row = [line for line in lines if line.startswith(f"| {label} |")]
+        assert len(row) == 1, label
+        assert row[0].endswith(f"| {bench} |")
+    area = kit_area(f"sky130_fd_sc_hd__{kit}")
+    ours = values[(f"area_{cell}", f"the bounding box of sarail__{cell}")]
+    ratio = ours / area
+    assert (
+        f"| area (um2) | {ours:.3f} | {area:.3f} | {ratio:.3f} | {ours:.3f} | {area:.3f} | {ratio:.3f} | lvs check, and the kit's GDS |"
+    ) in lines
+    assert f"We put sarail__{cell} beside the kit's sky130_fd_sc_hd__{kit}." in "\n".join(lines)
+
+
+@pytest.mark.parametrize("cell", NEW)
+def test_new_cells_have_a_description_and_a_page(cell, lib_folder, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    values = tmp_path / "values.csv"
+    rows = spec_values(cell, HELD_ROWS) | BENCH_VALUES[cell]
+    values.write_text("row,where,value\n" + "".join(f"{name},{where},{value}\n" for (name, where), value in rows.items()))
+    text = (ROOT / "tests" / "cases" / "lef" / "tracks_met1_pin.lef").read_text().replace("sarail__case_1", f"sarail__{cell}")
+    (tmp_path / f"sarail__{cell}.lef").write_text(text)
+    arguments = [cell, "--values", str(values), "--lib", str(lib_folder), "--lef", str(tmp_path), "--out", str(tmp_path / "out")]
+    assert main(arguments) == 0
+    page = (tmp_path / "out" / f"sarail__{cell}.md").read_text()
+    assert DESCRIPTIONS[f"sarail__{cell}"] in page
+    assert "## Beside the kit" in page
+
+
+@pytest.mark.parametrize("cell, values", [("th24comp_1", TH24COMP_VALUES), ("thand0_1", THAND0_VALUES)])
+def test_every_ratio_above_one_of_a_new_cell_is_stated(cell, values, lib_folder, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    above = above_lines(new_page(cell, lib_folder, values, tmp_path))
+    subjects = {"area": "in area (", "rise": "in rise delay", "fall": "in fall delay", "energy": "in energy per cycle",
+                "capacitance": "in input capacitance"}
+    for name, subject in subjects.items():
+        line = [line for line in above if subject in line]
+        assert len(line) == 1, subject
+        assert line[0].endswith(KIT_CAUSES.get((f"sarail__{cell}", name), "The cause is not stated yet.")), line[0]
+    assert len(above) == len(set(KIT_CAUSES.get((f"sarail__{cell}", name)) for name in subjects))
+
+
 @pytest.mark.parametrize("row, corner", [
     ("c_element_kit_fall_ratio", "ss_125C_1v60"),
     ("c_element_kit_rise_ratio", "tt_025C_1v80"),
     ("c_element_kit_kit_energy_fj", "tt_025C_1v80"),
     ("c_element_kit_th22_rise_ps", "ss_125C_1v60"),
+    ("c_element_kit_th22_capacitance_ff", "tt_025C_1v80"),
+    ("c_element_kit_capacitance_ratio", "ss_125C_1v60"),
+    ("area_th22_1", "the bounding box of sarail__th22_1"),
 ])
 def test_values_without_a_kit_row_are_refused(lib_folder, monkeypatch, row, corner):
     monkeypatch.chdir(ROOT)
@@ -275,20 +438,31 @@ def test_values_without_a_kit_row_are_refused(lib_folder, monkeypatch, row, corn
         th22_page(lib_folder, values)
 
 
-def test_values_file_without_a_ratio_row_fails(lib_folder, tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("cell, row, corner", [
+    ("th22_1", "c_element_kit_energy_ratio", "ss_125C_1v60"),
+    ("th22_1", "c_element_kit_kit_capacitance_ff", "tt_025C_1v80"),
+    ("th24comp_1", "th24comp_kit_th24comp_capacitance_ff", "ss_125C_1v60"),
+    ("thand0_1", "area_thand0_1", "the bounding box of sarail__thand0_1"),
+])
+def test_values_file_without_a_kit_row_fails_naming_the_file(cell, row, corner, lib_folder, tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     values = tmp_path / "values.csv"
-    rows = spec_values("th22_1", HELD_ROWS) | KIT_VALUES
-    del rows[("c_element_kit_energy_ratio", "ss_125C_1v60")]
-    values.write_text("row,where,value\n" + "".join(f"{row},{corner},{value}\n" for (row, corner), value in rows.items()))
-    assert main(["th22_1", "--values", str(values), "--lib", str(lib_folder), "--out", str(tmp_path / "out")]) == 1
-    assert "c_element_kit_energy_ratio has no figure at ss_125C_1v60" in capsys.readouterr().err
-    assert not (tmp_path / "out" / "sarail__th22_1.md").exists()
+    rows = spec_values(cell, HELD_ROWS) | BENCH_VALUES[cell]
+    del rows[(row, corner)]
+    values.write_text("row,where,value\n" + "".join(f"{name},{where},{value}\n" for (name, where), value in rows.items()))
+    lef = tmp_path / "lef"
+    lef.mkdir()
+    text = (ROOT / "tests" / "cases" / "lef" / "tracks_met1_pin.lef").read_text().replace("sarail__case_1", f"sarail__{cell}")
+    (lef / f"sarail__{cell}.lef").write_text(text)
+    arguments = [cell, "--values", str(values), "--lib", str(lib_folder), "--lef", str(lef), "--out", str(tmp_path / "out")]
+    assert main(arguments) == 1
+    assert f"{values}: spec row {row} has no figure at {corner}" in capsys.readouterr().err
+    assert not (tmp_path / "out" / f"sarail__{cell}.md").exists()
 
 
 def test_other_cells_have_no_kit_table(lib_folder, monkeypatch):
     monkeypatch.chdir(ROOT)
-    assert "Against the kit" not in cell_datasheet("th22_2", lib_folder, spec_values("th22_2", HELD_ROWS), "")
+    assert "Beside the kit" not in cell_datasheet("th22_2", lib_folder, spec_values("th22_2", HELD_ROWS), "")
 
 
 # ROUTING
@@ -603,3 +777,22 @@ def test_verdict_on_one_line_is_named_by_its_line(tmp_path):
     report.write_text('{"version": "1.6c", "not_run": [],\n "verdict": "FAIL"}\n')
     with pytest.raises(DatasheetError, match=r"report.json:2: the verdict of the run is 'FAIL'"):
         whole_run(report)
+
+
+def test_function_table_marks_inputs_with_both_rails_of_a_group_high(lib_folder, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lines = new_page("thand0_1", lib_folder, THAND0_VALUES, tmp_path).splitlines()
+    assert "| 1 | 0 | 1 | 0 | not legal, both rails of a group high |" in lines
+    assert "| 0 | 1 | 0 | 1 | not legal, both rails of a group high |" in lines
+    assert "| 1 | 0 | 0 | 1 | 1 |" in lines
+    assert "| 0 | 0 | 0 | 1 | holds |" in lines
+
+
+def test_when_with_an_or_stays_in_one_cell(lib_folder, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    lines = new_page("thand0_1", lib_folder, THAND0_VALUES, tmp_path).splitlines()
+    rows = [line for line in lines if line.startswith("| A to Z rise, when ")]
+    assert rows
+    for row in rows:
+        cells = [cell for cell in row.replace("\\|", "").split("|")[1:-1]]
+        assert len(cells) == 4, row

@@ -1,3 +1,4 @@
+import importlib.util
 import re
 from pathlib import Path
 
@@ -112,3 +113,38 @@ def test_layout_copes_with_a_hold_branch_missing(tmp_path):
     assert [column.n_device is None for column in canvas.columns] == [False, False, False, False, True, True, False]
     ends = [(node.net, node.left, node.right) for node in canvas.nodes["n"] if node.left is None or node.right is None]
     assert ends == [("X_Z", None, 0), ("X_Z", 3, None), ("VGND", None, 6), ("Z", 6, None)]
+
+
+# MET1 AND SPLIT STRIPS
+
+def test_met1_on_the_contact_levels_clears_the_rails():
+    canvas = GridCanvas(th22(), 9, POSITIONS)
+    rules = load_rules()
+    pad_bottom = canvas.met1_y(0) - rules["ct.1_a"] / 2 - rules["m1.4"]
+    assert pad_bottom - ROW.rail_width / 2 == pytest.approx(rules["m1.2"])
+    contact_pad_top = canvas.grid.y(0) + rules["licon.3"] / 2 + rules["li.5"]
+    assert canvas.met1_y(0) + rules["ct.1_a"] / 2 <= contact_pad_top + 1e-9
+    assert canvas.met1_y(5) == pytest.approx(ROW.height - canvas.met1_y(0))
+    assert canvas.met1_y(2) == canvas.grid.y(2)
+
+
+def test_met1_route_refuses_a_diagonal_step():
+    canvas = GridCanvas(th22(), 9, POSITIONS)
+    with pytest.raises(ValueError, match=re.escape("met1 step (3, 2) to (4, 3) is not straight")):
+        canvas.met1_route((3, 2), (4, 3))
+
+
+def layout_of(cell):
+    spec = importlib.util.spec_from_file_location(f"layout_{cell}", ROOT / "cells" / cell / "layout.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_node_shared_across_two_strips_is_contacted_in_both():
+    # n_hold ends the first n strip of th24comp_1 and stands between two gates of the second.
+    layout = layout_of("th24comp_1")
+    canvas = GridCanvas(load(ROOT / "cells" / "th24comp_1" / "topology.toml"), layout.SITES, layout.POSITIONS)
+    holds = [node for node in canvas.nodes["n"] if node.net == "n_hold"]
+    assert len(holds) == 2
+    assert all(node.contacted for node in holds)

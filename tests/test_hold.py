@@ -12,6 +12,7 @@ import pytest
 
 from sarail.benches import hold
 from sarail.topology.loader import load
+from sarail.topology.model import is_legal, next_state
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "sarail.toml"
@@ -312,6 +313,23 @@ def test_every_hysteresis_state_is_found_with_reset_low(cell, rails):
     assert len(found) == len(wanted)
     for state in found:
         assert all(step[pin] == 0 for step in state.route for pin in resets), state.name
+
+
+@pytest.mark.parametrize("cell", ["th24comp_1", "thand0_1"])
+def test_held_states_of_two_rail_groups_have_routes_the_model_takes(cell):
+    # At C=1 D=1 these gates hold Z high only after a rail rose again during partial NULL, so no
+    # set state reaches it by dropping rails alone.
+    topology = load(ROOT / "cells" / cell / "topology.toml")
+    found = {state.name: state for state in hold.hysteresis_states(topology)}
+    assert "a0_b0_c1_d1_high" in found
+    for state in found.values():
+        outputs = next_state(topology, state.route[0], {})
+        assert state.route[0] == {pin: 0 for pin in state.route[0]} or outputs["Z"] == 1, state.name
+        for before, after in zip(state.route, state.route[1:]):
+            assert sum(before[pin] != after[pin] for pin in before) == 1, state.name
+            assert is_legal(topology, after), state.name
+            outputs = next_state(topology, after, outputs)
+        assert outputs["Z"] == state.held, state.name
 
 
 def test_hold_deck_drives_reset_low(tmp_path):

@@ -486,6 +486,19 @@ def test_every_rail_used_is_observable():
     assert observability(dataclasses.replace(topology, outputs={"Z": output})) == []
 
 
+def test_thand0_is_observable():
+    assert observability(topology_of("thand0_1")) == []
+
+
+def test_thand0_with_d_unused_is_not_observable():
+    path = ROOT / "tests" / "cases" / "topology" / "thand0_d_unused.toml"
+    topology = load(path)
+    assert observability(topology) == [
+        f"{path}:19: input D appears in no prime implicant of the set function of Z (A & B | B & C), "
+        "so no DATA code needs it"
+    ]
+
+
 def test_several_outputs_are_not_judged_by_the_lone_gate_rule(example):
     second = dataclasses.replace(example.outputs["Z"], name="Y", storage="X_Y")
     topology = dataclasses.replace(example, ports={**example.ports, "Y": "output"}, outputs={**example.outputs, "Y": second})

@@ -25,7 +25,7 @@ module sarail__th22_1 (A, B, Z);
     sarail__th22_1__Z udp_Z (Z, A, B);
 
     specify
-        (A => Z) = (0.179, 0.376);
+        (A => Z) = (0.179, 0.377);
         (B => Z) = (0.183, 0.390);
     endspecify
 endmodule

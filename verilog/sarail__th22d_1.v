@@ -28,8 +28,8 @@ module sarail__th22d_1 (A, B, RST, Z);
     sarail__th22d_1__Z udp_Z (Z, A, B, RST);
 
     specify
-        (A => Z) = (0.190, 0.501);
-        (B => Z) = (0.195, 0.532);
+        (A => Z) = (0.191, 0.503);
+        (B => Z) = (0.195, 0.534);
         (RST => Z) = (0.133, 0.416);
     endspecify
 endmodule

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from sarail.topology.loader import TopologyError, load
-from sarail.topology.model import input_pins, legal_inputs, next_state, reachable
+from sarail.topology.model import input_pins, is_legal, legal_inputs, next_state, reachable
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL_PREFIX = "sarail__"
@@ -101,7 +101,7 @@ def route(topology, output, inputs, held):
             and all(candidate[pin] >= inputs[pin] for pin in pins)
         ]
         if not starts:
-            return None
+            return walk_from_null(topology, output, inputs, held)
         start = min(starts, key=lambda candidate: sum(candidate.values()))
     else:
         start = {pin: 0 for pin in pins}
@@ -113,8 +113,38 @@ def route(topology, output, inputs, held):
     for step in steps[1:]:
         outputs = next_state(topology, step, outputs)
     if outputs[output.name] != held:
-        return None
+        return walk_from_null(topology, output, inputs, held)
     return tuple(steps)
+
+
+def walk_from_null(topology, output, inputs, held):
+    """The shortest walk of legal one-rail steps from NULL that the model takes to the held value.
+
+    A gate with two-rail groups holds some values only after a rail rose again while the input was
+    partly NULL, so dropping rails from a set state cannot reach them.
+    """
+    pins = input_pins(topology)
+    null = {pin: 0 for pin in pins}
+    start = (_key(null), _key(next_state(topology, null, {})))
+    before = {start: None}
+    queue = [(null, next_state(topology, null, {}))]
+    for state, outputs in queue:
+        if state == inputs and outputs[output.name] == held:
+            walk, key = [], (_key(state), _key(outputs))
+            while key is not None:
+                walk.append(dict(key[0]))
+                key = before[key]
+            return tuple(reversed(walk))
+        for pin in pins:
+            following = dict(state, **{pin: 1 - state[pin]})
+            if not is_legal(topology, following) or _reset_active(topology, following):
+                continue
+            values = next_state(topology, following, outputs)
+            key = (_key(following), _key(values))
+            if key not in before:
+                before[key] = (_key(state), _key(outputs))
+                queue.append((following, values))
+    return None
 
 
 def state_name(topology, output, inputs, held):
@@ -137,8 +167,7 @@ def hysteresis_states(topology):
                 name = state_name(topology, output, inputs, held)
                 steps = route(topology, output, inputs, held)
                 if steps is None:
-                    side = "from a set state by dropping rails" if held else "from NULL by raising rails"
-                    raise BenchError(f"{topology.cell}, state {name}: the model reaches it, but not {side}")
+                    raise BenchError(f"{topology.cell}, state {name}: the model reaches it, but no walk from NULL with every reset low does")
                 states.append(State(name, output.name, output.storage, held, steps))
     if not states:
         raise BenchError(f"{topology.cell}: the function model has no hysteresis state")

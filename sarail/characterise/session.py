@@ -20,7 +20,9 @@ NOTED_SLEW, NOTED_LOAD = 1, 1
 
 # Fixed time counts, in ns and ns per pF.
 LEAD_NS = 0.2
-SETTLE_NS = 1.0
+# thand0_1 releases through four series hvt pfets in 0.88 ns at ss at the smallest load, and a 1 ns phase
+# left its Z 0.7 % of VDD off the rail, so each phase starts at 2 ns.
+SETTLE_NS = 2.0
 SETTLE_RAMPS = 2.0
 # th22n_1 rises through two pfets in series and needs about 90 ns per pF on its schematic at ss, so 200 leaves
 # room for the junction and wiring capacitance of the extracted netlist.
@@ -231,7 +233,17 @@ def deck_text(job):
             lines.append("reset")
             for name, value in state.inputs:
                 lines.append(f"alter @{_source(name)}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]")
-            lines += ["op", "let supply = i(v_vpwr)", "let bulk = i(v_vpb)"]
+            lines.append("op")
+            # A nodeset at the rail on a net that stops a threshold short of it pushed thand0_1 at ss 125 C into
+            # its other held state, and setting such nets midway flipped th44_1. So an operating point whose
+            # output misses its held value is taken once more with those nets midway.
+            weak = weak_nets(topology, state)
+            missed = " | ".join(f"abs(v({output.lower()}) - {vdd * value:g}) > {vdd / 2:g}" for output, value in state.outputs)
+            if weak:
+                lines.append(f"if {missed}")
+                lines += [f"  alterparam guess_{net.lower()}={vdd / 2:g}" for net in weak]
+                lines += ["  reset", "  op", "end"]
+            lines += ["let supply = i(v_vpwr)", "let bulk = i(v_vpb)"]
             for output in outputs:
                 lines.append(f"let level_{output.lower()} = v({output.lower()})")
             lines += [
@@ -278,6 +290,23 @@ def state_levels(topology, state):
         for entry in topology.outputs.values():
             values[entry.storage] = levels[entry.storage]
     return {**dict(state.outputs), **levels}
+
+
+def weak_nets(topology, state):
+    """Inner nets that reach their rail only through a device of the other kind, which stops a threshold short."""
+    power, ground = topology.port("power"), topology.port("ground")
+    levels = state_levels(topology, state)
+    values = {**dict(state.inputs), **levels, power: 1, ground: 0}
+    whole = _components(topology.devices, values)
+    pulls_up = _components([device for device in topology.devices if device.side == "p"], values)
+    pulls_down = _components([device for device in topology.devices if device.side == "n"], values)
+    weak = []
+    for net in inner_nets(topology):
+        if levels[net] == 1 and pulls_up(net) != pulls_up(power):
+            weak.append(net)
+        elif levels[net] == 0 and whole(net) == whole(ground) and pulls_down(net) != pulls_down(ground):
+            weak.append(net)
+    return weak
 
 
 # RESULTS

@@ -118,6 +118,8 @@ class GridCanvas(Canvas):
         gates = {device.gate for device in self.topology.devices}
         nodes = []
         taken = 0
+        # A net is shared when it stands twice anywhere on this side, in one strip or across two.
+        side_nets = [net for strip in strips for net in strip.nodes]
         for strip in strips:
             columns = present[taken:taken + len(strip.gates)]
             taken += len(strip.gates)
@@ -126,7 +128,7 @@ class GridCanvas(Canvas):
                 left = columns[k - 1] if k > 0 else None
                 right = columns[k] if k < len(columns) else None
                 end = left is None or right is None
-                shared = nets.count(net) > 1 or net in ports or net in gates
+                shared = side_nets.count(net) > 1 or net in ports or net in gates
                 nodes.append(GridNode(side, net, left, right, end or shared))
         return nodes
 
@@ -277,6 +279,35 @@ class GridCanvas(Canvas):
         if level in (0, len(self.grid.levels) - 1):
             return self.rules["licon.3"] / 2 + self.rules["li.5"]
         return self.rules["li.1"] / 2
+
+    # MET1
+    def met1_y(self, level):
+        """The height of met1 at a level. On the diffusion contact levels it stands one met1 space clear
+        of the rail, still over the contact's li1 pad."""
+        rules = self.rules
+        if level == 0:
+            return snap(self.row.rail_width / 2 + rules["m1.2"] + rules["m1.4"] + rules["ct.1_a"] / 2)
+        if level == len(self.grid.levels) - 1:
+            return snap(self.row.height - self.met1_y(0))
+        return self.grid.y(level)
+
+    def mcon(self, position, level):
+        """An mcon on an li1 route or contact pad, with a met1 pad long along x."""
+        rules = self.rules
+        x, y = self.grid.x(position), self.met1_y(level)
+        size = rules["ct.1_a"]
+        self.box(Layers.mcon, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        self.box(Layers.met1, x - size / 2 - rules["m1.5"], y - size / 2 - rules["m1.4"], x + size / 2 + rules["m1.5"], y + size / 2 + rules["m1.4"])
+
+    def met1_route(self, *points):
+        """met1 through grid points (position, level), each step straight."""
+        half = self.rules["m1.1"] / 2
+        for (p0, l0), (p1, l1) in zip(points, points[1:]):
+            if p0 != p1 and l0 != l1:
+                raise ValueError(f"{self.topology.cell}: met1 step {p0, l0} to {p1, l1} is not straight")
+            x0, x1 = sorted((self.grid.x(p0), self.grid.x(p1)))
+            y0, y1 = sorted((self.met1_y(l0), self.met1_y(l1)))
+            self.box(Layers.met1, x0 - half, y0 - half, x1 + half, y1 + half)
 
     def pin(self, name, x, y):
         half = self.rules["licon.3"] / 2

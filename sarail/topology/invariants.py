@@ -1,9 +1,10 @@
+import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from sarail.topology.loader import SourceLines
-from sarail.topology.model import input_pins, is_data, is_legal, is_null, legal_inputs, prime_implicants
+from sarail.topology.model import input_pins, is_data, is_legal, is_null, legal_inputs, next_state, prime_implicants
 from sarail.topology.stimulus import StimulusError, expected, pulses, reset_pins, walks
 
 VALUES = {"0": 0, "1": 1, "L": 0, "H": 1}
@@ -255,3 +256,95 @@ def observability(topology):
         f"({output.set}), so no DATA code needs it"
         for rail in unused
     ]
+
+
+# OBSERVABILITY OF A PAIR
+# A pair is a list of (output name, topology, mapping), where the mapping takes each input pin of the
+# gate to the rail of the pair that drives it, and each gate drives the output of that name.
+
+def pair_wiring(pair):
+    """The problems that leave the pair without a function model, such as an output named twice or a pin left open."""
+    problems = []
+    names = [name for name, _, _ in pair]
+    for name in dict.fromkeys(name for name in names if names.count(name) > 1):
+        problems.append(f"output {name} is named twice")
+    for name, topology, mapping in pair:
+        outputs = topology.pins("output")
+        if len(outputs) != 1:
+            problems.append(f"{topology.path}: {name} takes {topology.cell}, which has outputs {' '.join(outputs)}, and a pair takes gates of one output")
+            continue
+        if topology.outputs[outputs[0]].reset is not None:
+            problems.append(f"{topology.path}: {name} takes {topology.cell}, whose output {outputs[0]} has a reset, which a pair does not drive")
+        pins = input_pins(topology)
+        unconnected = [pin for pin in pins if pin not in mapping]
+        unknown = [pin for pin in mapping if pin not in pins]
+        if unconnected:
+            problems.append(f"{topology.path}: {name} leaves input {' '.join(unconnected)} of {topology.cell} unconnected")
+        if unknown:
+            problems.append(f"{topology.path}: {name} connects {' '.join(unknown)}, which {'is' if len(unknown) == 1 else 'are'} no input of {topology.cell}")
+    return problems
+
+
+def pair_groups(pair):
+    """Each gate's groups through its mapping, joined where they share a rail."""
+    joined = []
+    for _, topology, mapping in pair:
+        for group in topology.groups:
+            rails = {mapping[pin] for pin in group}
+            touching = [found for found in joined if found & rails]
+            for found in touching:
+                joined.remove(found)
+                rails |= found
+            joined.append(rails)
+    return tuple(sorted(tuple(sorted(rails)) for rails in joined))
+
+
+def pair_state(pair, rails, state):
+    """The next value of each output of the pair from the rails, given the values before."""
+    following = {}
+    for name, topology, mapping in pair:
+        output = topology.pins("output")[0]
+        inputs = {pin: rails[rail] for pin, rail in mapping.items()}
+        following[name] = next_state(topology, inputs, {output: state.get(name)})[output]
+    return following
+
+
+def _from_null(pair, high):
+    """The outputs after raising the rails one at a time from NULL."""
+    rails = {rail: 0 for group in pair_groups(pair) for rail in group}
+    state = pair_state(pair, rails, {})
+    for rail in high:
+        rails[rail] = 1
+        state = pair_state(pair, rails, state)
+    return state
+
+
+def _drives(pair, rail):
+    places = []
+    for name, topology, mapping in pair:
+        output = topology.outputs[topology.pins("output")[0]]
+        line = SourceLines(topology.path.read_text(encoding="utf-8")).line(f"outputs.{output.name}", key="set")
+        places += [f"pin {pin} of {name} ({topology.path}:{line}, set {output.set})" for pin, driver in mapping.items() if driver == rail]
+    return " and ".join(places)
+
+
+def pair_observability(pair):
+    """For every DATA code, each asserted rail must be needed by some asserted output (architecture 5, review R3).
+
+    A rail is needed by an output when raising the code without that rail from NULL leaves the output unasserted.
+    """
+    problems = pair_wiring(pair)
+    if problems:
+        return problems
+    for code in itertools.product(*pair_groups(pair)):
+        asserted = [name for name, value in _from_null(pair, code).items() if value == 1]
+        for rail in code:
+            withheld = _from_null(pair, [other for other in code if other != rail])
+            if any(withheld[name] != 1 for name in asserted):
+                continue
+            if asserted:
+                reason = f"as {' and '.join(asserted)} {'stays' if len(asserted) == 1 else 'stay'} asserted without it"
+            else:
+                reason = "as none is asserted"
+            problems.append(f"at DATA code {' '.join(code)}, rail {rail}, which drives {_drives(pair, rail)}, is needed by no asserted output, {reason}")
+    return problems

@@ -3,10 +3,13 @@ import csv
 import itertools
 import json
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+import klayout.db
 
 from sarail.characterise.arcs import arcs, holds
 from sarail.files import write_text
@@ -14,7 +17,7 @@ from sarail.layout.access import AccessError, read_macro
 from sarail.layout.tracks import free_tracks, kit_lef
 from sarail.tech import TechError
 from sarail.topology.loader import TopologyError, load
-from sarail.topology.model import input_pins, next_state
+from sarail.topology.model import input_pins, is_legal, next_state
 from sarail.views.liberty import LibertyError, read
 
 GENERATOR = "python -m sarail.views.datasheet"
@@ -34,23 +37,102 @@ PUBLISHED_VERDICTS = ("PASS", "OPEN")
 
 # The benches against the kit run at tt and ss only.
 KIT_CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
-KIT_FIGURES = (
-    ("rise", "ps", "rise delay from {pin} (ps)"),
-    ("fall", "ps", "fall delay from {pin} (ps)"),
-    ("energy", "fj", "energy per cycle (fJ)"),
-)
+# Unit on the page, unit in the spec row's name, and decimals of each figure beside the kit.
+KIT_UNITS = {
+    "area": ("um2", None, 3),
+    "rise": ("ps", "ps", 1),
+    "fall": ("ps", "ps", 1),
+    "energy": ("fJ", "fj", 1),
+    "capacitance": ("fF", "ff", 2),
+}
 KIT_BENCHES = {
     "sarail__th22_1": dict(
-        bench="c_element_kit", prefix="th22", pin="B",
-        text="The bench puts the extracted cell beside the kit's C-element, an extracted sky130_fd_sc_hd__maj3_1 "
-        "with X fed back to C. Each input of both is driven by two kit inv_1 in series and each output drives four inv_1. "
-        "B switches last, and each cell has its own supply.",
+        bench="c_element_kit", prefix="th22",
+        figures={
+            "area": "area", "rise": "rise delay from B", "fall": "fall delay from B", "energy": "energy per cycle",
+            "capacitance": "input capacitance of B",
+        },
+        text="Its X is fed back to C, which makes it a C-element. B switches last in both directions.",
     ),
     "sarail__th12_1": dict(
-        bench="or_kit", prefix="th12", pin="A",
-        text="The bench puts the extracted cell beside an extracted sky130_fd_sc_hd__or2_1. Each input of both is driven "
-        "by two kit inv_1 in series and each output drives four inv_1. A toggles while B stays low, and each cell has "
-        "its own supply.",
+        bench="or_kit", prefix="th12",
+        figures={"rise": "rise delay from A", "fall": "fall delay from A", "energy": "energy per cycle"},
+        text="A toggles while B stays low.",
+    ),
+    "sarail__th24comp_1": dict(
+        bench="th24comp_kit", prefix="th24comp",
+        figures={
+            "area": "area", "rise": "rise delay from D", "fall": "fall delay from the releasing input",
+            "energy": "energy per cycle", "capacitance": "input capacitance of D",
+        },
+        text="With A1 = A, A2 = B, B1 = C and B2 = D, o22a_1 gives X = (A+B)(C+D). B and C stay low. "
+        "A rises, then D rises last and sets both cells. D falls and releases the kit's X, then A falls and releases our Z, "
+        "so each fall delay runs from the input that releases that cell. "
+        "D sits at the ground end of our set stack and A at the VPWR end of our release stack.",
+    ),
+    "sarail__thand0_1": dict(
+        bench="thand0_kit", prefix="thand0",
+        figures={
+            "area": "area", "rise": "rise delay from A", "fall": "fall delay from the releasing input",
+            "energy": "energy per cycle", "capacitance": "input capacitance of A",
+        },
+        text="The kit has no non-inverting cell of our set function A·B + B·C + A·D, so we take its nearest, the "
+        "non-inverting AND-OR of four inputs with the same output stage. With A1 = A, A2 = B, B1 = C and B2 = D we "
+        "compare the product A·B that both share. C and D stay low. "
+        "B rises, then A rises last and sets both cells. A falls and releases the kit's X, then B falls and releases our Z, "
+        "so each fall delay runs from the input that releases that cell. "
+        "A is last to rise because it stands at the ground end of both of our A·B paths.",
+    ),
+}
+# Why a figure is above the kit's. A ratio above 1.0 with no entry here is published as not yet explained.
+SPLIT_HOLD = (
+    "The split hold network puts three drains on X_Z and four gates on Z, and the li1 wires of the nine-site cell are long."
+)
+KIT_CAUSES = {
+    ("sarail__th22_1", "rise"): SPLIT_HOLD,
+    ("sarail__th22_1", "fall"): SPLIT_HOLD,
+    ("sarail__th22_1", "energy"): SPLIT_HOLD,
+    ("sarail__th22_1", "capacitance"): "B drives four gates of 0.5 um, where the B of maj3_1 drives four of 0.42 um.",
+    ("sarail__th22_1", "area"): (
+        "Drawn with li1 and poly for every inner net, its 14 transistors need nine sites, where maj3_1 has 14 in eight."
+    ),
+    ("sarail__th24comp_1", "area"): (
+        "Its 18 transistors stand on the grid template with one break in the n strip and met1 joins, in 16 sites, "
+        "where o22a_1 has 10 transistors in seven."
+    ),
+    ("sarail__th24comp_1", "rise"): (
+        "D discharges X_Z through the set stack, whose inner node also carries A, B and the Z-gated nfet beside "
+        "them, and X_Z runs the length of a 16-site cell in li1 and met1."
+    ),
+    ("sarail__th24comp_1", "energy"): (
+        "The hold networks add eight transistors to the ten of o22a_1, and the wires of a 16-site cell switch with them."
+    ),
+    ("sarail__thand0_1", "area"): (
+        "Its 18 transistors stand on the grid template with one break in the n strip and met1 joins, in 15 sites, "
+        "where a22o_1 has 10 transistors in seven."
+    ),
+    ("sarail__thand0_1", "rise"): (
+        "A stands at the ground end of both A·B paths, so it discharges X_Z and the two nodes above it, and X_Z runs "
+        "the length of a 15-site cell in li1 and met1."
+    ),
+    ("sarail__thand0_1", "energy"): (
+        "The hold terms add eight transistors to the ten of a22o_1, and the wires of a 15-site cell switch with them."
+    ),
+    ("sarail__th24comp_1", "fall"): (
+        "Our Z falls only after four series pfets of 0.63 um charge X_Z, where o22a_1 charges its inner node "
+        "through two series pfets of 1.0 um."
+    ),
+    ("sarail__th24comp_1", "capacitance"): (
+        "D drives one nfet of 0.42 um and one pfet of 0.63 um, where the B2 of o22a_1 drives one nfet of 0.65 um "
+        "and one pfet of 1.0 um."
+    ),
+    ("sarail__thand0_1", "fall"): (
+        "Our Z falls only after four series pfets of 0.63 um charge X_Z, where a22o_1 charges its inner node "
+        "through the 1.0 um pfet of A1 in series with two parallel pfets of 1.0 um."
+    ),
+    ("sarail__thand0_1", "capacitance"): (
+        "A drives two nfets of 0.42 um and two pfets of 0.63 um, where the A1 of a22o_1 drives one nfet of 0.65 um "
+        "and one pfet of 1.0 um."
     ),
 }
 KIT_NEIGHBOURS = {
@@ -60,6 +142,8 @@ KIT_NEIGHBOURS = {
     "sarail__th22d_1": "sky130_fd_sc_hd__maj3_1",
     "sarail__th12_1": "sky130_fd_sc_hd__or2_1",
     "sarail__th44_1": "sky130_fd_sc_hd__and4_1",
+    "sarail__th24comp_1": "sky130_fd_sc_hd__o22a_1",
+    "sarail__thand0_1": "sky130_fd_sc_hd__a22o_1",
 }
 
 
@@ -207,16 +291,22 @@ def _function_rows(topology):
     rows = []
     for bits in itertools.product((0, 1), repeat=len(pins)):
         inputs = dict(zip(pins, bits))
-        values = next_state(topology, inputs, {})
         cells = [str(bit) for bit in bits]
+        if not is_legal(topology, inputs):
+            cells += ["not legal, both rails of a group high" for _ in topology.outputs]
+            rows.append(cells)
+            continue
+        values = next_state(topology, inputs, {})
         cells += ["holds" if values[name] is None else str(values[name]) for name in topology.outputs]
         rows.append(cells)
     return pins, rows
 
 
 def _table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    # A when condition may hold an OR, whose bar would end a Markdown cell.
+    escape = lambda text: text.replace("|", "\\|")
+    lines = ["| " + " | ".join(map(escape, header)) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(map(escape, row)) + " |" for row in rows]
     return lines
 
 
@@ -275,26 +365,92 @@ def _spec_rows(cell_name, values, holding):
     return rows
 
 
-def _kit_table(values, bench="c_element_kit", prefix="th22", pin="B"):
-    """Rows of a cell against its kit neighbour in one bench, and the ratios above 1.0 by figure."""
+def kit_gds():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "gds" / "sky130_fd_sc_hd.gds"
+
+
+def kit_area(cell, gds=None):
+    """Bounding box of a kit cell in the kit's GDS in um2, the measure of the area rows of signoff/sarail.toml."""
+    gds = Path(gds or kit_gds())
+    if not gds.is_file():
+        raise DatasheetError(f"{gds}: no such file")
+    layout = klayout.db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise DatasheetError(f"{gds}: not a GDS that the page can read ({error})") from None
+    if not layout.has_cell(cell):
+        raise DatasheetError(f"{gds}: no cell {cell}")
+    box = layout.cell(cell).dbbox()
+    return box.width() * box.height()
+
+
+def _kit_table(cell_name, values, setup):
+    """Rows of a cell beside its kit neighbour, and the figures whose ratio is above 1.0 with their causes."""
     source = f"{values.path}: " if isinstance(values, SpecValues) else ""
+    short = cell_name.removeprefix("sarail__")
+    bench, prefix = setup["bench"], setup["prefix"]
     rows, above = [], []
-    for name, unit, label in KIT_FIGURES:
-        label = label.format(pin=pin)
-        cells, corners = [], []
-        for corner in KIT_CORNERS:
-            keys = (f"{bench}_{prefix}_{name}_{unit}", f"{bench}_kit_{name}_{unit}", f"{bench}_{name}_ratio")
-            for key in keys:
-                if (key, corner) not in values:
-                    raise DatasheetError(f"{source}spec row {key} has no figure at {corner}")
-            ours, kit, ratio = (values[(key, corner)] for key in keys)
-            cells += [f"{ours:.1f}", f"{kit:.1f}", f"{ratio:.3f}"]
-            if ratio > 1.0:
-                corners.append(f"{corner} ({ratio:.3f})")
-        rows.append([label, *cells])
-        if corners:
-            above.append(f"in {label.split(' (')[0]} at {' and '.join(corners)}")
+    for name, label in setup["figures"].items():
+        unit, key_unit, decimals = KIT_UNITS[name]
+        if name == "area":
+            key = (f"area_{short}", f"the bounding box of {cell_name}")
+            if key not in values:
+                raise DatasheetError(f"{source}spec row {key[0]} has no figure at {key[1]}")
+            ours, kit = values[key], kit_area(KIT_NEIGHBOURS[cell_name])
+            figures = [(ours, kit, ours / kit)] * len(KIT_CORNERS)
+            origin = "lvs check, and the kit's GDS"
+            high = f"({ours / kit:.3f})" if ours / kit > 1.0 else ""
+        else:
+            figures = []
+            for corner in KIT_CORNERS:
+                keys = (f"{bench}_{prefix}_{name}_{key_unit}", f"{bench}_kit_{name}_{key_unit}", f"{bench}_{name}_ratio")
+                for key in keys:
+                    if (key, corner) not in values:
+                        raise DatasheetError(f"{source}spec row {key} has no figure at {corner}")
+                figures.append(tuple(values[(key, corner)] for key in keys))
+            origin = f"{bench} bench"
+            corners = [f"{corner} ({ratio:.3f})" for corner, (_, _, ratio) in zip(KIT_CORNERS, figures) if ratio > 1.0]
+            high = "at " + " and ".join(corners) if corners else ""
+        cells = [text for ours, kit, ratio in figures for text in (f"{ours:.{decimals}f}", f"{kit:.{decimals}f}", f"{ratio:.3f}")]
+        rows.append([f"{label} ({unit})", *cells, origin])
+        if high:
+            above.append((f"{label} {high}", KIT_CAUSES.get((cell_name, name), "The cause is not stated yet.")))
     return rows, above
+
+
+def _kit_section(cell_name, values, setup):
+    kit_cell = KIT_NEIGHBOURS[cell_name]
+    short, kit_short = cell_name.removeprefix("sarail__"), kit_cell.removeprefix("sky130_fd_sc_hd__")
+    rows, above = _kit_table(cell_name, values, setup)
+    setting = f"We put {cell_name} beside the kit's {kit_cell}. {setup['text']}"
+    method = (
+        "Each cell has its own supply, two kit inv_1 in series on each input and four inv_1 on its output. "
+        f"The figures are spec figures of the {setup['bench']} bench on extracted cells, from the same run as the "
+        "invariants below. The bench does not run at ff. "
+    )
+    if "capacitance" in setup["figures"]:
+        method += "The input capacitance is the charge that the pin takes as it rises, over vdd. "
+    if "area" in setup["figures"]:
+        method += (
+            "Our area is the bounding box of our GDS from the lvs check of that run, and the kit's is the bounding box "
+            f"of {kit_cell} in the kit's {kit_gds().name}. "
+        )
+    method += "The ratio is our figure over the kit's."
+    header = ["figure"] + [f"{who} at {corner}" for corner in KIT_CORNERS for who in (short, kit_short, "ratio")] + ["from"]
+    lines = ["## Beside the kit", "", setting, "", method, ""] + _table(header, rows) + [""]
+    if above:
+        lines += ["A ratio above 1.0 means that our cell is larger, slower, costlier or a heavier load than the kit's.", ""]
+        # One line for each cause, in the order of the rows.
+        causes = {}
+        for figure, cause in above:
+            causes.setdefault(cause, []).append(f"in {figure}")
+        for cause, figures in causes.items():
+            listed = figures[0] if len(figures) == 1 else ", ".join(figures[:-1]) + ", and " + figures[-1]
+            lines.append(f"- The ratio is above 1.0 {listed}. {cause}")
+        lines += [""]
+    return lines
 
 
 def _free_tracks(path, macro=None):
@@ -378,23 +534,9 @@ def page(topology, libraries, values, description, lef_folder=Path("lef")):
     lines += ["", f"Mean leakage over the static states, from the same files, in pW: " + ", ".join(
         f"{corner} {value}" for corner, value in zip(CORNERS, leakage)) + ".", ""]
 
-    kit_bench = KIT_BENCHES.get(cell_name)
-    if kit_bench:
-        kit_rows, above = _kit_table(values, kit_bench["bench"], kit_bench["prefix"], kit_bench["pin"])
-        lines += [
-            "## Against the kit",
-            "",
-            f"These are spec figures of the {kit_bench['bench']} bench in the same run. {kit_bench['text']} "
-            "The ratio is our figure over the kit's, and the spec allows at most 1.0. The bench does not run at ff.",
-            "",
-        ]
-        short = cell_name.removeprefix("sarail__")
-        header = ["figure"] + [f"{who} at {corner}" for corner in KIT_CORNERS for who in (short, "kit", "ratio")]
-        lines += _table(header, kit_rows)
-        if above:
-            listed = above[0] if len(above) == 1 else ", ".join(above[:-1]) + ", and " + above[-1]
-            lines += ["", f"The ratio is above 1.0 {listed}. There {cell_name} misses the spec."]
-        lines += [""]
+    setup = KIT_BENCHES.get(cell_name)
+    if setup:
+        lines += _kit_section(cell_name, values, setup)
 
     lines += [
         "## Hold margin and invariants" if holding else "## Invariants",
@@ -461,10 +603,7 @@ DESCRIPTIONS = {
         "Z rises once A and B are both high and falls once both are low. "
         "X_Z, the storage node, is the input of the output inverter. "
         "The hold networks are split into the branches Z·A and Z·B and their duals, so that li1 and poly carry "
-        "every inner net and met1 carries only the rails. "
-        "Against the kit's C-element below, this costs energy at both corners and rise and fall at tt: the split network "
-        "puts three drains on X_Z and four gates on Z, and the li1 wires of the nine-site cell are long. "
-        "The cell also misses the area of the kit's maj3_1 (11.261 against 10.010 um2). Those spec rows stay pending."
+        "every inner net and met1 carries only the rails."
     ),
     "sarail__th22_2": (
         "A two-input C-element (TH22) with the hold network of sarail__th22_1 and an output inverter of two fingers a side, "
@@ -493,6 +632,18 @@ DESCRIPTIONS = {
     "sarail__th44_1": (
         "A four-input C-element (TH44) with a static hold network. "
         "Z rises once A, B, C and D are all high and falls once all four are low. "
+        "X_Z, the storage node, is the input of the output inverter."
+    ),
+    "sarail__th24comp_1": (
+        "A TH24COMP with a static hold network, 18 transistors. Z rises once (A+B)(C+D) holds, that is once A or B and "
+        "C or D are high, and falls once all four are low. A and C are the rails of one dual-rail pair and B and D of "
+        "the other. The hold networks share the set and release networks' C and D through a Z-gated device beside "
+        "A and B. X_Z, the storage node, is the input of the output inverter."
+    ),
+    "sarail__thand0_1": (
+        "A THAND0 with a static hold network, 18 transistors. Z rises once A·B + B·C + A·D holds and falls once all four "
+        "inputs are low. A and C are the rails of one dual-rail pair and B and D of the other. "
+        "One series-parallel network pulls X_Z down for the set and hold-1 terms together, and its dual pulls it up. "
         "X_Z, the storage node, is the input of the output inverter."
     ),
 }

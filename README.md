@@ -30,9 +30,11 @@ The project also needs these tools on the path, as the machine provides them: `s
 | sarail__th22n_1 | TH22 whose RST high forces Z low, at a NOR output stage | 5.06 x 2.72 |
 | sarail__th22d_1 | TH22 whose RST high forces Z high, at the storage node | 5.06 x 2.72 |
 | sarail__th12_1 | Z = A + B, no state, for completion | 2.30 x 2.72 |
+| sarail__th24comp_1 | TH24COMP, Z set by (A+B)(C+D), static, 18 transistors | 7.36 x 2.72 |
+| sarail__thand0_1 | THAND0, Z set by AB + BC + AD, static, 18 transistors | 6.90 x 2.72 |
 | sarail__th44_1 | TH44, a four-input C-element, static | 5.52 x 2.72 |
 
-Each is drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with a datasheet in doc/datasheets. The TH22 cells and sarail__th12_1 use met1 only for their rails (doc/layout.rst). sarail__th44_1 still joins some nets in met1, a miss listed in `signoff/pending`. The bench `c_element_kit` compares sarail__th22_1 with the kit's sky130_fd_sc_hd__maj3_1 wired as a C-element, and `or_kit` compares sarail__th12_1 with sky130_fd_sc_hd__or2_1. The block `register_rank` (doc/block.rst) places and routes them with the kit's tap and inverter cells.
+Each is drawn and characterised at tt_025C_1v80, ss_125C_1v60 and ff_n40C_1v95, with a datasheet in doc/datasheets. The TH22 cells and sarail__th12_1 use met1 only for their rails (doc/layout.rst). sarail__th24comp_1, sarail__thand0_1 and sarail__th44_1 still join some nets in met1, misses listed in `signoff/pending`. The bench `c_element_kit` compares sarail__th22_1 with the kit's sky130_fd_sc_hd__maj3_1 wired as a C-element, `or_kit` compares sarail__th12_1 with sky130_fd_sc_hd__or2_1, `th24comp_kit` compares sarail__th24comp_1 with sky130_fd_sc_hd__o22a_1, and `thand0_kit` compares sarail__thand0_1 with sky130_fd_sc_hd__a22o_1. The benches `observability_xor` and `observability_and` run two TH24COMP_1 as the XOR and THAND0_1 with TH22_1 as the AND of the incrementer bit. The block `register_rank` (doc/block.rst) places and routes the TH22 cells, sarail__th12_1 and sarail__th44_1 with the kit's tap and inverter cells. The incrementer's gates join a block with the double-height rows.
 
 The rest of the library is planned in the architecture and listed in `signoff/pending`.
 
@@ -46,7 +48,7 @@ The rest of the library is planned in the architecture and listed in `signoff/pe
 | sarail/characterise | ngspice sessions on the extracted netlists, Liberty writer |
 | sarail/views | Liberty reader, Verilog UDP writer, datasheets |
 | sarail/counter | the block's description, netlist generator, Python model and Icarus bench |
-| sarail/benches | the invariant and hold-margin benches that signoff runs as commands |
+| sarail/benches | the invariant and hold-margin benches that signoff runs as commands, and the generator of the paired observability decks |
 | benches | ngspice decks that signoff runs, such as the comparison with the kit's C-element |
 | cells/NAME | topology.toml, layout.py and the generated CDL |
 | block | the generated netlist of the routed block, its ORFS configuration, constraints and make target |

@@ -10,7 +10,7 @@ A TH12, the OR of a dual-rail pair: a NOR of A and B into the output inverter, w
 | 0 | 0 | 0 |
 | 0 | 1 | 1 |
 | 1 | 0 | 1 |
-| 1 | 1 | 1 |
+| 1 | 1 | not legal, both rails of a group high |
 
 ## Pins
 
@@ -48,7 +48,7 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
 | A to Z rise, when !B | 98.5 | 141.6 | 77.6 |
-| A to Z fall, when !B | 241.9 | 391.4 | 165.7 |
+| A to Z fall, when !B | 242.2 | 391.8 | 165.8 |
 | B to Z rise, when !A | 94.6 | 135.4 | 75.0 |
 | B to Z fall, when !A | 223.3 | 361.2 | 153.5 |
 
@@ -61,15 +61,17 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 2.43, ss_125C_1v60 43.45, ff_n40C_1v95 6.20.
 
-## Against the kit
+## Beside the kit
 
-These are spec figures of the or_kit bench in the same run. The bench puts the extracted cell beside an extracted sky130_fd_sc_hd__or2_1. Each input of both is driven by two kit inv_1 in series and each output drives four inv_1. A toggles while B stays low, and each cell has its own supply. The ratio is our figure over the kit's, and the spec allows at most 1.0. The bench does not run at ff.
+We put sarail__th12_1 beside the kit's sky130_fd_sc_hd__or2_1. A toggles while B stays low.
 
-| figure | th12_1 at tt_025C_1v80 | kit at tt_025C_1v80 | ratio at tt_025C_1v80 | th12_1 at ss_125C_1v60 | kit at ss_125C_1v60 | ratio at ss_125C_1v60 |
-|---|---|---|---|---|---|---|
-| rise delay from A (ps) | 140.7 | 142.7 | 0.986 | 201.7 | 208.3 | 0.968 |
-| fall delay from A (ps) | 260.7 | 268.8 | 0.970 | 431.1 | 453.8 | 0.950 |
-| energy per cycle (fJ) | 52.6 | 53.0 | 0.992 | 41.7 | 42.0 | 0.993 |
+Each cell has its own supply, two kit inv_1 in series on each input and four inv_1 on its output. The figures are spec figures of the or_kit bench on extracted cells, from the same run as the invariants below. The bench does not run at ff. The ratio is our figure over the kit's.
+
+| figure | th12_1 at tt_025C_1v80 | or2_1 at tt_025C_1v80 | ratio at tt_025C_1v80 | th12_1 at ss_125C_1v60 | or2_1 at ss_125C_1v60 | ratio at ss_125C_1v60 | from |
+|---|---|---|---|---|---|---|---|
+| rise delay from A (ps) | 140.7 | 142.7 | 0.986 | 201.7 | 208.3 | 0.968 | or_kit bench |
+| fall delay from A (ps) | 260.7 | 268.8 | 0.970 | 431.1 | 453.8 | 0.950 | or_kit bench |
+| energy per cycle (fJ) | 52.6 | 53.0 | 0.992 | 41.7 | 42.0 | 0.993 | or_kit bench |
 
 ## Invariants
 

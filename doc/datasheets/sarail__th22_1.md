@@ -1,7 +1,7 @@
 <!-- written by python -m sarail.views.datasheet -->
 # sarail__th22_1
 
-A two-input C-element (TH22) with a static hold network, 14 transistors on 9 sites. Z rises once A and B are both high and falls once both are low. X_Z, the storage node, is the input of the output inverter. The hold networks are split into the branches Z·A and Z·B and their duals, so that li1 and poly carry every inner net and met1 carries only the rails. Against the kit's C-element below, this costs energy at both corners and rise and fall at tt: the split network puts three drains on X_Z and four gates on Z, and the li1 wires of the nine-site cell are long. The cell also misses the area of the kit's maj3_1 (11.261 against 10.010 um2). Those spec rows stay pending.
+A two-input C-element (TH22) with a static hold network, 14 transistors on 9 sites. Z rises once A and B are both high and falls once both are low. X_Z, the storage node, is the input of the output inverter. The hold networks are split into the branches Z·A and Z·B and their duals, so that li1 and poly carry every inner net and met1 carries only the rails.
 
 ## Function
 
@@ -49,31 +49,39 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B | 178.8 | 280.6 | 134.1 |
-| A to Z fall, when !B | 376.5 | 584.0 | 255.1 |
+| A to Z rise, when B | 178.8 | 280.8 | 134.1 |
+| A to Z fall, when !B | 376.8 | 584.6 | 255.3 |
 | B to Z rise, when A | 183.4 | 286.4 | 137.4 |
 | B to Z fall, when !A | 390.1 | 607.6 | 263.4 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
-| A to Z rise, when B | 15.8 | 12.8 | 18.1 |
-| A to Z fall, when !B | 26.9 | 21.5 | 31.6 |
-| B to Z rise, when A | 16.5 | 13.4 | 19.0 |
-| B to Z fall, when !A | 28.0 | 22.5 | 32.5 |
+| A to Z rise, when B | 15.7 | 12.8 | 18.1 |
+| A to Z fall, when !B | 26.9 | 21.5 | 31.5 |
+| B to Z rise, when A | 16.5 | 13.4 | 18.9 |
+| B to Z fall, when !A | 27.9 | 22.5 | 32.5 |
 
 Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 5.73, ss_125C_1v60 60.30, ff_n40C_1v95 13.63.
 
-## Against the kit
+## Beside the kit
 
-These are spec figures of the c_element_kit bench in the same run. The bench puts the extracted cell beside the kit's C-element, an extracted sky130_fd_sc_hd__maj3_1 with X fed back to C. Each input of both is driven by two kit inv_1 in series and each output drives four inv_1. B switches last, and each cell has its own supply. The ratio is our figure over the kit's, and the spec allows at most 1.0. The bench does not run at ff.
+We put sarail__th22_1 beside the kit's sky130_fd_sc_hd__maj3_1. Its X is fed back to C, which makes it a C-element. B switches last in both directions.
 
-| figure | th22_1 at tt_025C_1v80 | kit at tt_025C_1v80 | ratio at tt_025C_1v80 | th22_1 at ss_125C_1v60 | kit at ss_125C_1v60 | ratio at ss_125C_1v60 |
-|---|---|---|---|---|---|---|
-| rise delay from B (ps) | 240.7 | 236.4 | 1.018 | 367.7 | 370.9 | 0.991 |
-| fall delay from B (ps) | 416.4 | 394.0 | 1.057 | 654.7 | 663.8 | 0.986 |
-| energy per cycle (fJ) | 77.1 | 71.7 | 1.076 | 61.2 | 56.6 | 1.081 |
+Each cell has its own supply, two kit inv_1 in series on each input and four inv_1 on its output. The figures are spec figures of the c_element_kit bench on extracted cells, from the same run as the invariants below. The bench does not run at ff. The input capacitance is the charge that the pin takes as it rises, over vdd. Our area is the bounding box of our GDS from the lvs check of that run, and the kit's is the bounding box of sky130_fd_sc_hd__maj3_1 in the kit's sky130_fd_sc_hd.gds. The ratio is our figure over the kit's.
 
-The ratio is above 1.0 in rise delay from B at tt_025C_1v80 (1.018), in fall delay from B at tt_025C_1v80 (1.057), and in energy per cycle at tt_025C_1v80 (1.076) and ss_125C_1v60 (1.081). There sarail__th22_1 misses the spec.
+| figure | th22_1 at tt_025C_1v80 | maj3_1 at tt_025C_1v80 | ratio at tt_025C_1v80 | th22_1 at ss_125C_1v60 | maj3_1 at ss_125C_1v60 | ratio at ss_125C_1v60 | from |
+|---|---|---|---|---|---|---|---|
+| area (um2) | 14.464 | 12.992 | 1.113 | 14.464 | 12.992 | 1.113 | lvs check, and the kit's GDS |
+| rise delay from B (ps) | 240.7 | 236.4 | 1.018 | 367.7 | 370.9 | 0.991 | c_element_kit bench |
+| fall delay from B (ps) | 416.4 | 394.0 | 1.057 | 654.7 | 663.8 | 0.986 | c_element_kit bench |
+| energy per cycle (fJ) | 77.1 | 71.7 | 1.076 | 61.2 | 56.6 | 1.081 | c_element_kit bench |
+| input capacitance of B (fF) | 3.77 | 2.86 | 1.319 | 3.70 | 2.78 | 1.330 | c_element_kit bench |
+
+A ratio above 1.0 means that our cell is larger, slower, costlier or a heavier load than the kit's.
+
+- The ratio is above 1.0 in area (1.113). Drawn with li1 and poly for every inner net, its 14 transistors need nine sites, where maj3_1 has 14 in eight.
+- The ratio is above 1.0 in rise delay from B at tt_025C_1v80 (1.018), in fall delay from B at tt_025C_1v80 (1.057), and in energy per cycle at tt_025C_1v80 (1.076) and ss_125C_1v60 (1.081). The split hold network puts three drains on X_Z and four gates on Z, and the li1 wires of the nine-site cell are long.
+- The ratio is above 1.0 in input capacitance of B at tt_025C_1v80 (1.319) and ss_125C_1v60 (1.330). B drives four gates of 0.5 um, where the B of maj3_1 drives four of 0.42 um.
 
 ## Hold margin and invariants
 

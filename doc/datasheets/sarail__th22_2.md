@@ -49,17 +49,17 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B | 174.0 | 282.2 | 124.2 |
-| A to Z fall, when !B | 438.6 | 681.2 | 296.3 |
+| A to Z rise, when B | 174.1 | 282.4 | 124.2 |
+| A to Z fall, when !B | 438.9 | 681.7 | 296.5 |
 | B to Z rise, when A | 174.2 | 280.1 | 124.7 |
 | B to Z fall, when !A | 438.8 | 681.2 | 296.6 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
 | A to Z rise, when B | 20.4 | 16.6 | 23.6 |
-| A to Z fall, when !B | 32.8 | 26.2 | 39.0 |
+| A to Z fall, when !B | 32.7 | 26.1 | 38.9 |
 | B to Z rise, when A | 21.5 | 17.4 | 24.9 |
-| B to Z fall, when !A | 32.2 | 25.7 | 38.1 |
+| B to Z fall, when !A | 32.1 | 25.7 | 38.1 |
 
 Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 7.20, ss_125C_1v60 60.68, ff_n40C_1v95 18.47.
 

@@ -54,10 +54,10 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B&!RST | 190.5 | 302.1 | 141.8 |
-| A to Z fall, when !B&!RST | 501.1 | 775.9 | 341.4 |
+| A to Z rise, when B&!RST | 190.5 | 302.3 | 141.8 |
+| A to Z fall, when !B&!RST | 503.0 | 779.6 | 342.4 |
 | B to Z rise, when A&!RST | 195.2 | 308.0 | 145.3 |
-| B to Z fall, when !A&!RST | 532.3 | 826.8 | 361.0 |
+| B to Z fall, when !A&!RST | 533.7 | 829.6 | 361.7 |
 | RST to Z rise, when !A&!B | 132.9 | 189.7 | 106.7 |
 | RST to Z fall, when !A&!B | 416.2 | 646.7 | 281.6 |
 
@@ -65,8 +65,8 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 |---|---|---|---|
 | A to Z rise, when B&!RST | 17.5 | 14.3 | 20.2 |
 | A to Z fall, when !B&!RST | 29.2 | 23.3 | 34.3 |
-| B to Z rise, when A&!RST | 18.4 | 14.9 | 21.2 |
-| B to Z fall, when !A&!RST | 30.4 | 24.4 | 35.4 |
+| B to Z rise, when A&!RST | 18.4 | 15.0 | 21.2 |
+| B to Z fall, when !A&!RST | 30.3 | 24.4 | 35.4 |
 | RST to Z rise, when !A&!B | 13.5 | 11.0 | 15.3 |
 | RST to Z fall, when !A&!B | 25.2 | 20.3 | 29.3 |
 

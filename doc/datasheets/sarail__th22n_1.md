@@ -54,21 +54,21 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B&!RST | 253.8 | 387.2 | 190.0 |
-| A to Z fall, when !B&!RST | 385.9 | 599.4 | 261.2 |
+| A to Z rise, when B&!RST | 253.8 | 387.4 | 190.1 |
+| A to Z fall, when !B&!RST | 386.2 | 599.9 | 261.4 |
 | B to Z rise, when A&!RST | 257.7 | 391.9 | 192.9 |
 | B to Z fall, when !A&!RST | 396.8 | 618.7 | 267.8 |
-| RST to Z rise, when A&B | 170.5 | 233.6 | 139.1 |
+| RST to Z rise, when A&B | 170.7 | 233.8 | 139.2 |
 | RST to Z fall, when A&B | 65.3 | 97.1 | 48.2 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
-| A to Z rise, when B&!RST | 17.8 | 14.5 | 20.3 |
-| A to Z fall, when !B&!RST | 27.3 | 21.8 | 32.1 |
-| B to Z rise, when A&!RST | 18.5 | 15.0 | 21.1 |
+| A to Z rise, when B&!RST | 17.7 | 14.5 | 20.3 |
+| A to Z fall, when !B&!RST | 27.3 | 21.7 | 32.1 |
+| B to Z rise, when A&!RST | 18.4 | 15.0 | 21.1 |
 | B to Z fall, when !A&!RST | 28.3 | 22.7 | 33.0 |
-| RST to Z rise, when A&B | 16.5 | 13.3 | 19.2 |
-| RST to Z fall, when A&B | 3.3 | 3.0 | 3.4 |
+| RST to Z rise, when A&B | 16.5 | 13.3 | 19.1 |
+| RST to Z fall, when A&B | 3.3 | 3.1 | 3.4 |
 
 Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 4.69, ss_125C_1v60 63.17, ff_n40C_1v95 11.81.
 

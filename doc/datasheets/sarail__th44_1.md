@@ -33,8 +33,8 @@ Capacitance is read from lib/sarail__tt_025C_1v80.lib.
 | pin | direction | capacitance (fF) |
 |---|---|---|
 | A | input | 2.84 |
-| B | input | 3.20 |
-| C | input | 3.37 |
+| B | input | 3.21 |
+| C | input | 3.38 |
 | D | input | 3.25 |
 | Z | output |  |
 | VGND | ground |  |
@@ -61,25 +61,25 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B&C&D | 233.7 | 532.9 | 136.6 |
-| A to Z fall, when !B&!C&!D | 528.0 | 843.9 | 353.7 |
-| B to Z rise, when A&C&D | 231.9 | 528.7 | 135.8 |
-| B to Z fall, when !A&!C&!D | 526.8 | 834.5 | 353.8 |
-| C to Z rise, when A&B&D | 232.1 | 524.8 | 137.2 |
-| C to Z fall, when !A&!B&!D | 510.2 | 800.3 | 343.5 |
-| D to Z rise, when A&B&C | 233.7 | 534.0 | 137.2 |
-| D to Z fall, when !A&!B&!C | 476.4 | 776.4 | 311.3 |
+| A to Z rise, when B&C&D | 233.9 | 534.0 | 136.7 |
+| A to Z fall, when !B&!C&!D | 530.1 | 848.3 | 354.8 |
+| B to Z rise, when A&C&D | 232.0 | 529.4 | 135.9 |
+| B to Z fall, when !A&!C&!D | 528.1 | 837.3 | 354.5 |
+| C to Z rise, when A&B&D | 232.2 | 525.1 | 137.3 |
+| C to Z fall, when !A&!B&!D | 510.8 | 801.5 | 343.8 |
+| D to Z rise, when A&B&C | 233.7 | 533.9 | 137.2 |
+| D to Z fall, when !A&!B&!C | 476.4 | 776.3 | 311.3 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
-| A to Z rise, when B&C&D | 12.7 | 10.4 | 14.7 |
-| A to Z fall, when !B&!C&!D | 26.3 | 20.2 | 33.4 |
-| B to Z rise, when A&C&D | 12.7 | 10.2 | 15.0 |
-| B to Z fall, when !A&!C&!D | 25.6 | 19.4 | 32.6 |
-| C to Z rise, when A&B&D | 12.6 | 9.9 | 15.1 |
+| A to Z rise, when B&C&D | 12.6 | 10.4 | 14.6 |
+| A to Z fall, when !B&!C&!D | 26.4 | 20.2 | 33.4 |
+| B to Z rise, when A&C&D | 12.7 | 10.1 | 15.0 |
+| B to Z fall, when !A&!C&!D | 25.7 | 19.4 | 32.6 |
+| C to Z rise, when A&B&D | 12.6 | 9.8 | 15.0 |
 | C to Z fall, when !A&!B&!D | 25.6 | 19.2 | 32.6 |
 | D to Z rise, when A&B&C | 13.7 | 11.2 | 15.9 |
-| D to Z fall, when !A&!B&!C | 24.8 | 19.2 | 31.1 |
+| D to Z fall, when !A&!B&!C | 24.7 | 19.1 | 31.0 |
 
 Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 4.72, ss_125C_1v60 34.60, ff_n40C_1v95 12.97.
 
