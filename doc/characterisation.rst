@@ -347,3 +347,47 @@ The repairs of issue 15 added the bench ``or_kit`` at tt and ss, a simulation of
      - 44.3
 
 The 2-core total of 44.3 minutes is under the 50 minutes of the architecture's rule (section 9) and the 60-minute limit, with less room than before. In that signoff run ``spec`` took 18.9 minutes and ``arcs`` 12.9, side by side. pytest ran 852 tests. The next cell family should measure again before it adds benches to CI.
+
+CI minutes of the incrementer gates
+-----------------------------------
+
+Issue 9 added ``sarail__th24comp_1`` and ``sarail__thand0_1`` at three corners, the paired benches at three corners, the benches ``th24comp_kit`` and ``thand0_kit`` at tt and ss, a second fault, and phases of 2 ns where they were 1 ns (section Sessions). We ran ``.ci/run`` on two fresh clones of commit b56687d at the same time, with HOME an empty folder, one under ``taskset -c 0,1`` and one under ``taskset -c 2-7``. The minutes are those that ``.ci/run`` printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - stage
+     - review repairs, 2 cores
+     - incrementer gates, 2 cores
+     - incrementer gates, 6 cores
+   * - apt and venv
+     - 2.6
+     - 2.3
+     - 2.4
+   * - views
+     - 0.2
+     - 0.2
+     - 0.2
+   * - characterisation, three corners
+     - 14.2
+     - 20.4
+     - 8.2
+   * - block (ORFS)
+     - 1.7
+     - 1.2
+     - 1.2
+   * - pytest
+     - 6.0
+     - 4.6
+     - 5.5
+   * - signoff run with faults
+     - 19.6
+     - 18.8
+     - 8.6
+   * - whole run, sum of the stages
+     - 44.3
+     - 47.5
+     - 26.1
+
+The 2-core total of 47.5 minutes is under the 50 minutes of the architecture's rule (section 9), so the ff_n40C_1v95 Liberty stays in CI, and under the 60-minute limit. In the 2-core signoff run ``spec`` took 18.2 minutes and ``arcs`` 7.3, side by side. pytest ran 998 tests. Characterisation grew most, by the two four-input cells and the longer phases. The double-height bit adds a cell of four outputs, so the ff Liberty is likely to leave CI with it.

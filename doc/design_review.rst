@@ -537,7 +537,7 @@ A review of the characterisation and register-cell landings (issue 15) probed th
 Findings of the incrementer gates landing
 -----------------------------------------
 
-The work of issue 9 drew and characterised ``sarail__th24comp_1`` and ``sarail__thand0_1``, added the paired benches ``observability_xor`` and ``observability_and``, the benches that put both gates beside the kit, and the fault ``thand0_inputs_swapped``. It found the cases below, each by the run or the test named in its row. G1 departs from the plain reading of the work order, which asks for set, release, hold-1 and hold-0 networks, and the row says how. For G3 and G4, and in an earlier form for G6, the tests named were seen to fail on the code before the fix. The figures come from the whole ``signoff run`` of this landing unless the row names another run.
+The work of issue 9 drew and characterised ``sarail__th24comp_1`` and ``sarail__thand0_1``, added the paired benches ``observability_xor`` and ``observability_and``, the benches that put both gates beside the kit, and the fault ``thand0_inputs_swapped``. It found the cases G1 to G10 below, each by the run, the test or the reading named in its row. G1 departs from the plain reading of the work order, which asks for set, release, hold-1 and hold-0 networks, and the row says how. For G3 and G4, and in an earlier form for G6, the tests named were seen to fail on the code before the fix. The figures come from the whole ``signoff run`` of this landing unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -603,3 +603,9 @@ The work of issue 9 drew and characterised ``sarail__th24comp_1`` and ``sarail__
      - None in this landing. Z falls only after four series hvt pfets of 0.63 um charge X_Z, where the kit's cells charge their inner node through two series pfets of 1.0 um. Wider release pfets need a new routing, since the poly contacts on level 3 keep the p diffusion at 0.63 um. The work order sets no limit on these ratios, so their rows are stretch rows.
      - The stretch rows of ``th24comp_kit`` and ``thand0_kit`` in the whole run, and the table Beside the kit of both datasheets.
      - open
+   * - G10
+     - Read on the first datasheet of thand0_1: its function table gave ``holds`` for inputs with both rails of a group high, which no legal input reaches, and a ``when`` with an OR split its Markdown row into extra cells.
+     - low
+     - The table marks those inputs as not legal, and the page escapes the bar of an OR.
+     - ``test_function_table_marks_inputs_with_both_rails_of_a_group_high`` and ``test_when_with_an_or_stays_in_one_cell`` in ``tests/test_datasheet.py``, written with the fix.
+     - closed
