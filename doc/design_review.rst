@@ -550,7 +550,7 @@ The work of issue 9 drew and characterised ``sarail__th24comp_1`` and ``sarail__
      - covered by
      - state
    * - G1
-     - With separate set, release, hold-1 and hold-0 networks (20 transistors for th24comp_1, 22 for thand0_1), every column order of th24comp_1 on one strip a side carries six nets across some gap, and a scratch router found no routing of its best orders within ten minutes at 16 sites with met1 allowed. The n networks of thand0_1 have four nodes of odd degree.
+     - With separate set, release, hold-1 and hold-0 networks (20 transistors for th24comp_1, 22 for thand0_1), every column order of th24comp_1 on one strip a side carries six nets across some gap, and a scratch router found no routing of its best-ranked order within ten minutes at 16 sites with met1 allowed. The n networks of thand0_1 have four nodes of odd degree, so they need two strips, and we did not route that form to the end.
      - medium
      - Each cell pulls X_Z down through one series-parallel network that gives the set and hold-1 terms together, and up through one that gives the release and hold-0 terms, with 18 transistors (Cell layout, section The incrementer gates on the grid). The four terms are all there and every input state drives X_Z, so the cells stay static. The inputs then need li1 joins only for B and Z in th24comp_1 and Z in thand0_1.
      - ``python -m sarail.topology --check-network`` in ``make views`` checks both pull networks at every state. In the whole run both cells pass lvs, logic, liberty and arcs, and their invariant, partial-NULL and hold-margin rows at tt, ss and ff.

@@ -86,7 +86,7 @@ In each cell one series-parallel network pulls X_Z down for the set and the hold
      - (B + Z)·(A + C) + (B + D)·(A + Z)
      - its dual, (!B·!Z + !A·!C)·(!A·!Z + !B·!D)
 
-We took these forms because the separate networks of 20 and 22 transistors found no drawing. With them, every column order of th24comp_1 on one strip a side has six nets to carry across some gap between two columns, and a scratch router (the one of the TH22 family, not committed, now with met1 on every level) found no routing for the best orders within ten minutes at 16 sites. The n networks of thand0_1 have four nodes of odd degree, so they need two strips. With the shared forms, th24comp_1 needs li1 joins for B and Z only, and thand0_1 for Z only, since every other input stands on one column or on two neighbouring columns bridged in poly. The n side of each cell still breaks once.
+We took these forms because the separate networks of 20 and 22 transistors found no drawing in the time we gave them. With them, every column order of th24comp_1 on one strip a side has six nets to carry across some gap between two columns, and a scratch router (the one of the TH22 family, not committed, now with met1 on every level) found no routing for the best-ranked order within ten minutes at 16 sites. The n networks of thand0_1 have four nodes of odd degree, so they need two strips, and we did not route that form to the end. With the shared forms, th24comp_1 needs li1 joins for B and Z only, and thand0_1 for Z only, since every other input stands on one column or on two neighbouring columns bridged in poly. The n side of each cell still breaks once.
 
 - th24comp_1 reads C, D, Z, B, A, A, B, Z and the inverter, at positions 2, 5, 8, 11, 14, 17, 22, 25 and 29. It is 16 sites wide (7.36 um by 2.72 um).
 - thand0_1 reads D, B, B, Z, C, A, A, Z and the inverter, at positions 2, 5, 8, 11, 16, 19, 22, 25 and 29. It is 15 sites wide (6.90 um by 2.72 um).
