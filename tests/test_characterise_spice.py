@@ -7,12 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from sarail.characterise.arcs import arcs
+from sarail.characterise.arcs import arcs, state_condition, states
 from sarail.characterise.config import load_config
-from sarail.characterise.liberty import Measured, arc_energy_pj
+from sarail.characterise.liberty import Measured, arc_energy_pj, leakage_nw
 from sarail.characterise.schematic import write_schematic_spice
 from sarail.characterise.session import LOADS_PF, SETTLE_BOUND, SLEWS_NS, Job, run
 from sarail.topology import cdl_text, load
+from sarail.topology.cdl import port_order
 from sarail.views.liberty import read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -326,3 +327,105 @@ def test_weakest_output_settles_well_inside_its_window(slowest_reset_point, arc)
     # The reader refuses more than the bound. A tenth of it leaves room for the extracted netlist's capacitance.
     assert abs(vdd - values["settle_rise"]) < SETTLE_BOUND / 10 * vdd, values["settle_rise"]
     assert abs(values["settle_fall"]) < SETTLE_BOUND / 10 * vdd, values["settle_fall"]
+
+
+# LEAKAGE OF A RETRIED OPERATING POINT
+
+GATES = ("th24comp_1", "thand0_1")
+SLOW = "ss_125C_1v60"
+# The session's first operating point of these states falls into the other held state at ss 125 C, and its retry
+# solved with every input low (signoff/pending, characterise:leakage_retry_inputs).
+RETRIED = {("th24comp_1", "!A&B&!C&!D&!Z"), ("thand0_1", "!A&!B&!C&D&!Z"), ("thand0_1", "!A&!B&C&D&!Z")}
+
+
+def held_output_ops(topology, netlist, corner, options, folder):
+    """Each static state's leakage in pW, from an operating point with its output held at its rail by a source."""
+    vdd = corner.vdd
+    pins = topology.pins("input")
+    outputs = topology.pins("output")
+    sources = [f"v_{name.lower()} {name.lower()} 0 0" for name in pins + outputs]
+    steps = []
+    cell_states = states(topology)
+    for number, state in enumerate(cell_states):
+        levels = dict(state.inputs) | dict(state.outputs)
+        steps += [f"alter v_{name.lower()} dc={vdd * levels[name]:g}" for name in pins + outputs]
+        # An output held high takes the leakage of its nfet from the source, not through its pfet from VPWR,
+        # so the power that source delivers counts too.
+        delivered = "".join(f" - i(v_{name.lower()}) * {vdd * levels[name]:g}" for name in outputs)
+        steps += [
+            "op",
+            f"let leakage = (-(i(v_vpwr) + i(v_vpb)) * {vdd:g}{delivered}) * 1e12",
+            "let held = " + " + ".join(f"abs(i(v_{name.lower()}))" for name in outputs),
+            f'echo "state {number} $&leakage $&held"',
+        ]
+    output = ngspice(folder, f"""* {topology.cell} leakage with its output held by a source
+.lib "{MODELS}" {corner.process}
+.include "{netlist}"
+.options {options}
+.temp {corner.temp:g}
+v_vpwr vpwr 0 {vdd:g}
+v_vpb vpb 0 {vdd:g}
+v_vgnd vgnd 0 0
+v_vnb vnb 0 0
+{chr(10).join(sources)}
+xdut {' '.join(port.lower() for port in port_order(topology))} {topology.cell}
+.control
+set num_threads=1
+{chr(10).join(steps)}
+.endc
+.end
+""")
+    values = {}
+    for number, state in enumerate(cell_states):
+        match = re.search(rf"^state {number} (\S+) (\S+)\s*$", output, re.MULTILINE)
+        assert match, f"no state {number} in {folder / 'deck.log'}"
+        leakage, held = float(match.group(1)), float(match.group(2))
+        assert math.isfinite(leakage) and math.isfinite(held), f"state {number} in {folder / 'deck.log'} is not finite"
+        # A source that holds an output against its own drive carries tens of uA, not pA.
+        assert held < 1e-9, (state_condition(state), held)
+        values[state_condition(state)] = leakage
+    return values
+
+
+@pytest.fixture(scope="module")
+def gate_leakage(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("retried")
+    corners, options = load_config(CONFIG)
+    corner = corners[SLOW]
+    found = {}
+    for name in GATES:
+        topology = load(ROOT / "cells" / name / "topology.toml")
+        gds = ROOT / "build" / "gds" / f"{topology.cell}.gds"
+        assert gds.is_file(), f"{gds} is missing: run make built-views first"
+        result = subprocess.run(["signoff", "extract", str(CONFIG.relative_to(ROOT)), topology.cell], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+        netlist = (ROOT / "build" / "extracted" / f"{topology.cell}.spice").resolve()
+        job = Job(topology.cell, corner, topology, netlist, folder / name / "session", options, slews=(), loads=())
+        _, leakage = run(job)
+        measured = Measured(topology, corner, {}, leakage, 1.0)
+        session = {state_condition(state): leakage_nw(measured, index) * 1e3 for index, state in enumerate(states(topology))}
+        found[name] = (session, held_output_ops(topology, netlist, corner, options, folder / name / "held"))
+    return found
+
+
+GATE_STATES = [
+    pytest.param(name, when, marks=[pytest.mark.xfail(strict=True, reason="signoff/pending characterise:leakage_retry_inputs")]
+                 if (name, when) in RETRIED else [])
+    for name in GATES for when in (state_condition(state) for state in states(load(ROOT / "cells" / name / "topology.toml")))
+]
+
+
+@pytest.mark.parametrize("name, when", GATE_STATES)
+def test_session_leakage_at_ss_is_the_state_held_by_a_source(gate_leakage, name, when):
+    session, held = gate_leakage[name]
+    assert session[when] == pytest.approx(held[when], rel=0.02)
+
+
+@pytest.mark.parametrize("name, when", GATE_STATES)
+def test_committed_leakage_at_ss_is_the_state_held_by_a_source(gate_leakage, name, when):
+    _, held = gate_leakage[name]
+    topology = load(ROOT / "cells" / name / "topology.toml")
+    cell = read(ROOT / "lib" / f"sarail__{SLOW}.lib").cell(topology.cell)
+    stated = [leakage.value for leakage in cell.leakage_power if leakage.when == when]
+    assert len(stated) == 1, when
+    assert stated[0] * 1e3 == pytest.approx(held[when], rel=0.02)

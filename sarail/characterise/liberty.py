@@ -7,7 +7,7 @@ from pathlib import Path
 from sarail.characterise.arcs import arcs, condition, holds, state_condition, states
 from sarail.characterise.config import CharacteriseError
 from sarail.characterise.session import LOADS_PF, NOTED_LOAD, NOTED_SLEW, SLEW_HIGH, SLEW_LOW, SLEWS_NS
-from sarail.topology.model import input_pins, next_state
+from sarail.topology.model import Expression, ExpressionError, input_pins, next_state, reachable
 
 LIBRARY_PREFIX = "sarail"
 EDGES = ("rise", "fall")
@@ -397,6 +397,74 @@ def library_text(corner, measured_cells, generator, limits=None):
         lines += cell_lines(measured, cell_limits)
     lines += ["}", ""]
     return "\n".join(lines)
+
+
+# RESET COVERAGE
+
+@dataclass(frozen=True)
+class ResetEdge:
+    """A reset pin's edge that moves an output, in a reachable state given by the other inputs and the output before it."""
+    pin: str
+    pin_edge: str
+    output: str
+    output_edge: str
+    values: tuple
+
+    def __str__(self):
+        return f"{self.pin} {self.pin_edge} moves {self.output} {self.output_edge} when {condition(self.values)}"
+
+
+def reset_edges(topology):
+    found = []
+    for inputs, outputs in reachable(topology):
+        for output, expression in topology.outputs.items():
+            if expression.reset is None or outputs[output] is None:
+                continue
+            pin = expression.reset.pin
+            flipped = dict(inputs, **{pin: 1 - inputs[pin]})
+            after = next_state(topology, flipped, outputs)[output]
+            if after == outputs[output]:
+                continue
+            values = tuple((name, value) for name, value in inputs.items() if name != pin) + ((output, outputs[output]),)
+            edge = ResetEdge(pin, "rise" if flipped[pin] else "fall", output, "rise" if after else "fall", values)
+            if edge not in found:
+                found.append(edge)
+    return found
+
+
+def _holds_there(group, values):
+    """Whether a timing or internal_power group's when allows these values; a group without when always does."""
+    if group.when is None:
+        return True
+    attribute = group.group.attributes["when"]
+    try:
+        return Expression.parse(group.when).evaluate(values)
+    except ExpressionError as error:
+        group.group.fail(f"when {group.when!r} is garbled at {error}", attribute.offset)
+    except KeyError:
+        unknown = [name for name in Expression.parse(group.when).pins if name not in values]
+        group.group.fail(f"when {group.when!r} names {', '.join(unknown)}, which is no other input or the output", attribute.offset)
+
+
+def reset_gaps(topology, cell):
+    """Each reset edge that no timing group or no internal_power group of the Liberty cell describes, as text."""
+    gaps = []
+    for edge in reset_edges(topology):
+        pin = cell.pin(edge.output)
+        values = dict(edge.values)
+        timings = [
+            timing for timing in pin.timing_from(edge.pin)
+            if f"cell_{edge.output_edge}" in timing.tables and _holds_there(timing, values)
+        ]
+        powers = [
+            power for power in pin.internal_power
+            if power.related_pin == edge.pin and f"{edge.output_edge}_power" in power.tables and _holds_there(power, values)
+        ]
+        if not timings:
+            gaps.append(f"{edge}, but no timing group has cell_{edge.output_edge} there")
+        if not powers:
+            gaps.append(f"{edge}, but no internal_power group has {edge.output_edge}_power there")
+    return gaps
 
 
 # AREA FROM LEF
