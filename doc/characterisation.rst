@@ -22,7 +22,7 @@ Sessions
        - 0.0005, 0.0034, 0.0229, 0.0598, 0.1556
 
 - Inputs are straight ramps from rail to rail, the driver that signoff's arcs check assumes. Delay is taken at 50 % and slew from 20 % to 80 %, as in the kit's Liberty.
-- Each arc is measured with its pin as the last input, in every legal side state that allows it. One transient raises the side inputs, raises the pin (the rise), moves the side inputs to the fall side state and lowers the pin (the fall). For each grid point the slowest side state is written, and each timing group carries the matching ``when``. In ``sarail__th22_1`` each pin has one side state per edge, the other input high for the rise and low for the fall. A reset pin's arc uses the side states where raising and lowering it moves the output both ways (A and B high for ``sarail__th22n_1``, both low for ``sarail__th22d_1``), and a reset to 0 is a negative arc, whose output falls on the pin's rise.
+- Each arc is measured with its pin as the last input, in every legal side state that allows it. One transient raises the side inputs, raises the pin (the rise), moves the side inputs to the fall side state and lowers the pin (the fall). For each grid point the slowest side state is written, and each timing group carries the matching ``when``. In ``sarail__th22_1`` each pin has one side state per edge, the other input high for the rise and low for the fall. A reset pin has two kinds of arc, and a reset to 0 is a negative arc, whose output falls on the pin's rise. The first kind uses the side states where raising and lowering the pin moves the output both ways (A and B high for ``sarail__th22n_1``, both low for ``sarail__th22d_1``). The second starts from each state that holds the output with the reset low (A and B apart in both cells). Its transient first drives the output to the value that the state holds, in a phase of its own, then moves the side inputs to that state and raises the pin. It then goes back to the first kind's side state and lowers the pin, an edge that it measures but that no table takes. Each kind has timing and internal_power groups of its own, so each table comes from one kind of transient, and the second kind's groups carry only the edge of the reset's rise. In ``sarail__th22n_1`` a reset out of a held state flips X_Z as well, so at tt, 53.1 ps and 3.4 fF that edge takes 21.4 fJ against the first kind's 3.4 fJ (``make models`` of this landing).
 - Every phase of the transient lasts 2 ns plus two input ramps plus 200 ns per pF of load. At the end of each phase the output must lie within 0.2 % of VDD of its rail, or the grid point fails, because a window that closes early drops charge from the energy without any other sign. At 60 ns per pF ``sarail__th22n_1``'s rise at 155.6 fF, through its series reset pfet, was still 1.5 % short at ss 125 C and its rise energy read -18 fJ. With a base of 1 ns, ``sarail__thand0_1``'s fall at the smallest load and fastest slew at ss 125 C, 0.88 ns through four series hvt pfets, left Z at 0.73 % of VDD, so the base is 2 ns.
 - The maximum time step is a tenth of the input ramp and a rough output edge of 5 ns per pF together, at least 1 ps and at most 10 ps. It is 1.9 ps at the fastest point and 10 ps from the middle load on.
 - gmin is read from ``[spice] options`` of ``signoff/sarail.toml`` (1e-15) and written into every deck.
@@ -45,14 +45,14 @@ Figures
    * - leakage
      - an operating point for every reachable static state, power from VPWR and VPB. A ``.nodeset`` sets the output and every inner net to its switch-level value in that state
 
-A transient's flat tail is no measure of leakage. At tt it read 280 to 320 pA for the state A = 0, B = 1, Z = 0 after 40 ns, where the operating point gives 2.9 pA, because trapezoidal ringing and the slow drift of floating inner nodes dominate at that level. That is why leakage comes from operating points. The nodesets cover every inner net, not only Z and X_Z, because with those two alone ``sarail__th22n_1``'s held-high state at ff -40 C converged to the latch's metastable point (Z at 0.77 V, 31 uA). A net that reaches its rail only through a device of the other kind stops a threshold short of it, and a nodeset at the rail there is no solution nearby. In ``sarail__thand0_1`` with D alone high and Z held low, n_bd sits at 1.07 V behind the nfet of D at ss 125 C, and with n_bd set to 1.6 V the operating point fell into the held-high state. Setting such nets midway cured it, but flipped ``sarail__th44_1``'s state B = C = 1 with Z high, whose p_release3 stands behind the pfet of D. So every state is taken first with every net at its rail, and only a state whose output misses its held value is taken again with those nets midway. The reader's check of the held value still judges the result.
+A transient's flat tail is no measure of leakage. At tt it read 280 to 320 pA for the state A = 0, B = 1, Z = 0 after 40 ns, where the operating point gives 2.9 pA, because trapezoidal ringing and the slow drift of floating inner nodes dominate at that level. That is why leakage comes from operating points. The nodesets cover every inner net, not only Z and X_Z, because with those two alone ``sarail__th22n_1``'s held-high state at ff -40 C converged to the latch's metastable point (Z at 0.77 V, 31 uA). A net that reaches its rail only through a device of the other kind stops a threshold short of it, and a nodeset at the rail there is no solution nearby. In ``sarail__thand0_1`` with D alone high and Z held low, n_bd sits at 1.07 V behind the nfet of D at ss 125 C, and with n_bd set to 1.6 V the operating point fell into the held-high state. Setting such nets midway cured it, but flipped ``sarail__th44_1``'s state B = C = 1 with Z high, whose p_release3 stands behind the pfet of D. So every state is taken first with every net at its rail, and only a state whose output misses its held value is taken again with those nets midway. ngspice's ``reset`` puts every source back to its netlist value, so the deck sets the state's inputs again before that second operating point. The reader's check of the held value still judges the result.
 
 A failed measure leaves an empty field in ``results.txt``. The reader refuses it, and any missing, non-numeric or out-of-grid field, a missing point or state, a file that ends before the session did, and a held state whose output is not within 10 % of its rail. Each error names the cell, the corner and the point.
 
 Liberty
 -------
 
-An output that never holds (``sarail__th12_1``) has a plain ``function`` written from its set expression and no statetable. A state-holding output is the internal node ``IQ`` of a ``statetable`` whose rows come from the set and release expressions (``N`` where the output holds), and the output pin's function is ``IQ``. The cell has its four ``pg_pin`` groups, a leakage group for each static state with the output named in the ``when`` of held states, and ``max_capacitance``. For each output we take the worst transition over its arcs and both edges at the grid's largest input slew, and set the limit to the load where it reaches the library's ``default_max_transition`` of 1.5 ns, by linear interpolation between the grid loads on either side, or to the largest load where no load reaches it. The corner whose transition reaches 1.5 ns at the smallest load sets the limit, and every corner's library carries that one value, so the characteriser refuses to write Liberty for only some corners. The kit's libraries apply the same relation per corner, so our limit is the stricter at tt and ff. A reset arc is ``combinational`` with its sense and ``when``. We did not use ``clear`` or ``preset``, because OpenSTA disables those arcs by default (``sta_preset_clear_arcs_enabled``) and keeps only the asserting edge, while RST falling moves Z in these cells too. The ``library`` header copies the kit's units and thresholds.
+An output that never holds (``sarail__th12_1``) has a plain ``function`` written from its set expression and no statetable. A state-holding output is the internal node ``IQ`` of a ``statetable`` whose rows come from the set and release expressions (``N`` where the output holds), and the output pin's function is ``IQ``. The cell has its four ``pg_pin`` groups, a leakage group for each static state with the output named in the ``when`` of held states, and ``max_capacitance``. For each output we take the worst transition over the edges that its arcs describe at the grid's largest input slew, and set the limit to the load where it reaches the library's ``default_max_transition`` of 1.5 ns, by linear interpolation between the grid loads on either side, or to the largest load where no load reaches it. The corner whose transition reaches 1.5 ns at the smallest load sets the limit, and every corner's library carries that one value, so the characteriser refuses to write Liberty for only some corners. The kit's libraries apply the same relation per corner, so our limit is the stricter at tt and ff. A reset arc is ``combinational`` with its sense and ``when``. We did not use ``clear`` or ``preset``, because OpenSTA disables those arcs by default (``sta_preset_clear_arcs_enabled``) and keeps only the asserting edge, while RST falling moves Z in these cells too. For each reachable state in which a reset edge moves an output, ``tests/test_reset_arcs.py`` asks that some timing group and some internal_power group of the committed Liberty have that edge's table and a ``when`` that allows the state, at every corner. The ``library`` header copies the kit's units and thresholds.
 
 Yosys reads these files with ``read_liberty -lib``. Without ``-lib`` it stops at the statetable with "Missing function on output IQ", as it stops on the kit's own ``sky130_fd_sc_hd__dlclkp_1``. OpenSTA reads them with no warning and shows each arc with its ``when``.
 
@@ -107,7 +107,7 @@ The fault ``th22_hold1_removed`` removes MN_HOLD1_Z from the topology. In the sa
 Checks of our own figures
 -------------------------
 
-signoff's ``arcs`` check simulates delays, slews, capacitance, leakage and energy again. We also compare three kinds of figure with a second simulation or a hand calculation at one point, in ``tests/test_characterise_spice.py`` and ``tests/test_hold.py``.
+signoff's ``arcs`` check simulates delays, slews, capacitance, leakage and energy again. We also compare these figures with a second simulation or a hand calculation at one point, in ``tests/test_characterise_spice.py`` and ``tests/test_hold.py``.
 
 .. list-table::
    :header-rows: 1
@@ -119,6 +119,9 @@ signoff's ``arcs`` check simulates delays, slews, capacitance, leakage and energ
    * - leakage
      - operating points of three states at tt on a separate deck, at gmin 1e-15 and 1e-12
      - within 2 % at 1e-15, and 1e-12 reads more than 1.5 times as much
+   * - leakage of the incrementer gates
+     - every static state of th24comp_1 and thand0_1 at ss 125 C, from the session's deck and from the committed Liberty, against an operating point with Z held at its rail by a source, whose own power counts
+     - within 2 %
    * - energy per arc
      - C VDD^2 of the nodes each edge charges from VPWR (Z on the rise, X_Z and p_release on the fall), with C from the extracted wiring and the devices' capacitances at an operating point, at the fastest slew and 22.9 fF
      - simulation over hand figure between 1.0 and 1.6

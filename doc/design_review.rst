@@ -3,7 +3,7 @@ Design review findings
 
 We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
 
-The states are those of the landing of issue 9, the incrementer's gates, whose findings are the last section. Issue 15 brought the repairs of the review of the register-cell landing. Issue 10 resized the TH22 family against the kit's C-element and redrew it with met1 only in its rails. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
+The states are those of the landing of issue 25, which mended two faults of the characteriser (the last section). Issue 9 brought the incrementer's gates. Issue 15 brought the repairs of the review of the register-cell landing. Issue 10 resized the TH22 family against the kit's C-element and redrew it with met1 only in its rails. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
 
 .. list-table::
    :header-rows: 1
@@ -608,4 +608,24 @@ The work of issue 9 drew and characterised ``sarail__th24comp_1`` and ``sarail__
      - low
      - The table marks those inputs as not legal, and the page escapes the bar of an OR.
      - ``test_function_table_marks_inputs_with_both_rails_of_a_group_high`` and ``test_when_with_an_or_stays_in_one_cell`` in ``tests/test_datasheet.py``, written with the fix.
+     - closed
+
+Findings of the characteriser repairs
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30 7
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - K1
+     - A retried leakage operating point ran with every input low, and the RST arcs' ``when`` left out held states.
+     - low
+     - Inputs set again after ``reset``, and RST arcs from held states.
+     - ``tests/test_characterise_spice.py``, ``tests/test_reset_arcs.py``
      - closed

@@ -11,6 +11,7 @@ from sarail.characterise.__main__ import main
 from sarail.characterise.schematic import schematic_spice
 from sarail.characterise.session import LOADS_PF, SLEWS_NS, STEP_LIMIT_PS, Job, deck_text, inner_nets, read_results, state_levels, step_ps, weak_nets
 from sarail.topology import cdl_text, load
+from sarail.topology.model import Expression
 from sarail.views.liberty import read
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,20 +59,41 @@ def test_th22_states_include_both_held_values():
     assert conditions == ["!A&!B", "!A&B&!Z", "!A&B&Z", "A&!B&!Z", "A&!B&Z", "A&B"]
 
 
-def test_reset_low_arc_is_negative_with_both_data_inputs_high():
+def test_reset_low_arcs_are_negative_from_both_data_inputs_high_and_from_each_held_state():
     assert summary(CELLS["th22n_1"]) == [
         ("A", "positive_unate", "B&!RST", "!B&!RST"),
         ("B", "positive_unate", "A&!RST", "!A&!RST"),
         ("RST", "negative_unate", "A&B", "A&B"),
+        ("RST", "negative_unate", "!A&B", "A&B"),
+        ("RST", "negative_unate", "A&!B", "A&B"),
     ]
 
 
-def test_reset_high_arc_is_positive_with_both_data_inputs_low():
+def test_reset_high_arcs_are_positive_from_both_data_inputs_low_and_from_each_held_state():
     assert summary(CELLS["th22d_1"]) == [
         ("A", "positive_unate", "B&!RST", "!B&!RST"),
         ("B", "positive_unate", "A&!RST", "!A&!RST"),
         ("RST", "positive_unate", "!A&!B", "!A&!B"),
+        ("RST", "positive_unate", "!A&B", "!A&!B"),
+        ("RST", "positive_unate", "A&!B", "!A&!B"),
     ]
+
+
+@pytest.mark.parametrize("name, edge", [("th22n_1", "fall"), ("th22d_1", "rise")])
+def test_held_reset_arc_describes_only_the_edge_of_the_reset_rising(name, edge):
+    found = arcs(CELLS[name])
+    assert [arc.held for arc in found] == [False, False, False, True, True]
+    assert [arc.edges for arc in found[:3]] == [("rise", "fall")] * 3
+    assert [arc.edges for arc in found[3:]] == [(edge,)] * 2
+
+
+def test_held_state_that_no_released_state_reaches_is_refused():
+    # With release !A&B, A&B can reach the held A&!B, but on its way to !A&!B the pins pass !A&B, which releases Z.
+    topology = CELLS["th22n_1"]
+    output = dataclasses.replace(topology.outputs["Z"], release=Expression.parse("!A & B"))
+    changed = dataclasses.replace(topology, outputs={"Z": output})
+    with pytest.raises(CharacteriseError, match=r"^sarail__th22n_1: no state that RST releases leaves Z at 1 on the way to !A&!B$"):
+        arcs(changed)
 
 
 def test_negative_arc_maps_output_edges_to_the_opposite_pin_edges():
@@ -158,8 +180,25 @@ def test_deck_measures_a_negative_arc_pin_rise_to_output_fall(tmp_path):
         "meas tran settle_rise find v(z) at=$&t5",
         "alter @v_a[pwl] = [ 0 0 $&t1 0 $&t1_end 1.8 ]",
         "alter @v_rst[pwl] = [ 0 0 $&t2 0 $&t2_end 1.8 $&t4 1.8 $&t4_end 0 ]",
+        "let t1 = 2e-10",
     ):
         assert line in block.splitlines(), line
+    assert "let t0 = 2e-10" not in block
+
+
+def test_deck_starts_a_held_reset_arc_from_its_fall_side(tmp_path):
+    block = arc_block(deck_text(job(tmp_path, CELLS["th22n_1"])), "RST_Z_a1b0_a1b1")
+    for line in (
+        "let t0 = 2e-10",
+        "let t1 = t0 + phase",
+        "let t0_end = t0 + ramp",
+        "alter @v_a[pwl] = [ 0 0 $&t0 0 $&t0_end 1.8 ]",
+        "alter @v_b[pwl] = [ 0 0 $&t0 0 $&t0_end 1.8 $&t1 1.8 $&t1_end 0 $&t3 0 $&t3_end 1.8 ]",
+        "alter @v_rst[pwl] = [ 0 0 $&t2 0 $&t2_end 1.8 $&t4 1.8 $&t4_end 0 ]",
+        "meas tran delay_fall trig v(rst) val=0.9 td=$&t2 rise=1 targ v(z) val=0.9 td=$&t2 fall=1",
+    ):
+        assert line in block.splitlines(), line
+    assert "let t1 = 2e-10" not in block
 
 
 def test_deck_measures_a_positive_arc_on_the_same_edges(tmp_path):
@@ -258,7 +297,7 @@ def test_empty_field_is_a_failed_measure_naming_the_point():
 
 def test_reset_arc_is_read_from_its_own_line():
     points, leakage = read_results(CASES / "results_th22n_one_point.txt", job(topology=CELLS["th22n_1"]))
-    assert set(points) == {(0, 0, 0), (1, 0, 0), (2, 0, 0)}
+    assert set(points) == {(number, 0, 0) for number in range(5)}
     assert len(leakage) == 10
 
 
@@ -640,7 +679,12 @@ def test_operating_point_is_taken_again_with_weak_nets_midway():
     topology = load(ROOT / "cells" / "thand0_1" / "topology.toml")
     text = deck_text(job(topology=topology))
     block = text[text.index("* state in0001_out0"):text.index("* state in0001_out1")]
-    assert "op\nif abs(v(z) - 0) > 0.9\n  alterparam guess_n_bd=0.9\n  reset\n  op\nend\n" in block
+    # Reset puts every source back to its netlist value, so the retry sets the state's inputs again.
+    assert (
+        "op\nif abs(v(z) - 0) > 0.9\n  alterparam guess_n_bd=0.9\n  reset\n"
+        "  alter @v_a[pwl] = [ 0 0 1 0 ]\n  alter @v_b[pwl] = [ 0 0 1 0 ]\n"
+        "  alter @v_c[pwl] = [ 0 0 1 0 ]\n  alter @v_d[pwl] = [ 0 1.8 1 1.8 ]\n  op\nend\n"
+    ) in block
 
 
 def test_state_without_weak_nets_is_taken_once():

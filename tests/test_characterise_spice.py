@@ -333,9 +333,6 @@ def test_weakest_output_settles_well_inside_its_window(slowest_reset_point, arc)
 
 GATES = ("th24comp_1", "thand0_1")
 SLOW = "ss_125C_1v60"
-# The session's first operating point of these states falls into the other held state at ss 125 C, and its retry
-# solved with every input low (signoff/pending, characterise:leakage_retry_inputs).
-RETRIED = {("th24comp_1", "!A&B&!C&!D&!Z"), ("thand0_1", "!A&!B&!C&D&!Z"), ("thand0_1", "!A&!B&C&D&!Z")}
 
 
 def held_output_ops(topology, netlist, corner, options, folder):
@@ -408,10 +405,11 @@ def gate_leakage(tmp_path_factory):
     return found
 
 
+# The session's first operating point of th24comp_1 !A&B&!C&!D&!Z and of thand0_1 !A&!B&!C&D&!Z and !A&!B&C&D&!Z
+# falls into the other held state at ss 125 C, so these states take the retry.
 GATE_STATES = [
-    pytest.param(name, when, marks=[pytest.mark.xfail(strict=True, reason="signoff/pending characterise:leakage_retry_inputs")]
-                 if (name, when) in RETRIED else [])
-    for name in GATES for when in (state_condition(state) for state in states(load(ROOT / "cells" / name / "topology.toml")))
+    (name, when) for name in GATES
+    for when in (state_condition(state) for state in states(load(ROOT / "cells" / name / "topology.toml")))
 ]
 
 

@@ -172,9 +172,11 @@ def test_reset_arcs_are_in_the_datasheet(lib_folder, monkeypatch):
     monkeypatch.chdir(ROOT)
     text = cell_datasheet("th22n_1", lib_folder, spec_values("th22n_1", HELD_ROWS), "")
     lines = text.splitlines()
-    # At the second slew and load: 0.05 + 0.02 + 0.3 * 0.0531 + 4 * 0.0034 ns for the rise, 1.2 times that for the fall.
+    # At the second slew and load: 0.05 + 0.02 + 0.3 * 0.0531 + 4 * 0.0034 ns for the rise of the third arc, and 1.2 times
+    # that for its fall. Out of a held state the fall is that of the fifth arc, the slower of the two, with 0.04 for 0.02.
     assert "| RST to Z rise, when A&B | 99.5 | 99.5 | 99.5 |" in lines
     assert "| RST to Z fall, when A&B | 119.4 | 119.4 | 119.4 |" in lines
+    assert "| RST to Z fall, when (!A&B) \\| (A&!B) | 143.4 | 143.4 | 143.4 |" in lines
     assert "| A to Z rise, when B&!RST | 79.5 | 79.5 | 79.5 |" in lines
     assert "| RST | input | 1.56 |" in lines
     assert "| hold margin (uA) | 30.0 | 30.0 | 30.0 |" in lines
@@ -208,7 +210,7 @@ def test_library_without_the_reset_arc_is_refused(tmp_path, monkeypatch):
     start = text.rindex("timing () {", 0, start)
     end = text.index("internal_power () {", start)
     path.write_text(text[:start] + text[end:])
-    with pytest.raises(DatasheetError, match=r"sarail__ss_125C_1v60.lib: sarail__th22n_1 has no cell_rise from RST to Z"):
+    with pytest.raises(DatasheetError, match=r"sarail__ss_125C_1v60.lib: sarail__th22n_1 has no cell_rise from RST to Z when A&B"):
         cell_datasheet("th22n_1", tmp_path, spec_values("th22n_1", HELD_ROWS), "")
 
 

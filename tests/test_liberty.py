@@ -6,7 +6,7 @@ import pytest
 
 from sarail.characterise.arcs import arcs, states
 from sarail.characterise.config import Corner
-from sarail.characterise.liberty import Measured, library_text
+from sarail.characterise.liberty import Measured, library_text, reset_gaps
 from sarail.characterise.session import LOADS_PF, SLEWS_NS
 from sarail.topology import load
 from sarail.views.liberty import LibertyError, parse, read, unit_scale
@@ -357,15 +357,22 @@ def test_reset_low_cell_reads_back(six):
     assert cell.pin("RST").capacitance == pytest.approx(2.8e-15 / 1.8 * 1e12, rel=1e-5)
     z = cell.pin("Z")
     assert z.function == "IQ"
+    # RST falling moves Z only with A and B high, and RST rising also moves a Z held high with A and B apart.
     reset = z.timing_from("RST")
-    assert len(reset) == 1
-    assert (reset[0].timing_sense, reset[0].timing_type, reset[0].when) == ("negative_unate", "combinational", "A&B")
-    assert set(reset[0].tables) == {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}
+    assert [(timing.timing_sense, timing.timing_type, timing.when) for timing in reset] == [
+        ("negative_unate", "combinational", "A&B"),
+        ("negative_unate", "combinational", "(!A&B) | (A&!B)"),
+    ]
+    assert [set(timing.tables) for timing in reset] == [
+        {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}, {"cell_fall", "fall_transition"}]
     assert reset[0].table("cell_rise").at(0, 0) == pytest.approx(0.075)
+    # Out of a held state the fall is the slower of two, the fifth arc's 1.2 * (0.05 + 0.04 + 0.3 * 0.01 + 4 * 0.0005) ns.
+    assert reset[1].table("cell_fall").at(0, 0) == pytest.approx(0.114)
     assert [(timing.when, timing.timing_sense) for timing in z.timing_from("A")] == [
         ("B&!RST", "positive_unate"), ("!B&!RST", "positive_unate")]
     power = [group for group in z.internal_power if group.related_pin == "RST"]
-    assert [(group.when, sorted(group.tables)) for group in power] == [("A&B", ["fall_power", "rise_power"])]
+    assert [(group.when, sorted(group.tables)) for group in power] == [
+        ("A&B", ["fall_power", "rise_power"]), ("(!A&B) | (A&!B)", ["fall_power"])]
     whens = [leakage.when for leakage in cell.leakage_power]
     assert "A&B&RST" in whens and "A&!B&!RST&Z" in whens and len(whens) == 10
 
@@ -373,7 +380,10 @@ def test_reset_low_cell_reads_back(six):
 def test_reset_high_cell_has_a_positive_reset_arc(six):
     z = read(six).cell("sarail__th22d_1").pin("Z")
     reset = z.timing_from("RST")
-    assert [(timing.timing_sense, timing.when) for timing in reset] == [("positive_unate", "!A&!B")]
+    assert [(timing.timing_sense, timing.when, sorted(timing.tables)) for timing in reset] == [
+        ("positive_unate", "!A&!B", ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]),
+        ("positive_unate", "(!A&B) | (A&!B)", ["cell_rise", "rise_transition"]),
+    ]
 
 
 def test_cell_without_state_has_a_plain_function(six):
@@ -438,3 +448,9 @@ def test_yosys_reads_the_six_cells_without_warning(six, tmp_path):
     output = tool(["yosys", "-q", "-p", script], tmp_path)
     assert "warning" not in output.lower(), output
     assert "error" not in output.lower(), output
+
+
+@pytest.mark.parametrize("name", ["th22n_1", "th22d_1"])
+def test_written_reset_arcs_cover_every_reset_edge(six, name):
+    topology = load(ROOT / "cells" / name / "topology.toml")
+    assert reset_gaps(topology, read(six).cell(topology.cell)) == []

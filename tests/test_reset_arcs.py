@@ -12,7 +12,6 @@ CASES = ROOT / "tests" / "cases" / "liberty" / "reset"
 CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
 RESET_LOW = load(ROOT / "cells" / "th22n_1" / "topology.toml")
 RESET_HIGH = load(ROOT / "cells" / "th22d_1" / "topology.toml")
-HELD_STATES = "signoff/pending characterise:reset_when_held_states"
 
 
 def line_of(path, needle):
@@ -97,7 +96,6 @@ def test_missing_library():
 
 # THE COMMITTED LIBERTY
 
-@pytest.mark.xfail(strict=True, reason=HELD_STATES)
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("topology", [RESET_LOW, RESET_HIGH], ids=lambda topology: topology.cell)
 def test_committed_reset_arcs_cover_every_state(topology, corner):
@@ -122,7 +120,6 @@ endmodule
 """
 
 
-@pytest.mark.xfail(strict=True, reason=HELD_STATES)
 def test_opensta_times_the_reset_with_the_inputs_apart(tmp_path):
     (tmp_path / "top.v").write_text(STA_NETLIST)
     library = ROOT / "lib" / "sarail__tt_025C_1v80.lib"

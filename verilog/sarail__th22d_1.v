@@ -30,7 +30,7 @@ module sarail__th22d_1 (A, B, RST, Z);
     specify
         (A => Z) = (0.191, 0.503);
         (B => Z) = (0.195, 0.534);
-        (RST => Z) = (0.133, 0.416);
+        (RST => Z) = (0.138, 0.416);
     endspecify
 endmodule
 `endcelldefine

@@ -11,16 +11,28 @@ OTHER_EDGE = {"rise": "fall", "fall": "rise"}
 
 @dataclass(frozen=True)
 class Arc:
-    """One pin to one output. The side states are named by the pin's edge: rise_side holds while the pin rises."""
+    """One pin to one output. The side states are named by the pin's edge: rise_side holds while the pin rises.
+
+    A held arc is a reset out of a state that holds the output. It starts from its fall side, which drives the
+    output to the value that the rise side then holds, and it describes only the output edge of its pin's rise.
+    """
     output: str
     pin: str
     rise_side: tuple
     fall_side: tuple
     sense: str = POSITIVE
+    held: bool = False
 
     @property
     def name(self):
         return f"{self.pin}_{self.output}_{side_name(self.rise_side)}_{side_name(self.fall_side)}"
+
+    @property
+    def edges(self):
+        """The output edges that this arc describes."""
+        if not self.held:
+            return ("rise", "fall")
+        return tuple(edge for edge in ("rise", "fall") if self.pin_edge(edge) == "rise")
 
     def pin_edge(self, edge):
         """The pin's edge that gives this edge of the output."""
@@ -126,6 +138,35 @@ def reset_sides(topology, output, pin):
     return found
 
 
+def held_reset_sides(topology, output, pin):
+    """Legal states of the other pins in which the output holds either value with the reset low, so that raising
+    the reset moves it only when it holds the other value."""
+    others = [name for name in input_pins(topology) if name != pin]
+    resets = _reset_pins(topology) - {pin}
+    found = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        if any(side[name] for name in resets if name in side):
+            continue
+        released = _with(side, pin, 0)
+        if not is_legal(topology, released):
+            continue
+        if all(next_state(topology, released, {output: value})[output] == value for value in (0, 1)):
+            found.append(tuple(side.items()))
+    return found
+
+
+def _keeps_through(topology, output, pin, start, end, value):
+    """Whether the output keeps this value while the other pins move together from start to end, the reset low."""
+    moving = [name for name, level in start if dict(end)[name] != level]
+    for bits in itertools.product((0, 1), repeat=len(moving)):
+        values = _with(start, pin, 0)
+        values.update(zip(moving, bits))
+        if next_state(topology, values, {output: value})[output] != value:
+            return False
+    return True
+
+
 def _reset_arcs(topology, output):
     reset = topology.outputs[output].reset
     if reset is None:
@@ -135,7 +176,16 @@ def _reset_arcs(topology, output):
         raise CharacteriseError(f"{topology.cell}: reset {reset.pin} can move {output} one way only")
     # Reset to 0 makes the pin's rise the output's fall.
     sense = NEGATIVE if reset.value == 0 else POSITIVE
-    return [Arc(output, reset.pin, side, side, sense) for side in sides]
+    found = [Arc(output, reset.pin, side, side, sense) for side in sides]
+    held_value = 1 - reset.value
+    for side in held_reset_sides(topology, output, reset.pin):
+        start = next((start for start in sides if _keeps_through(topology, output, reset.pin, start, side, held_value)), None)
+        if start is None:
+            raise CharacteriseError(
+                f"{topology.cell}: no state that {reset.pin} releases leaves {output} at {held_value} on the way to {condition(side)}"
+            )
+        found.append(Arc(output, reset.pin, side, start, sense, held=True))
+    return found
 
 
 def _holds_through(topology, output, pin, start, end):

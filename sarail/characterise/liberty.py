@@ -72,7 +72,7 @@ def slowest(measured, group, edge):
 # MAXIMUM CAPACITANCE
 
 def worst_transitions_ns(measured, output):
-    """Per grid load, the slowest transition of the output over its arcs and both edges at the largest input slew."""
+    """Per grid load, the slowest transition of the output over the edges that its arcs describe, at the largest input slew."""
     topology = measured.topology
     where = f"{topology.cell} at {measured.corner.name}"
     slew_index = len(SLEWS_NS) - 1
@@ -86,7 +86,7 @@ def worst_transitions_ns(measured, output):
             values = measured.points.get((arc_index, slew_index, load_index))
             if values is None:
                 raise CharacteriseError(f"{point}: no result")
-            for edge in EDGES:
+            for edge in arc.edges:
                 name = f"transition_{edge}"
                 if name not in values:
                     raise CharacteriseError(f"{point}: no {name}")
@@ -222,6 +222,46 @@ def output_function(topology, output, nodes):
     return f"({expression.set.text})"
 
 
+def _arc_groups(measured, pin, group):
+    """The timing and internal_power groups of arcs from one pin to one output, each an (index, arc) pair."""
+    lines = []
+    by_edge = {edge: [(index, arc) for index, arc in group if edge in arc.edges] for edge in EDGES}
+    present = [edge for edge in EDGES if by_edge[edge]]
+    whens = {edge: _when(_unique(arc.side(edge) for _, arc in by_edge[edge])) for edge in present}
+    # One timing group carries both edges where they share their side states.
+    edge_sets = [tuple(present)] if len(set(whens.values())) == 1 else [(edge,) for edge in present]
+    for edges in edge_sets:
+        when = whens[edges[0]]
+        # A reset arc is combinational too. OpenSTA leaves clear and preset arcs out of timing unless
+        # sta_preset_clear_arcs_enabled is set and keeps only their asserting edge, and RST falling moves Z as well.
+        lines += [
+            "            timing () {",
+            f'                related_pin : "{pin}";',
+            f'                timing_sense : "{group[0][1].sense}";',
+            '                timing_type : "combinational";',
+            f'                when : "{when}";',
+            f'                sdf_cond : "{when}";',
+        ]
+        for edge in edges:
+            chosen = slowest(measured, by_edge[edge], edge)
+            delay = _grid(lambda i, j: measured.points[(chosen[(i, j)][0], i, j)][f"delay_{edge}"] * 1e9)
+            transition = _grid(lambda i, j: measured.points[(chosen[(i, j)][0], i, j)][f"transition_{edge}"] * 1e9)
+            lines += _table(f"cell_{edge}", "delay_5x5", delay, 16)
+            lines += _table(f"{edge}_transition", "delay_5x5", transition, 16)
+        lines.append("            }")
+        lines += [
+            "            internal_power () {",
+            f'                related_pin : "{pin}";',
+            f'                when : "{when}";',
+        ]
+        for edge in edges:
+            chosen = slowest(measured, by_edge[edge], edge)
+            energy = _grid(lambda i, j: arc_energy_pj(measured, chosen[(i, j)][1], chosen[(i, j)][0], i, j, edge))
+            lines += _table(f"{edge}_power", "energy_5x5", energy, 16)
+        lines.append("            }")
+    return lines
+
+
 def cell_lines(measured, limits):
     topology = measured.topology
     cell = topology.cell
@@ -293,38 +333,10 @@ def cell_lines(measured, limits):
             group = [(index, arc) for index, arc in enumerate(cell_arcs) if arc.output == output and arc.pin == pin]
             if not group:
                 continue
-            whens = {edge: _when(_unique(arc.side(edge) for _, arc in group)) for edge in EDGES}
-            # One timing group carries both edges where they share a side state, as a reset arc does.
-            edge_sets = [EDGES] if whens["rise"] == whens["fall"] else [(edge,) for edge in EDGES]
-            for edges in edge_sets:
-                when = whens[edges[0]]
-                # A reset arc is combinational too. OpenSTA leaves clear and preset arcs out of timing unless
-                # sta_preset_clear_arcs_enabled is set and keeps only their asserting edge, and RST falling moves Z as well.
-                lines += [
-                    "            timing () {",
-                    f'                related_pin : "{pin}";',
-                    f'                timing_sense : "{group[0][1].sense}";',
-                    '                timing_type : "combinational";',
-                    f'                when : "{when}";',
-                    f'                sdf_cond : "{when}";',
-                ]
-                for edge in edges:
-                    chosen = slowest(measured, group, edge)
-                    delay = _grid(lambda i, j: measured.points[(chosen[(i, j)][0], i, j)][f"delay_{edge}"] * 1e9)
-                    transition = _grid(lambda i, j: measured.points[(chosen[(i, j)][0], i, j)][f"transition_{edge}"] * 1e9)
-                    lines += _table(f"cell_{edge}", "delay_5x5", delay, 16)
-                    lines += _table(f"{edge}_transition", "delay_5x5", transition, 16)
-                lines.append("            }")
-                lines += [
-                    "            internal_power () {",
-                    f'                related_pin : "{pin}";',
-                    f'                when : "{when}";',
-                ]
-                for edge in edges:
-                    chosen = slowest(measured, group, edge)
-                    energy = _grid(lambda i, j: arc_energy_pj(measured, chosen[(i, j)][1], chosen[(i, j)][0], i, j, edge))
-                    lines += _table(f"{edge}_power", "energy_5x5", energy, 16)
-                lines.append("            }")
+            # Arcs out of held states take groups of their own, so that each table comes from one kind of transient.
+            kinds = [[item for item in group if item[1].held == held] for held in (False, True)]
+            for kind in (kind for kind in kinds if kind):
+                lines += _arc_groups(measured, pin, kind)
         lines.append("        }")
     lines.append("    }")
     return lines

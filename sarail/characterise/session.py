@@ -117,7 +117,7 @@ def _arc_events(topology, arc):
         if pin == arc.pin:
             events[pin] = [("t2", 1), ("t4", 0)]
         else:
-            events[pin] = [("t1", rise[pin]), ("t3", fall[pin])]
+            events[pin] = ([("t0", fall[pin])] if arc.held else []) + [("t1", rise[pin]), ("t3", fall[pin])]
     return events
 
 
@@ -177,12 +177,14 @@ def deck_text(job):
             "let phase = phases[k]",
             "let step = steps[k]",
             "let cload = loads[j]",
-            f"let t1 = {LEAD_NS * 1e-9:g}",
         ]
-        for index in (2, 3, 4):
+        # A held arc first drives the output to the value that its rise side holds, in a phase of its own.
+        first = 0 if arc.held else 1
+        lines.append(f"let t{first} = {LEAD_NS * 1e-9:g}")
+        for index in range(first + 1, 5):
             lines.append(f"let t{index} = t{index - 1} + phase")
         lines.append("let t5 = t4 + phase")
-        for index in (1, 2, 3, 4):
+        for index in range(first, 5):
             lines.append(f"let t{index}_end = t{index} + ramp")
         for output in outputs:
             lines.append(f"alter @c_{output.lower()}[capacitance] = $&cload")
@@ -230,19 +232,18 @@ def deck_text(job):
             lines.append(f"* state {state.name}")
             for net, value in state_levels(topology, state).items():
                 lines.append(f"alterparam guess_{net.lower()}={vdd * value:g}")
-            lines.append("reset")
-            for name, value in state.inputs:
-                lines.append(f"alter @{_source(name)}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]")
-            lines.append("op")
+            inputs = [f"alter @{_source(name)}[pwl] = [ 0 {vdd * value:g} 1 {vdd * value:g} ]" for name, value in state.inputs]
+            lines += ["reset", *inputs, "op"]
             # A nodeset at the rail on a net that stops a threshold short of it pushed thand0_1 at ss 125 C into
             # its other held state, and setting such nets midway flipped th44_1. So an operating point whose
-            # output misses its held value is taken once more with those nets midway.
+            # output misses its held value is taken once more with those nets midway. Reset puts every source
+            # back to its netlist value, so the state's inputs are set again after it.
             weak = weak_nets(topology, state)
             missed = " | ".join(f"abs(v({output.lower()}) - {vdd * value:g}) > {vdd / 2:g}" for output, value in state.outputs)
             if weak:
                 lines.append(f"if {missed}")
                 lines += [f"  alterparam guess_{net.lower()}={vdd / 2:g}" for net in weak]
-                lines += ["  reset", "  op", "end"]
+                lines += ["  reset", *(f"  {line}" for line in inputs), "  op", "end"]
             lines += ["let supply = i(v_vpwr)", "let bulk = i(v_vpb)"]
             for output in outputs:
                 lines.append(f"let level_{output.lower()} = v({output.lower()})")

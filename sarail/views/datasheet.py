@@ -311,36 +311,43 @@ def _table(header, rows):
 
 
 def _arc_rows(topology, libraries, scale, point):
-    """Delay and energy rows of every pin and output edge that the topology has an arc for."""
+    """Delay and energy rows of every pin, output edge and when that the topology has an arc for, the greatest over groups with that when."""
     cell_name = topology.cell
     wanted = []
     for arc in arcs(topology):
         for edge in ("rise", "fall"):
             if (arc.output, arc.pin, edge) not in wanted:
                 wanted.append((arc.output, arc.pin, edge))
+    typical = libraries[CORNERS[0]].cell(cell_name)
     delay_rows = []
     energy_rows = []
     for output, pin, edge in wanted:
-        delay_cells = []
-        energy_cells = []
-        when = None
-        for corner in CORNERS:
-            library = libraries[corner]
-            cell = library.cell(cell_name)
-            timings = [timing for timing in cell.pin(output).timing_from(pin) if f"cell_{edge}" in timing.tables]
-            powers = [power for power in cell.pin(output).internal_power
-                      if power.related_pin == pin and f"{edge}_power" in power.tables]
-            if not timings or not powers:
-                kind = f"cell_{edge}" if not timings else f"{edge}_power"
-                raise DatasheetError(f"{library.path}: {cell_name} has no {kind} from {pin} to {output}")
-            when = timings[0].when
-            delay = max(_at_point(timing.table(f"cell_{edge}"), scale[corner], point) for timing in timings)
-            energy = max(_at_point(power.tables[f"{edge}_power"], scale[corner], point) for power in powers)
-            delay_cells.append(_figure(delay * scale[corner].time, 1))
-            energy_cells.append(_figure(energy * scale[corner].energy, 1))
-        arc = f"{pin} to {output} {edge}, when {when}"
-        delay_rows.append([arc] + delay_cells)
-        energy_rows.append([arc] + energy_cells)
+        whens = []
+        for timing in typical.pin(output).timing_from(pin):
+            if f"cell_{edge}" in timing.tables and timing.when not in whens:
+                whens.append(timing.when)
+        if not whens:
+            raise DatasheetError(f"{libraries[CORNERS[0]].path}: {cell_name} has no cell_{edge} from {pin} to {output}")
+        for when in whens:
+            delay_cells = []
+            energy_cells = []
+            for corner in CORNERS:
+                library = libraries[corner]
+                cell = library.cell(cell_name)
+                timings = [timing for timing in cell.pin(output).timing_from(pin)
+                           if timing.when == when and f"cell_{edge}" in timing.tables]
+                powers = [power for power in cell.pin(output).internal_power
+                          if power.related_pin == pin and power.when == when and f"{edge}_power" in power.tables]
+                if not timings or not powers:
+                    kind = f"cell_{edge}" if not timings else f"{edge}_power"
+                    raise DatasheetError(f"{library.path}: {cell_name} has no {kind} from {pin} to {output} when {when}")
+                delay = max(_at_point(timing.table(f"cell_{edge}"), scale[corner], point) for timing in timings)
+                energy = max(_at_point(power.tables[f"{edge}_power"], scale[corner], point) for power in powers)
+                delay_cells.append(_figure(delay * scale[corner].time, 1))
+                energy_cells.append(_figure(energy * scale[corner].energy, 1))
+            arc = f"{pin} to {output} {edge}, when {when}"
+            delay_rows.append([arc] + delay_cells)
+            energy_rows.append([arc] + energy_cells)
     return delay_rows, energy_rows
 
 

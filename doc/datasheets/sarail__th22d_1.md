@@ -59,6 +59,7 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 | B to Z rise, when A&!RST | 195.2 | 308.0 | 145.3 |
 | B to Z fall, when !A&!RST | 533.7 | 829.6 | 361.7 |
 | RST to Z rise, when !A&!B | 132.9 | 189.7 | 106.7 |
+| RST to Z rise, when (!A&B) \| (A&!B) | 137.6 | 198.4 | 109.6 |
 | RST to Z fall, when !A&!B | 416.2 | 646.7 | 281.6 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
@@ -68,6 +69,7 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 | B to Z rise, when A&!RST | 18.4 | 15.0 | 21.2 |
 | B to Z fall, when !A&!RST | 30.3 | 24.4 | 35.4 |
 | RST to Z rise, when !A&!B | 13.5 | 11.0 | 15.3 |
+| RST to Z rise, when (!A&B) \| (A&!B) | 14.1 | 11.4 | 15.9 |
 | RST to Z fall, when !A&!B | 25.2 | 20.3 | 29.3 |
 
 Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 2.23, ss_125C_1v60 63.59, ff_n40C_1v95 6.92.

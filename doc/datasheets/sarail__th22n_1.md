@@ -60,6 +60,7 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 | B to Z fall, when !A&!RST | 396.8 | 618.7 | 267.8 |
 | RST to Z rise, when A&B | 170.7 | 233.8 | 139.2 |
 | RST to Z fall, when A&B | 65.3 | 97.1 | 48.2 |
+| RST to Z fall, when (!A&B) \| (A&!B) | 64.7 | 96.3 | 47.8 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
@@ -69,6 +70,7 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 | B to Z fall, when !A&!RST | 28.3 | 22.7 | 33.0 |
 | RST to Z rise, when A&B | 16.5 | 13.3 | 19.1 |
 | RST to Z fall, when A&B | 3.3 | 3.1 | 3.4 |
+| RST to Z fall, when (!A&B) \| (A&!B) | 21.4 | 17.6 | 24.4 |
 
 Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 4.69, ss_125C_1v60 63.17, ff_n40C_1v95 11.81.
 

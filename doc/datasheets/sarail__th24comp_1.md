@@ -81,7 +81,7 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 | D to Z rise, when A&!B&!C | 19.7 | 15.9 | 22.8 |
 | D to Z fall, when !A&!B&!C | 30.2 | 24.5 | 34.9 |
 
-Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 3.39, ss_125C_1v60 76.98, ff_n40C_1v95 9.97.
+Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 3.39, ss_125C_1v60 81.08, ff_n40C_1v95 9.97.
 
 ## Beside the kit
 

@@ -83,7 +83,7 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 | D to Z rise, when A&!B&!C | 22.8 | 18.7 | 26.0 |
 | D to Z fall, when !A&!B&!C | 34.4 | 27.5 | 40.5 |
 
-Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 3.44, ss_125C_1v60 76.82, ff_n40C_1v95 10.00.
+Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 3.44, ss_125C_1v60 80.69, ff_n40C_1v95 10.00.
 
 ## Beside the kit
 
