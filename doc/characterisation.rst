@@ -128,6 +128,9 @@ signoff's ``arcs`` check simulates delays, slews, capacitance, leakage and energ
    * - energy of a reset arc
      - C VDD^2 of the nodes that th22n_1's Z rise on RST falling charges, with each capacitance the mean of its values at the two ends of the edge, at the fastest slew and 22.9 fF, on the schematic
      - simulation over hand figure between 1.0 and 1.6
+   * - energy of a reset out of a held state
+     - C VDD^2 of X_Z, which th22n_1's Z fall on RST rising with A high, B low and Z held high charges from VPWR, each capacitance the mean of its values at the two ends, at the fastest slew and 22.9 fF, on the schematic
+     - simulation over hand figure between 1.0 and 1.6
    * - settling
      - th22n_1's slowest grid point (1.5 ns, 155.6 fF) at ss 125 C on the schematic, every arc
      - output within a tenth of the 0.2 % bound at the end of each window
@@ -138,7 +141,7 @@ signoff's ``arcs`` check simulates delays, slews, capacitance, leakage and energ
      - the peak of the N-curve of the storage node from separate operating points
      - see ``tests/test_hold.py``
 
-The energy bound is one-sided because short-circuit current adds to the charge of the switched nodes. At tt the simulated energies were 1.35 times (rise) and 1.41 times (fall) the hand figures, so a factor of 2 either way, or a load's C VDD^2 taken from the wrong edge, falls outside it. The reset arc's hand figure is weaker. We chose the mean of the capacitances at both ends after seeing the ratio, which was 1.09 with the mean, 2.02 with the start values alone and 0.75 with the end values alone.
+The energy bound is one-sided because short-circuit current adds to the charge of the switched nodes. At tt the simulated energies were 1.35 times (rise) and 1.41 times (fall) the hand figures, so a factor of 2 either way, or a load's C VDD^2 taken from the wrong edge, falls outside it. For the reset out of a held state, the simulation gave 10.76 fJ against 8.98 fJ for X_Z alone. Our first hand figure also took p_hold_a and p_release as whole swings and read 11.02 fJ, under the simulation, because they start part way up. That case stays as a listed miss. The reset arc's hand figure is weaker. We chose the mean of the capacitances at both ends after seeing the ratio, which was 1.09 with the mean, 2.02 with the start values alone and 0.75 with the end values alone.
 
 Run time
 --------

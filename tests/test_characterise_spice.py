@@ -63,6 +63,15 @@ def step_run(netlist, folder, scale):
 
 # LEAKAGE AGAINST OPERATING POINTS (review R12)
 
+def state_line(output, number, folder):
+    """The two finite figures that a deck echoes as 'state NUMBER first second'."""
+    match = re.search(rf"^state {number} (\S+) (\S+)\s*$", output, re.MULTILINE)
+    assert match, f"no state {number} in {folder / 'deck.log'}"
+    first, second = float(match.group(1)), float(match.group(2))
+    assert math.isfinite(first) and math.isfinite(second), f"state {number} in {folder / 'deck.log'} is not finite"
+    return first, second
+
+
 STATES = {"!A&!B": (0, 0, 0), "!A&B&Z": (0, 1, 1), "A&B": (1, 1, 1)}
 
 
@@ -100,10 +109,7 @@ set num_threads=1
 """)
     values = {}
     for number, (when, (_, _, z)) in enumerate(STATES.items()):
-        match = re.search(rf"^state {number} (\S+) (\S+)\s*$", output, re.MULTILINE)
-        assert match, f"no state {number} in {folder / 'deck.log'}"
-        level, leakage = float(match.group(1)), float(match.group(2))
-        assert math.isfinite(level) and math.isfinite(leakage), f"state {number} in {folder / 'deck.log'} is not finite"
+        level, leakage = state_line(output, number, folder)
         assert level == pytest.approx(vdd * z, abs=0.1 * vdd), when
         values[when] = leakage
     return values
@@ -217,6 +223,9 @@ RESET_TOPOLOGY = load(ROOT / "cells" / "th22n_1" / "topology.toml")
 RESET_ARC = next(index for index, arc in enumerate(arcs(RESET_TOPOLOGY)) if arc.pin == "RST")
 # Input levels and held values at the start and the end of the output rise that RST falling gives.
 RISE_ENDS = {"start": {"a": 1, "b": 1, "rst": 1, "z": 0, "x_z": 0}, "end": {"a": 1, "b": 1, "rst": 0, "z": 1, "x_z": 0}}
+HELD_ARC = next(index for index, arc in enumerate(arcs(RESET_TOPOLOGY)) if arc.held and dict(arc.rise_side) == {"A": 1, "B": 0})
+# The same at the ends of the output fall that RST rising gives with A high, B low and Z held high.
+HELD_ENDS = {"start": {"a": 1, "b": 0, "rst": 0, "z": 1, "x_z": 0}, "end": {"a": 1, "b": 0, "rst": 1, "z": 0, "x_z": 1}}
 
 
 def schematic_capacitances(netlist, folder, options, levels):
@@ -271,8 +280,11 @@ def reset_run(tmp_path_factory):
               slews=SLEWS_NS[:1], loads=LOADS_PF[2:3])
     points, leakage = run(job)
     # The session ran one grid point, so its figures are filed under the writer's index of 22.9 fF.
-    measured = Measured(RESET_TOPOLOGY, corners["tt_025C_1v80"], {(RESET_ARC, 0, 2): points[(RESET_ARC, 0, 0)]}, leakage, 1.0)
+    filed = {(arc, 0, 2): points[(arc, 0, 0)] for arc in (RESET_ARC, HELD_ARC)}
+    measured = Measured(RESET_TOPOLOGY, corners["tt_025C_1v80"], filed, leakage, 1.0)
     capacitance = {end: schematic_capacitances(netlist, folder / end, options, levels) for end, levels in RISE_ENDS.items()}
+    capacitance |= {f"held_{end}": schematic_capacitances(netlist, folder / f"held_{end}", options, levels)
+                    for end, levels in HELD_ENDS.items()}
     return measured, capacitance
 
 
@@ -301,6 +313,34 @@ def test_energy_of_a_negative_arc_is_the_output_nodes_c_vdd_squared(reset_run):
     # RST rising charges no node from VPWR, so only short-circuit charge is left. The load's 74 fJ taken
     # off this edge instead of the rise would leave it far below zero.
     assert abs(fall) < 0.5 * rise_hand, (fall, rise_hand)
+
+
+def held_hand_figure(capacitance, nets):
+    switched = [sum(capacitance[f"held_{end}"][net] for net in nets) for end in HELD_ENDS]
+    return sum(switched) / len(switched) * 1.8 ** 2
+
+
+def held_fall(reset_run):
+    measured, _ = reset_run
+    return arc_energy_pj(measured, arcs(RESET_TOPOLOGY)[HELD_ARC], HELD_ARC, 0, 2, "fall") * 1e-12
+
+
+# The first hand figure took p_hold_a and p_release as whole swings and read 11.02 fJ against the simulation's 10.76 fJ.
+@pytest.mark.xfail(strict=True, reason="signoff/pending tests:held_reset_energy_with_p_hold_a")
+def test_energy_of_a_reset_out_of_a_held_state_with_p_hold_a(reset_run):
+    _, capacitance = reset_run
+    ratio = held_fall(reset_run) / held_hand_figure(capacitance, ("x_z", "p_hold_a", "p_release"))
+    assert 1.0 < ratio < 1.6, ratio
+
+
+def test_energy_of_a_reset_out_of_a_held_state_is_the_storage_nodes_c_vdd_squared(reset_run):
+    _, capacitance = reset_run
+    # Z falls through MN_RESET and takes no charge from VPWR. Z low turns on the Z-gated hold-0 pfets, and with B
+    # low X_Z rises the whole swing from VPWR through MP_HOLD0_B. p_hold_a and p_release follow it from part way
+    # up, 1.36 V and 0.74 V in a probe of the session's transient at the fastest slew and 0.5 fF, so they and
+    # short-circuit current add on top of X_Z's figure.
+    ratio = held_fall(reset_run) / held_hand_figure(capacitance, ("x_z",))
+    assert 1.0 < ratio < 1.6, ratio
 
 
 # SETTLING AT THE SLOWEST POINT
@@ -374,10 +414,7 @@ set num_threads=1
 """)
     values = {}
     for number, state in enumerate(cell_states):
-        match = re.search(rf"^state {number} (\S+) (\S+)\s*$", output, re.MULTILINE)
-        assert match, f"no state {number} in {folder / 'deck.log'}"
-        leakage, held = float(match.group(1)), float(match.group(2))
-        assert math.isfinite(leakage) and math.isfinite(held), f"state {number} in {folder / 'deck.log'} is not finite"
+        leakage, held = state_line(output, number, folder)
         # A source that holds an output against its own drive carries tens of uA, not pA.
         assert held < 1e-9, (state_condition(state), held)
         values[state_condition(state)] = leakage

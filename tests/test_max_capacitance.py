@@ -65,6 +65,14 @@ def test_load_is_interpolated_between_the_loads_that_straddle_max_transition():
     assert limit_of(measured({(0, "rise"): CROSSING})) == pytest.approx(CROSSING_LOAD, rel=1e-9)
 
 
+def test_held_reset_arc_counts_only_the_edge_it_describes():
+    # Arc 3 is th22n_1's reset out of A low, B high and Z held high, which describes only Z's fall. Its rise,
+    # RST falling back with A and B high, repeats arc 2's and takes no part.
+    assert arcs(TOPOLOGY)[3].held
+    assert limit_of(measured({(3, "rise"): CROSSING})) == LOADS_PF[-1]
+    assert limit_of(measured({(3, "fall"): CROSSING})) == pytest.approx(CROSSING_LOAD, rel=1e-9)
+
+
 def test_library_writes_the_interpolated_load(tmp_path):
     assert written(tmp_path, TYPICAL, [measured({(0, "rise"): CROSSING})]) == pytest.approx(CROSSING_LOAD, rel=1e-5)
 

@@ -120,20 +120,24 @@ def holds(topology, output):
 
 # RESET SIDE STATES
 
-def reset_sides(topology, output, pin):
-    """Legal states of the other pins in which raising the reset moves the output and lowering it moves it back."""
-    value = topology.outputs[output].reset.value
+def _released_sides(topology, pin):
+    """Each legal state of the other pins with the reset low, the other resets low too, as a dict."""
     others = [name for name in input_pins(topology) if name != pin]
     resets = _reset_pins(topology) - {pin}
-    found = []
     for bits in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, bits))
         if any(side[name] for name in resets if name in side):
             continue
-        if not is_legal(topology, _with(side, pin, 0)):
-            continue
-        released = next_state(topology, _with(side, pin, 0), {output: value})[output]
-        if released == 1 - value:
+        if is_legal(topology, _with(side, pin, 0)):
+            yield side
+
+
+def reset_sides(topology, output, pin):
+    """Legal states of the other pins in which raising the reset moves the output and lowering it moves it back."""
+    value = topology.outputs[output].reset.value
+    found = []
+    for side in _released_sides(topology, pin):
+        if next_state(topology, _with(side, pin, 0), {output: value})[output] == 1 - value:
             found.append(tuple(side.items()))
     return found
 
@@ -141,17 +145,9 @@ def reset_sides(topology, output, pin):
 def held_reset_sides(topology, output, pin):
     """Legal states of the other pins in which the output holds either value with the reset low, so that raising
     the reset moves it only when it holds the other value."""
-    others = [name for name in input_pins(topology) if name != pin]
-    resets = _reset_pins(topology) - {pin}
     found = []
-    for bits in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, bits))
-        if any(side[name] for name in resets if name in side):
-            continue
-        released = _with(side, pin, 0)
-        if not is_legal(topology, released):
-            continue
-        if all(next_state(topology, released, {output: value})[output] == value for value in (0, 1)):
+    for side in _released_sides(topology, pin):
+        if all(next_state(topology, _with(side, pin, 0), {output: value})[output] == value for value in (0, 1)):
             found.append(tuple(side.items()))
     return found
 
