@@ -15,7 +15,7 @@ Ports
      - meaning
    * - RST
      - input
-     - Active high. R1 resets to DATA with count 0 and R2 to NULL.
+     - Active high, and held for at least 40 ns, as in the block's test, so that both completions settle from any power-up state. Pulses of a few nanoseconds can fail to reset the block from a power-up state at the slow corners. R1 resets to DATA with count 0 and R2 to NULL.
    * - D0[3:0], D1[3:0]
      - input
      - Dual-rail data into R1. In the counter it comes from the incrementer.

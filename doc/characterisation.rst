@@ -69,7 +69,7 @@ signoff runs two benches of ours on the extracted netlist at every corner, as ``
 - ``sarail.benches.invariants`` drives the cell's stimulus set ``tests/cases/sarail__CELL.vectors`` with 100 ps ramps, 12 ns a step, into 2 fF. The first transient counts as errors the steps whose output ends more than 10 % off its rail, and the steps whose output should not move but crosses VDD/2. The second transient repeats the set with 1 uA against the held value at X_Z during every held step and counts the held steps that fail. A set with no held step (``sarail__th12_1``) gets no second transient, and the bench prints ``partial_null_errors = 0`` with a note that says why. A cell with a reset ends its set with a reset section, in which RST rises and falls from every reachable state, so the first transient also checks that reset wins against every input state.
 - ``sarail.benches.hold`` ramps a current into or out of X_Z, always against the held value, at 0.02 uA per ns in each held state of the cell with RST low (four for a TH22, 28 for ``sarail__th44_1``), and prints the least flip current as ``margin_ua``.
 
-The table gives the least hold margin of each cell from the whole ``signoff run`` of this landing (doc/datasheets/spec_values.csv). Every invariant and partial-NULL row of the six cells gave 0 errors at all three corners in the same run.
+The table gives the least hold margin of each state-holding cell from the last whole ``signoff run``, that of the landing of issue 25, whose values doc/datasheets/spec_values.csv holds. Every invariant and partial-NULL row of the eight cells gave 0 errors at all three corners in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -80,29 +80,37 @@ The table gives the least hold margin of each cell from the whole ``signoff run`
      - ss_125C_1v60
      - ff_n40C_1v95
    * - sarail__th22_1
-     - 34.1
-     - 20.8
-     - 49.9
+     - 26.9
+     - 16.0
+     - 40.6
    * - sarail__th22_2
-     - 34.1
-     - 20.8
-     - 49.9
+     - 26.9
+     - 16.1
+     - 40.7
    * - sarail__th22n_1
-     - 34.3
-     - 20.9
-     - 50.5
+     - 27.0
+     - 16.1
+     - 40.9
    * - sarail__th22d_1
+     - 21.0
+     - 12.8
+     - 31.1
+   * - sarail__th24comp_1
      - 22.8
-     - 13.9
-     - 33.8
+     - 14.1
+     - 33.5
+   * - sarail__thand0_1
+     - 17.2
+     - 10.6
+     - 25.3
    * - sarail__th44_1
      - 34.1
      - 20.8
      - 49.9
 
-sarail__th12_1 holds no state, so it has no hold-margin row. th22d_1 is lowest because its reset pfet sits in series with the hold-0 network.
+sarail__th12_1 holds no state, so it has no hold-margin row. thand0_1 is lowest at every corner. th22d_1 is the lowest of the TH22 cells because its reset pfet sits in series with the hold-0 network.
 
-The fault ``th22_hold1_removed`` removes MN_HOLD1_Z from the topology. In the same run it gave 2 partial-NULL errors at each corner, one for each held-high step of the set, which walks each input order once each way. A separate ``signoff sim`` of the bench on a patched copy, run in the first landing on the set of that time, gave the same 4 errors and no invariant error at any corner, so only the stress catches it.
+The fault ``th22_hold1_removed`` removes the Z.B branch of th22_1's hold-1 network, MN_HOLD1_ZB and MN_HOLD1_B. In the same run it gave 1 partial-NULL error at each corner. Of the set's two held-high steps, only the one with A low and B high needs the Z.B branch.
 
 Checks of our own figures
 -------------------------

@@ -3,7 +3,7 @@ Design review findings
 
 We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
 
-The states are those of the landing of issue 25, which mended two faults of the characteriser (the last section). Issue 9 brought the incrementer's gates. Issue 15 brought the repairs of the review of the register-cell landing. Issue 10 resized the TH22 family against the kit's C-element and redrew it with met1 only in its rails. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
+The states are those of the landing of issue 26, which corrected documents. Issue 25 mended two faults of the characteriser, and the last section holds the findings of both. Issue 9 brought the incrementer's gates. Issue 15 brought the repairs of the review of the register-cell landing. Issue 10 resized the TH22 family against the kit's C-element and redrew it with met1 only in its rails. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +19,7 @@ The states are those of the landing of issue 25, which mended two faults of the 
      - The partial-NULL stress drew current out of a storage node that is already low, so a TH22 without its Z-gated hold-1 nfet still held and the planted fault could not fail.
      - high
      - Stress acts against the held value for a fixed time (the architecture, section 6). This landing labels X_Z in the top cell of ``sarail__th22_1`` and plants the fault in its topology, so the CDL and the layout agree.
-     - The spec row ``partial_null_errors_th22_1`` (the bench ``sarail/benches/invariants.py`` holds every held step 12 ns with 1 uA against the held value) passes at tt, ss and ff in the whole ``signoff run``. In the same run the fault ``th22_hold1_removed`` (``tests/faults/th22_hold1_removed.patch``) fails that row, with 2 of 2 held-high steps flipped at every corner (4 of 4 before row L5 halved the set).
+     - The spec row ``partial_null_errors_th22_1`` (the bench ``sarail/benches/invariants.py`` holds every held step 12 ns with 1 uA against the held value) passes at tt, ss and ff in the whole ``signoff run``. In the same run the fault ``th22_hold1_removed`` (``tests/faults/th22_hold1_removed.patch``) fails that row, with 1 of 2 held-high steps flipped at every corner since the fault removes one hold-1 branch (row S7).
      - closed
    * - R2
      - With the extra ``sarail_dbl`` site, the platform's PDN script set each met1 followpin from its row's orientation and put VPWR on rails that must be VGND. Kit taps and double-height cells then short the supplies.
@@ -346,9 +346,9 @@ The work of issue 4 drew and characterised ``sarail__th22_2``, ``sarail__th22n_1
      - The tt and ss Liberty of each landing, and the datasheet of th22n_1.
      - open
    * - G7
-     - th22d_1's MP_RESET sits in series with its hold-0 network, so its held-low margin is the lowest of the library.
+     - th22d_1's MP_RESET sits in series with its hold-0 network, so its held-low margin is the lowest of the TH22 cells.
      - low
-     - None needed. Its least margin is 13.9 uA at ss_125C_1v60 against the minimum of 2 uA.
+     - None needed. Its least margin is 12.8 uA at ss_125C_1v60 against the minimum of 2 uA.
      - ``hold_margin_th22d_1`` in every whole ``signoff run``.
      - closed
    * - G8
@@ -610,8 +610,8 @@ The work of issue 9 drew and characterised ``sarail__th24comp_1`` and ``sarail__
      - ``test_function_table_marks_inputs_with_both_rails_of_a_group_high`` and ``test_when_with_an_or_stays_in_one_cell`` in ``tests/test_datasheet.py``, written with the fix.
      - closed
 
-Findings of the characteriser repairs
--------------------------------------
+Findings of the characteriser repairs and the document corrections
+-------------------------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -629,3 +629,9 @@ Findings of the characteriser repairs
      - Inputs set again after ``reset``, and RST arcs from held states.
      - ``tests/test_characterise_spice.py``, ``tests/test_reset_arcs.py``
      - closed
+   * - K2
+     - From a power-up state, a 1 ns RST pulse at ss loses the register rank's count 0, since the completions have no reset.
+     - medium
+     - The block's Ports table asks for 40 ns.
+     - The counter's pending power-up bench.
+     - open

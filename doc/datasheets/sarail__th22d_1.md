@@ -1,7 +1,7 @@
 <!-- written by python -m sarail.views.datasheet -->
 # sarail__th22d_1
 
-A two-input C-element (TH22) with an active-high reset to 1. RST high pulls the storage node X_Z low and cuts the whole pull-up network from it, so Z goes high whatever A and B are. Once RST falls, Z falls at once if A and B are both low, and otherwise holds high until they are. The reset pfet sits in series with the pull-up network, so its hold margin is the lowest of the library.
+A two-input C-element (TH22) with an active-high reset to 1. RST high pulls the storage node X_Z low and cuts the whole pull-up network from it, so Z goes high whatever A and B are. Once RST falls, Z falls at once if A and B are both low, and otherwise holds high until they are. The reset pfet sits in series with the pull-up network, so its hold margin is the lowest of the TH22 cells.
 
 ## Function
 
