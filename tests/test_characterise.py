@@ -162,9 +162,14 @@ def arc_block(text, name):
     return block.split("\n* ", 1)[0]
 
 
+def missing(block, wanted):
+    lines = block.splitlines()
+    return [line for line in wanted if line not in lines]
+
+
 def test_deck_measures_a_negative_arc_pin_rise_to_output_fall(tmp_path):
     block = arc_block(deck_text(job(tmp_path, CELLS["th22n_1"])), "RST_Z_a1b1_a1b1")
-    for line in (
+    assert missing(block, (
         "meas tran delay_fall trig v(rst) val=0.9 td=$&t2 rise=1 targ v(z) val=0.9 td=$&t2 fall=1",
         "meas tran transition_fall trig v(z) val=1.44 td=$&t2 fall=1 targ v(z) val=0.36 td=$&t2 fall=1",
         "meas tran delay_rise trig v(rst) val=0.9 td=$&t4 fall=1 targ v(z) val=0.9 td=$&t4 rise=1",
@@ -181,14 +186,13 @@ def test_deck_measures_a_negative_arc_pin_rise_to_output_fall(tmp_path):
         "alter @v_a[pwl] = [ 0 0 $&t1 0 $&t1_end 1.8 ]",
         "alter @v_rst[pwl] = [ 0 0 $&t2 0 $&t2_end 1.8 $&t4 1.8 $&t4_end 0 ]",
         "let t1 = 2e-10",
-    ):
-        assert line in block.splitlines(), line
+    )) == []
     assert "let t0 = 2e-10" not in block
 
 
 def test_deck_starts_a_held_reset_arc_from_its_fall_side(tmp_path):
     block = arc_block(deck_text(job(tmp_path, CELLS["th22n_1"])), "RST_Z_a1b0_a1b1")
-    for line in (
+    assert missing(block, (
         "let t0 = 2e-10",
         "let t1 = t0 + phase",
         "let t0_end = t0 + ramp",
@@ -196,14 +200,13 @@ def test_deck_starts_a_held_reset_arc_from_its_fall_side(tmp_path):
         "alter @v_b[pwl] = [ 0 0 $&t0 0 $&t0_end 1.8 $&t1 1.8 $&t1_end 0 $&t3 0 $&t3_end 1.8 ]",
         "alter @v_rst[pwl] = [ 0 0 $&t2 0 $&t2_end 1.8 $&t4 1.8 $&t4_end 0 ]",
         "meas tran delay_fall trig v(rst) val=0.9 td=$&t2 rise=1 targ v(z) val=0.9 td=$&t2 fall=1",
-    ):
-        assert line in block.splitlines(), line
+    )) == []
     assert "let t1 = 2e-10" not in block
 
 
 def test_deck_measures_a_positive_arc_on_the_same_edges(tmp_path):
     block = arc_block(deck_text(job(tmp_path)), "A_Z_b1_b0")
-    for line in (
+    assert missing(block, (
         "meas tran delay_rise trig v(a) val=0.9 td=$&t2 rise=1 targ v(z) val=0.9 td=$&t2 rise=1",
         "meas tran delay_fall trig v(a) val=0.9 td=$&t4 fall=1 targ v(z) val=0.9 td=$&t4 fall=1",
         "meas tran supply_rise integ i(v_vpwr) from=$&t2 to=$&t3",
@@ -212,8 +215,7 @@ def test_deck_measures_a_positive_arc_on_the_same_edges(tmp_path):
         "tran $&step $&stop 0 $&step",
         "meas tran settle_rise find v(z) at=$&t3",
         "meas tran settle_fall find v(z) at=$&t5",
-    ):
-        assert line in block.splitlines(), line
+    )) == []
 
 
 def test_deck_reads_gmin_and_runs_on_one_thread(tmp_path):

@@ -214,6 +214,44 @@ def test_library_without_the_reset_arc_is_refused(tmp_path, monkeypatch):
         cell_datasheet("th22n_1", tmp_path, spec_values("th22n_1", HELD_ROWS), "")
 
 
+def test_reset_group_missing_at_the_typical_corner_only_is_refused(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    libraries(tmp_path, names=("th22n_1",))
+    path = tmp_path / "sarail__tt_025C_1v80.lib"
+    text = path.read_text()
+    start = text.rindex("timing () {", 0, text.index('when : "(!A&B) | (A&!B)"'))
+    end = text.index("}\n            }", start) + len("}\n            }")
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(DatasheetError, match=r"sarail__tt_025C_1v80.lib: sarail__th22n_1 has no cell_fall from RST to Z when \(!A&B\) \| \(A&!B\)"):
+        cell_datasheet("th22n_1", tmp_path, spec_values("th22n_1", HELD_ROWS), "")
+
+
+def doubled_cell_rise(group):
+    start = group.index("values (", group.index("cell_rise ("))
+    end = group.index(");", start)
+    values = re.sub(r"\d+\.\d+", lambda match: f"{2 * float(match.group()):.6f}", group[start:end])
+    return group[:start] + values + group[end:]
+
+
+@pytest.mark.parametrize("order", ["copy_first", "copy_last"])
+def test_greatest_of_two_groups_with_one_when_is_taken(tmp_path, monkeypatch, order):
+    monkeypatch.chdir(ROOT)
+    libraries(tmp_path, names=("th22n_1",))
+    for corner in CORNERS:
+        path = tmp_path / f"sarail__{corner}.lib"
+        text = path.read_text()
+        start = text.rindex("timing () {", 0, text.index('when : "A&B"'))
+        end = text.index("internal_power () {", start)
+        group = text[start:end]
+        copy = doubled_cell_rise(group)
+        pair = copy + group if order == "copy_first" else group + copy
+        path.write_text(text[:start] + pair + text[end:])
+    lines = cell_datasheet("th22n_1", tmp_path, spec_values("th22n_1", HELD_ROWS), "").splitlines()
+    # The copy's rise is twice the 99.53 ps of the group it copies.
+    assert "| RST to Z rise, when A&B | 199.1 | 199.1 | 199.1 |" in lines
+    assert "| RST to Z fall, when A&B | 119.4 | 119.4 | 119.4 |" in lines
+
+
 @pytest.mark.parametrize("cell", SIX)
 def test_every_cell_has_a_description(cell, lib_folder, tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)

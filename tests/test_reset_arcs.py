@@ -73,20 +73,23 @@ def test_cell_without_reset_groups():
     assert found[-1] == "RST fall moves Z rise when A&B&!Z, but no internal_power group has rise_power there"
 
 
+# Each case gives the text that finds the refused line and the message.
 REFUSED = {
-    "garbled_when.lib": "when '(A&B) | (A&&!B)' is garbled at column 12: expected a pin name, found '&'",
-    "unknown_pin.lib": "when '(A&B) | (A&!C)' names C, which is no other input or the output",
-    "reset_pin_named.lib": "when '(A | B) & !RST' names RST, which is no other input or the output",
+    "garbled_when.lib": ("&&", "when '(A&B) | (A&&!B)' is garbled at column 12: expected a pin name, found '&'"),
+    "garbled_when_power.lib": ("&&", "when '(A&B) | (A&!B) | (!A&&B)' is garbled at column 22: expected a pin name, found '&'"),
+    "garbled_when_transition_only.lib": ("&&", "when '(A&B) | (A&&!B)' is garbled at column 12: expected a pin name, found '&'"),
+    "unknown_pin.lib": ("!C", "when '(A&B) | (A&!C)' names C, which is no other input or the output"),
+    "reset_pin_named.lib": ("!RST", "when '(A | B) & !RST' names RST, which is no other input or the output"),
 }
 
 
 @pytest.mark.parametrize("name", REFUSED)
 def test_refused_when(name):
     path = CASES / name
-    line = line_of(path, "when : \"(A") if name != "reset_pin_named.lib" else line_of(path, "!RST")
+    needle, message = REFUSED[name]
     with pytest.raises(LibertyError) as caught:
         gaps(name)
-    assert str(caught.value) == f"{path}:{line}: {REFUSED[name]}"
+    assert str(caught.value) == f"{path}:{line_of(path, needle)}: {message}"
 
 
 def test_missing_library():

@@ -152,15 +152,20 @@ def held_reset_sides(topology, output, pin):
     return found
 
 
+def _states_between(start, end, pin, level):
+    """Each state that the other pins can pass through while they move together from start to end, the pin at this level."""
+    moving = [name for name, value in start if dict(end)[name] != value]
+    for bits in itertools.product((0, 1), repeat=len(moving)):
+        values = _with(start, pin, level)
+        values.update(zip(moving, bits))
+        yield values
+
+
 def _keeps_through(topology, output, pin, start, end, value):
     """Whether the output keeps this value while the other pins move together from start to end, the reset low."""
-    moving = [name for name, level in start if dict(end)[name] != level]
-    for bits in itertools.product((0, 1), repeat=len(moving)):
-        values = _with(start, pin, 0)
-        values.update(zip(moving, bits))
-        if next_state(topology, values, {output: value})[output] != value:
-            return False
-    return True
+    return all(
+        next_state(topology, values, {output: value})[output] == value for values in _states_between(start, end, pin, 0)
+    )
 
 
 def _reset_arcs(topology, output):
@@ -186,13 +191,7 @@ def _reset_arcs(topology, output):
 
 def _holds_through(topology, output, pin, start, end):
     release = topology.outputs[output].release
-    moving = [name for name, value in start if dict(end)[name] != value]
-    for bits in itertools.product((0, 1), repeat=len(moving)):
-        values = _with(start, pin, 1)
-        values.update(zip(moving, bits))
-        if release.evaluate(values):
-            return False
-    return True
+    return not any(release.evaluate(values) for values in _states_between(start, end, pin, 1))
 
 
 def arcs(topology):

@@ -464,13 +464,14 @@ def reset_gaps(topology, cell):
     for edge in reset_edges(topology):
         pin = cell.pin(edge.output)
         values = dict(edge.values)
+        # Read every group's when before its tables, so that a garbled when is refused in any group.
         timings = [
             timing for timing in pin.timing_from(edge.pin)
-            if f"cell_{edge.output_edge}" in timing.tables and _holds_there(timing, values)
+            if _holds_there(timing, values) and f"cell_{edge.output_edge}" in timing.tables
         ]
         powers = [
             power for power in pin.internal_power
-            if power.related_pin == edge.pin and f"{edge.output_edge}_power" in power.tables and _holds_there(power, values)
+            if power.related_pin == edge.pin and _holds_there(power, values) and f"{edge.output_edge}_power" in power.tables
         ]
         if not timings:
             gaps.append(f"{edge}, but no timing group has cell_{edge.output_edge} there")

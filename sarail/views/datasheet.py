@@ -318,14 +318,15 @@ def _arc_rows(topology, libraries, scale, point):
         for edge in ("rise", "fall"):
             if (arc.output, arc.pin, edge) not in wanted:
                 wanted.append((arc.output, arc.pin, edge))
-    typical = libraries[CORNERS[0]].cell(cell_name)
     delay_rows = []
     energy_rows = []
     for output, pin, edge in wanted:
+        # Take the whens of every corner, so that a group missing at any one of them is refused.
         whens = []
-        for timing in typical.pin(output).timing_from(pin):
-            if f"cell_{edge}" in timing.tables and timing.when not in whens:
-                whens.append(timing.when)
+        for corner in CORNERS:
+            for timing in libraries[corner].cell(cell_name).pin(output).timing_from(pin):
+                if f"cell_{edge}" in timing.tables and timing.when not in whens:
+                    whens.append(timing.when)
         if not whens:
             raise DatasheetError(f"{libraries[CORNERS[0]].path}: {cell_name} has no cell_{edge} from {pin} to {output}")
         for when in whens:
