@@ -7,7 +7,7 @@ STAGE := bash tools/stage.sh
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all views models datasheets char-timing cell-views check test built-views built-models signoff constraints clean
+.PHONY: all views models datasheets char-timing cell-views check test built-views built-models signoff implants constraints clean
 
 TYPICAL := tt_025C_1v80
 
@@ -71,6 +71,12 @@ test: $(VENV)/installed
 signoff:
 	signoff run signoff/sarail.toml
 
+# IMPLANT ENCLOSURE OF THE CELLS, THE ABUTMENT ARRAY AND THE ROUTED BLOCK
+# The kit's KLayout deck has no nsd.5a or psd.5a, so signoff does not judge them. This reads the array that the
+# last whole signoff run laid and the block of make block.
+implants: $(VENV)/installed
+	$(PY) -m sarail.layout.implants --cells $(CELLS:%=$(BUILD)/gds/sarail__%.gds) --rows $(BUILD)/signoff/sarail/abutment/placed.gds --routed $(BUILD)/block/6_final.gds --known signoff/known_issues
+
 # PINNED PACKAGES
 constraints: $(VENV)/installed
 	{ echo "# Written by make constraints, which freezes the packages of the project's venv."; $(PY) -m pip freeze --exclude-editable; } > constraints.txt.partial
@@ -82,6 +88,7 @@ check: $(VENV)/installed
 	$(STAGE) block $(MAKE) --no-print-directory block
 	$(STAGE) pytest $(MAKE) --no-print-directory test
 	$(STAGE) signoff $(MAKE) --no-print-directory signoff
+	$(STAGE) implants $(MAKE) --no-print-directory implants
 
 clean:
 	rm -rf $(BUILD)

@@ -166,6 +166,15 @@ Each run is ``make block`` with ``NUM_CORES=1`` on the shared two-core machine, 
      - 0
      - 0.7
      - LVS 399 devices, Magic and KLayout DRC clean, in the whole ``signoff run`` of the review repairs (issue 15)
+   * - block, with the implant steps (issue 30)
+     - 45 (15)
+     - 350
+     - 25.0 %
+     - 0
+     - 0.8
+     - LVS 376 devices, Magic and KLayout DRC clean, in the whole ``signoff run`` of that landing, and no nsd.5a or psd.5a place in ``make implants``
+
+The kit's KLayout deck has no rule for the enclosure of diffusion by the implants. The block built from commit 11fa110, the last before issue 30, was clean in that deck and had 18 places where nsdm enclosed diffusion by 0.1 um, under the 0.125 um of nsd.5a (design review, row N1). The run of issue 30 was ``make block`` with ``NUM_CORES=1`` on an eight-core machine.
 
 The flow added no buffer, and the routed netlist has the generator's 30 instances with their names and nets. The floorplan step warns of 9 combinational loops although every TH22 cell has a statetable, because its arcs to Z are combinational. With no clock this changes nothing.
 

@@ -69,7 +69,7 @@ signoff runs two benches of ours on the extracted netlist at every corner, as ``
 - ``sarail.benches.invariants`` drives the cell's stimulus set ``tests/cases/sarail__CELL.vectors`` with 100 ps ramps, 12 ns a step, into 2 fF. The first transient counts as errors the steps whose output ends more than 10 % off its rail, and the steps whose output should not move but crosses VDD/2. The second transient repeats the set with 1 uA against the held value at X_Z during every held step and counts the held steps that fail. A set with no held step (``sarail__th12_1``) gets no second transient, and the bench prints ``partial_null_errors = 0`` with a note that says why. A cell with a reset ends its set with a reset section, in which RST rises and falls from every reachable state, so the first transient also checks that reset wins against every input state.
 - ``sarail.benches.hold`` ramps a current into or out of X_Z, always against the held value, at 0.02 uA per ns in each held state of the cell with RST low (four for a TH22, 28 for ``sarail__th44_1``), and prints the least flip current as ``margin_ua``.
 
-The table gives the least hold margin of each state-holding cell from the last whole ``signoff run``, that of the landing of issue 25, whose values doc/datasheets/spec_values.csv holds. Every invariant and partial-NULL row of the eight cells gave 0 errors at all three corners in the same run.
+The table gives the least hold margin of each state-holding cell from the last whole ``signoff run``, that of the landing of issue 30, whose values doc/datasheets/spec_values.csv holds. Every invariant and partial-NULL row of the eight cells gave 0 errors at all three corners in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +85,8 @@ The table gives the least hold margin of each state-holding cell from the last w
      - 40.6
    * - sarail__th22_2
      - 26.9
-     - 16.1
-     - 40.7
+     - 16.0
+     - 40.6
    * - sarail__th22n_1
      - 27.0
      - 16.1

@@ -3,7 +3,7 @@ Design review findings
 
 We track here the findings R1 to R15 of the design review and the cases C1 to C3 of a second review of the same plan, each of which held. Each row names the failing case, its severity, the fix or the reason there is none, the test or run that covers it, and its state.
 
-The states are those of the landing of issue 26, which corrected documents. Issue 25 mended two faults of the characteriser, and the last section holds the findings of both. Issue 9 brought the incrementer's gates. Issue 15 brought the repairs of the review of the register-cell landing. Issue 10 resized the TH22 family against the kit's C-element and redrew it with met1 only in its rails. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
+The states are those of the landing of issue 30, which mended the implant enclosure that the kit's KLayout deck does not check, and the last section holds its findings. Issue 26 corrected documents. Issue 25 mended two faults of the characteriser, and the section before the last holds the findings of issues 25 and 26. Issue 9 brought the incrementer's gates. Issue 15 brought the repairs of the review of the register-cell landing. Issue 10 resized the TH22 family against the kit's C-element and redrew it with met1 only in its rails. Issue 4 brought the register cells and the first routed block. Issue 8 brought the repairs of the section Findings of the review of the first landing. Issue 3 brought the characteriser, the Liberty and Verilog views, the stimulus sets, the invariant and hold-margin benches and the first planted fault, all on ``sarail__th22_1``. Issue 2 brought the package, CI, the technology tables, the topology loader with its CDL writer, the layout of ``sarail__th22_1`` with its LEF, and ``signoff run`` in CI. A row whose cover belongs to a later part names that part and stays open. The fixes of R1 to R15 and of C1 to C3 are in the architecture (C1 in section 4, C2 and C3 in section 8), and the note Round counter also carries those of C2 and C3.
 
 .. list-table::
    :header-rows: 1
@@ -635,3 +635,38 @@ Findings of the characteriser repairs and the document corrections
      - The block's Ports table asks for 40 ns.
      - The counter's pending power-up bench.
      - open
+
+Findings of the implant enclosure repair
+----------------------------------------
+
+Issue 30 ran a KLayout deck with the rule nsd.5a on commit 11fa110 and found what the kit's deck, and so ``signoff run``, does not check. The figures of N1 to N3 come from the runs named in each row. The tests named were written with the fix, and the test of N1 that draws the cells without the steps reproduces the failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 30 7
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - state
+   * - N1
+     - The 0.68 um output nfet of th22_1, th22_2, th22n_1 and th22d_1 reaches 0.915 um, 0.1 um under the top of the nsdm band, where nsd.5a asks for 0.125 um. Issue 30 found 1 such place in each of the four cells, 130 in signoff's abutment array and 18 in the routed block.
+     - high
+     - The grid and track templates step the nsdm band up over such a diffusion, and the psdm band down over a p diffusion (Cell layout, section Frame). The rule's value is read from Magic's cifoutput, and ``make implants`` checks the cells, the abutment array and the routed block, with ``signoff/known_issues`` for its misses.
+     - ``tests/test_implants.py``. Run on the cells drawn without steps, the check gives the issue's count and place for th22_1, th22n_1 and th22d_1, and on the array and block of the commit before the fix it gave 130 and 18. It finds nothing in the 425 kit cells that hold diffusion. The fault ``implant_steps_removed`` turns the check on th22_1 to a failure. ``make implants`` after the whole run passed all 19 items.
+     - closed
+   * - N2
+     - The first drawing of the steps ran a step out to the cell's side when it stopped within the implant spacing of it. Beside the kit's tap cell, whose nsdm starts at 1.395 um, that step at 1.04 um broke nsdm.1: signoff's ``drc`` failed th22_1 and th22_2, and ``abutment`` gave 12 places.
+     - high
+     - A step keeps half the implant spacing from each side, and its corner keeps the whole spacing from the tap cell's implant. The template refuses a step that cannot.
+     - ``test_step_keeps_half_the_spacing_from_a_side`` and ``test_deep_step_near_a_side_keeps_the_spacing_from_a_tap_cell`` in ``tests/test_implants.py``, and ``drc`` and ``abutment`` of the whole ``signoff run``.
+     - closed
+   * - N3
+     - th22_2's inverter stands at the left end of its strip, and its diffusion starts 0.135 um from the side, so no step can cover it under N2. The routing leaves no room to move the strip.
+     - medium
+     - The two output nfet fingers of th22_2 are 0.65 um wide, whose diffusion reaches 0.885 um and needs no step. Against the committed Liberty of commit 11fa110, ``make models`` of this landing gives th22_2 a fall delay at most 1.6 % and a fall transition at most 4.5 % greater, both at ss_125C_1v60, and a rise at most 1.1 % smaller. The fingers are 4.4 % narrower, which would slow a fall driven by the nfet alone by 4.6 %, the bound that the transitions at the largest load come near.
+     - th22_2's Liberty, rebuilt by ``make models``, and its datasheet.
+     - closed
+

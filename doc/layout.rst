@@ -9,6 +9,8 @@ Frame
 - Height 2.72 um on the kit site ``unithd``, width a whole number of 0.46 um sites.
 - VGND and VPWR are met1 rails 0.48 um wide on the bottom and top edges, with an li1 rail and an mcon every site under each.
 - The n-well, the n and p implants and the hvt implant are bands across the whole cell at the heights the kit's cells use, so they merge with any neighbour. The n-well runs 0.19 um past both sides.
+- Where an n diffusion comes closer to the top of the nsdm band than nsd.5a, the band steps up over it, as it does in the kit's ``sky130_fd_sc_hd__mux4_1`` and ``sky130_fd_sc_hd__sdfrbp_1``. A p diffusion steps the psdm band down in the same way. A step keeps half the implant spacing from each side of the cell, so that it clears a neighbour's step and the nsdm that the kit's tap cell draws at 1.395 um.
+- The kit's KLayout deck has no nsd.5a or psd.5a, so ``signoff run`` does not judge them. ``make implants`` checks both on each cell, on the array that signoff's abutment check lays, and on the routed block. A miss it finds is listed in ``signoff/known_issues``, not in ``signoff/pending``.
 - ``areaid.sc`` and the placement boundary cover the cell. There are no taps in the cell.
 - One n diffusion strip runs along the bottom and one p diffusion strip along the top. A strip may break into pieces, and every gate is a poly column shared by the two strips or standing on one of them.
 
@@ -55,6 +57,8 @@ The logic of every TH22 cell reads B, A, A, Z, Z, B along both strips. The two A
    * - sarail__th22d_1
      - 11
      - MN_RESET pulls X_Z low, and MP_RESET joins the whole pull-up network (its output p_pull) to X_Z, so nothing fights the reset. The reset column stands at the left end, and p_pull dips to level 4 to pass the VPWR contact between its two contacts.
+
+The 0.68 um output nfet of th22_1, th22n_1 and th22d_1 reaches 0.915 um, so the nsdm band steps up over it. In th22_2 the inverter stands at the left end of the strip, too near the side for a step, so its two nfet fingers are 0.65 um wide and need none.
 
 Each cell of the family leaves all six inner horizontal met1 tracks free, which ``python -m sarail.layout.tracks`` reads from its LEF.
 

@@ -33,7 +33,7 @@ MACRO sarail__th22_2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAGATEAREA 0.300000 ;
-    ANTENNADIFFAREA 0.445500 ;
+    ANTENNADIFFAREA 0.437400 ;
     PORT
       LAYER li1 ;
         RECT 0.615 1.955 0.785 2.465 ;
@@ -64,7 +64,7 @@ MACRO sarail__th22_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.005 0.865 1.365 1.045 ;
+        RECT 0.005 0.865 1.365 1.015 ;
         RECT 0.005 0.105 4.190 0.865 ;
         RECT 0.145 -0.085 0.315 0.105 ;
     END

@@ -18,12 +18,14 @@ from sarail.tech import (
     rule,
 )
 from sarail.tech.generate import (
+    BLOAT,
     CIFOUTPUT,
     KLAYOUT,
     MAGIC,
     RULES,
     Finding,
     Rule,
+    bloat_findings,
     cifoutput_findings,
     generate,
     gdsii_style,
@@ -110,6 +112,7 @@ def test_committed_rules_hold_the_expected_values():
         "m1.5": 0.06, "m1.6": 0.083, "poly.4": 0.075, "poly.7": 0.25, "poly.8": 0.13, "licon.5a": 0.04,
         "licon.5c": 0.06, "licon.8": 0.05, "licon.8a": 0.08, "licon.11": 0.05, "licon.14": 0.19,
         "licon.9": 0.235, "difftap.8": 0.18, "difftap.9": 0.34, "hvtp.4": 0.36, "npc.grow": 0.1,
+        "nsd.5a": 0.125, "psd.5a": 0.125,
     }
     assert load_rules() == expected
 
@@ -301,6 +304,29 @@ def test_magic_reader_joins_continued_statements(magic_case):
         value(Rule("li.1", MAGIC, "li.1"))
     with pytest.raises(TechError, match=re.escape(f"{path}:21: layer NSDM baseNSDM has no grow")):
         value(Rule("nsdm.grow", CIFOUTPUT, "NSDM baseNSDM"))
+
+
+def test_implant_enclosure_is_the_first_distance_of_every_bloat_or_of_its_templayer():
+    path = CASES / "bloat.tech"
+    text = path.read_text()
+    drc = magic_section(path, text, "drc")
+    gdsii = gdsii_style(path, magic_section(path, text, "cifoutput"))
+    cif_unit, _ = magic_units(path, gdsii, drc)
+
+    def value(name):
+        row = Rule("nsd.5a", BLOAT, name)
+        return resolve(row, bloat_findings(path, gdsii, cif_unit, row), path)
+
+    # The drc style's templayer of the same name, at 999, is not read.
+    assert value("baseNSDM") == 0.125
+    with pytest.raises(TechError, match=re.escape(f"rule baseUNEQUAL has different values: 0.125 at {path}:17, 0.13 at {path}:18")):
+        value("baseUNEQUAL")
+    with pytest.raises(TechError, match=re.escape(f"{path}:21: bloat-or of templayer baseGARBLED does not parse")):
+        value("baseGARBLED")
+    with pytest.raises(TechError, match=re.escape(f"{path}:24: bloat-or of templayer baseNOSTAR does not parse")):
+        value("baseNOSTAR")
+    with pytest.raises(TechError, match="rule baseMISSING not found"):
+        value("baseMISSING")
 
 
 @pytest.mark.parametrize("value, message", [(0.001, None), (0.0014, "off the 1 nm grid"), (0.0, "not positive")])

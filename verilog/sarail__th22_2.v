@@ -25,8 +25,8 @@ module sarail__th22_2 (A, B, Z);
     sarail__th22_2__Z udp_Z (Z, A, B);
 
     specify
-        (A => Z) = (0.174, 0.439);
-        (B => Z) = (0.174, 0.439);
+        (A => Z) = (0.173, 0.439);
+        (B => Z) = (0.173, 0.439);
     endspecify
 endmodule
 `endcelldefine

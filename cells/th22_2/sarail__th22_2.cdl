@@ -13,6 +13,6 @@ MMP_HOLD0_ZA X_Z Z p_hold_a VPB pfet_01v8_hvt w=0.5 l=0.15 m=1
 MMP_HOLD0_A p_hold_a A VPWR VPB pfet_01v8_hvt w=0.5 l=0.15 m=1
 MMP_HOLD0_ZB X_Z Z p_hold_b VPB pfet_01v8_hvt w=0.5 l=0.15 m=1
 MMP_HOLD0_B p_hold_b B VPWR VPB pfet_01v8_hvt w=0.5 l=0.15 m=1
-MMN_OUT Z X_Z VGND VNB nfet_01v8 w=0.68 l=0.15 m=2
+MMN_OUT Z X_Z VGND VNB nfet_01v8 w=0.65 l=0.15 m=2
 MMP_OUT Z X_Z VPWR VPB pfet_01v8_hvt w=0.97 l=0.15 m=2
 .ENDS

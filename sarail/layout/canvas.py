@@ -1,7 +1,10 @@
+import math
+
 import gdsfactory as gf
+import klayout.db as db
 
 from sarail.layout.layers import Layers, activate
-from sarail.layout.template import ROW, snap
+from sarail.layout.template import GRID, ROW, snap
 from sarail.tech import load_rules
 
 
@@ -92,3 +95,72 @@ class Canvas:
         self.label("VPB", Layers.nwell_label, label_x, h)
         self.box(Layers.pwell_pin, label_x - mcon / 2, -mcon / 2, label_x + mcon / 2, mcon / 2)
         self.label("VNB", Layers.pwell_label, label_x, 0)
+
+    # IMPLANT STEPS
+    def draw_implant_steps(self):
+        """Steps in the implant bands wherever a diffusion comes closer to a band's inner edge than nsd.5a or psd.5a.
+
+        The kit's cells step their nsdm up in the same way over a wide nfet (mux4_1, sdfrbp_1). Steps closer together
+        than the implant spacing are joined. A step must keep half that spacing from each side of the cell, so that
+        it clears a neighbour's step, and the whole spacing from the implant of a neighbouring tap cell.
+        """
+        rules, row, width = self.rules, self.row, self.width
+        unit = 1000
+        diffusion = db.Region(self.component.begin_shapes_rec(self.component.kcl.layer(*Layers.diff))).merged()
+        tall = round((row.height + 10) * unit)
+        sides = (
+            ("n", Layers.nsdm, row.nsdm_top, row.psdm_bottom, row.tap_nsdm_bottom, 1, "nsd.5a", "nsdm"),
+            ("p", Layers.psdm, row.psdm_bottom, row.nsdm_top, row.tap_psdm_top, -1, "psd.5a", "psdm"),
+        )
+        for side, layer, edge, other_edge, tap_edge, sense, rule, implant in sides:
+            enclosure, space = rules[rule], rules[f"{implant}.1"]
+            if sense > 0:
+                band = db.Region(db.Box(0, -tall, round(width * unit), round(edge * unit)))
+            else:
+                band = db.Region(db.Box(0, round(edge * unit), round(width * unit), tall))
+            short = diffusion.overlapping(band).sized(round(enclosure * unit)) - band
+            spans = []
+            for piece in short.each():
+                box = piece.bbox()
+                near, far = (box.bottom, box.top) if sense > 0 else (box.top, box.bottom)
+                if abs(near / unit - edge) > 1e-9:
+                    raise ValueError(f"{self.topology.cell}: {side} diffusion within {rule} of a side of its implant band")
+                spans.append((box.left / unit, box.right / unit, (far / unit - edge) * sense))
+            for left, right, depth in joined_spans(spans, width, space, rules[f"{implant}.2"]):
+                reach = _on_grid(edge + sense * depth, sense)
+                where = f"{self.topology.cell}: the {side} implant step from x = {left:g} to {right:g} um"
+                if (reach - other_edge) * sense > -1e-9:
+                    raise ValueError(f"{where} reaches the other implant")
+                margin = min(left, width - right)
+                if margin < space / 2 - 1e-9 or math.hypot(margin, (tap_edge - reach) * sense) < space - 1e-9:
+                    raise ValueError(f"{where} comes within {margin:g} um of a side of the cell")
+                self.box(layer, left, edge, right, reach)
+
+
+def joined_spans(spans, width, space, least):
+    """Spans (left, right, depth) widened to the least width and joined across gaps under the spacing."""
+    widened = []
+    for left, right, depth in sorted(spans):
+        missing = least - (right - left)
+        if missing > 1e-9:
+            left, right = left - missing / 2, right + missing / 2
+            if left < 0:
+                left, right = 0.0, right - left
+            if right > width:
+                left, right = left - (right - width), width
+        widened.append([_on_grid(left, -1), _on_grid(right, 1), depth])
+    joined = []
+    for span in widened:
+        if joined and span[0] - joined[-1][1] < space - 1e-9:
+            joined[-1][1] = max(joined[-1][1], span[1])
+            joined[-1][2] = max(joined[-1][2], span[2])
+        else:
+            joined.append(span)
+    return [tuple(span) for span in joined]
+
+
+def _on_grid(value, sense):
+    """The nearest grid point at or beyond value, upwards for sense 1 and downwards for sense -1."""
+    steps = round(value / GRID, 6)
+    steps = math.ceil(steps) if sense > 0 else math.floor(steps)
+    return round(steps * GRID, 3)

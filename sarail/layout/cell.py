@@ -423,5 +423,6 @@ class CellCanvas(Canvas):
         self.met1(nodes[0].x, bottom, nodes[-1].x, top)
 
     def finish(self):
+        self.draw_implant_steps()
         self.component.flatten()
         return self.component

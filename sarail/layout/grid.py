@@ -369,6 +369,7 @@ class GridCanvas(Canvas):
         self.draw_frame()
         self.draw_strips()
         self.draw_npc()
+        self.draw_implant_steps()
         self.component.flatten()
         return self.component
 

@@ -26,6 +26,10 @@ class Row:
     nsdm_top: float = 1.015
     psdm_bottom: float = 1.355
     hvtp_bottom: float = 1.25
+    # The kit's tap cell sky130_fd_sc_hd__tapvpwrvgnd_1 draws its n-well tap's nsdm down to 1.395 um and its substrate
+    # tap's psdm up to 0.975 um, one implant spacing from the bands of the other cells.
+    tap_nsdm_bottom: float = 1.395
+    tap_psdm_top: float = 0.975
     rail_contact_pitch: float = 0.46
     met1_track_offset: float = 0.17
     met1_track_pitch: float = 0.34

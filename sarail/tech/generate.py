@@ -13,6 +13,7 @@ from sarail.tech import GDS_NUMBER_LIMIT, REPOSITORY_ROOT, TechError, requested_
 KLAYOUT = "KLayout deck"
 MAGIC = "Magic drc"
 CIFOUTPUT = "Magic cifoutput"
+BLOAT = "Magic cifoutput bloat"
 
 
 class Rule(NamedTuple):
@@ -25,8 +26,9 @@ class Rule(NamedTuple):
 
 # RULE TABLE
 # The name is the rule name given to output() in the KLayout deck, the tag in brackets closing a Magic drc message,
-# or the layer and its inputs in Magic's cifoutput, where the value is the first grow under that layer. The piece is
-# text the message must contain, to pick one statement where a tag has several.
+# the layer and its inputs in Magic's cifoutput, where the value is the first grow under that layer, or a cifoutput
+# templayer, where the value is the first distance of every bloat-or under it. The piece is text the message must
+# contain, to pick one statement where a tag has several.
 RULES = (
     Rule("difftap.1", KLAYOUT, "difftap.1"),
     Rule("difftap.3", KLAYOUT, "difftap.3"),
@@ -71,10 +73,11 @@ RULES = (
     # to gate.
     Rule("hvtp.4", MAGIC, "hvtp.4", "Min. spacing between pFET and HVTP"),
     Rule("npc.grow", CIFOUTPUT, "NPC pc"),
+    # The kit's KLayout deck has no implant enclosure rule. Magic draws the implants round diffusion and tap by these
+    # bloat-or steps, so that is where the kit gives the value.
+    Rule("nsd.5a", BLOAT, "baseNSDM"),
+    Rule("psd.5a", BLOAT, "basePSDM"),
 )
-
-# We take no implant grow from cifoutput. Its NSDM and PSDM layers only grow and shrink by the same amount to merge
-# neighbours, and the enclosure of diffusion sits in bloat-or steps of the base templayers.
 
 
 class Finding(NamedTuple):
@@ -346,6 +349,20 @@ def cifoutput_findings(path, statements, unit, rule):
     return findings
 
 
+def bloat_findings(path, statements, unit, rule):
+    findings = []
+    inside = False
+    for statement in statements:
+        words = statement.text.split()
+        if words[0] in ("layer", "templayer"):
+            inside = words[0] == "templayer" and words[1:2] == [rule.name]
+        elif inside and words[0] == "bloat-or":
+            if len(words) < 4 or words[2] != "*" or not words[3].isdigit():
+                raise TechError(f"{path}:{statement.line}: bloat-or of templayer {rule.name} does not parse")
+            findings.append(Finding(int(words[3]) * unit, False, f"{path}:{statement.line}"))
+    return findings
+
+
 # RULE RESOLUTION
 
 
@@ -385,6 +402,8 @@ def read_rules(files, rules=RULES):
             findings, path = klayout_findings(klayout_path, outputs, rule), klayout_path
         elif rule.source == MAGIC:
             findings, path = magic_findings(magic_path, drc, drc_unit, rule), magic_path
+        elif rule.source == BLOAT:
+            findings, path = bloat_findings(magic_path, gdsii, cif_unit, rule), magic_path
         else:
             findings, path = cifoutput_findings(magic_path, gdsii, cif_unit, rule), magic_path
         values[rule.key] = resolve(rule, findings, path)
@@ -410,6 +429,8 @@ def layers_text(kit, layers):
 def _origin(rule):
     if rule.source == CIFOUTPUT:
         return f"{rule.source} layer {rule.name}, first grow"
+    if rule.source == BLOAT:
+        return f"Magic cifoutput templayer {rule.name}, bloat-or"
     if rule.source == MAGIC:
         return f"{rule.source} ({rule.name}) {rule.piece}".rstrip()
     return f"{rule.source} {rule.name}"

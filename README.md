@@ -8,7 +8,7 @@ On a fresh machine two commands do everything, including the Python environment 
 
 ```
 make          # all views of all drawn cells: tech tables, CDL, stimulus sets, GDS in build/gds, LEF, Liberty, Verilog
-make check    # the test command: rebuilt views and models, the routed block, pytest, then signoff run whole
+make check    # the test command: rebuilt views and models, the routed block, pytest, signoff run whole, then the implant check
 ```
 
 Two more targets serve the documents. `make datasheets` writes `doc/datasheets/` from the Liberty and the spec figures of the last whole sign-off run, and refuses a run whose verdict is not SIGNOFF PASS or SIGNOFF OPEN or that left checks out. `make char-timing` times the characteriser against one ngspice process per grid point (doc/characterisation.rst).
@@ -20,6 +20,8 @@ The project also needs these tools on the path, as the machine provides them: `s
 ## Sign-off
 
 `signoff` is the project's sign-off command, configured in `signoff/sarail.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also names every cell, bench, spec row and fault of the plan that is not built yet. `make check` runs `signoff run signoff/sarail.toml` itself, and the command's exit status decides, 0 for `SIGNOFF PASS` and `SIGNOFF OPEN` and non-zero for `SIGNOFF FAIL` and `SIGNOFF ERROR`.
+
+The kit's KLayout deck has no rule for the enclosure of diffusion by the n and p implants (nsd.5a and psd.5a), so `signoff` does not judge it. `make implants`, the last stage of `make check`, checks it on every cell, on the array of the last whole sign-off run's abutment check and on the routed block. A miss it finds must be listed in `signoff/known_issues`, which CI prints after the pending list, and a row under which nothing fails is refused. The list is empty now.
 
 ## Cells
 

@@ -49,19 +49,19 @@ Each figure is read from lib/sarail__CORNER.lib, written by `make models` from t
 
 | arc | tt_025C_1v80 (ps) | ss_125C_1v60 (ps) | ff_n40C_1v95 (ps) |
 |---|---|---|---|
-| A to Z rise, when B | 174.1 | 282.4 | 124.2 |
-| A to Z fall, when !B | 438.9 | 681.7 | 296.5 |
-| B to Z rise, when A | 174.2 | 280.1 | 124.7 |
-| B to Z fall, when !A | 438.8 | 681.2 | 296.6 |
+| A to Z rise, when B | 173.0 | 280.6 | 123.5 |
+| A to Z fall, when !B | 439.4 | 682.5 | 296.4 |
+| B to Z rise, when A | 173.1 | 278.3 | 123.9 |
+| B to Z fall, when !A | 439.1 | 681.8 | 296.4 |
 
 | arc | tt_025C_1v80 (fJ) | ss_125C_1v60 (fJ) | ff_n40C_1v95 (fJ) |
 |---|---|---|---|
-| A to Z rise, when B | 20.4 | 16.6 | 23.6 |
-| A to Z fall, when !B | 32.7 | 26.1 | 38.9 |
-| B to Z rise, when A | 21.5 | 17.4 | 24.9 |
-| B to Z fall, when !A | 32.1 | 25.7 | 38.1 |
+| A to Z rise, when B | 20.3 | 16.5 | 23.5 |
+| A to Z fall, when !B | 32.5 | 25.9 | 38.6 |
+| B to Z rise, when A | 21.3 | 17.3 | 24.7 |
+| B to Z fall, when !A | 31.9 | 25.5 | 37.7 |
 
-Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 7.20, ss_125C_1v60 60.68, ff_n40C_1v95 18.47.
+Mean leakage over the static states, from the same files, in pW: tt_025C_1v80 7.18, ss_125C_1v60 60.69, ff_n40C_1v95 18.47.
 
 ## Hold margin and invariants
 
@@ -69,6 +69,6 @@ These are spec figures of the last whole `signoff run signoff/sarail.toml`, kept
 
 | figure | tt_025C_1v80 | ss_125C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| hold margin (uA) | 26.9 | 16.1 | 40.7 |
+| hold margin (uA) | 26.9 | 16.0 | 40.6 |
 | invariant errors | 0 | 0 | 0 |
 | partial-NULL errors | 0 | 0 | 0 |
