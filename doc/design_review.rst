@@ -655,7 +655,7 @@ Issue 30 ran a KLayout deck with the rule nsd.5a on commit 11fa110 and found wha
      - The 0.68 um output nfet of th22_1, th22_2, th22n_1 and th22d_1 reaches 0.915 um, 0.1 um under the top of the nsdm band, where nsd.5a asks for 0.125 um. Issue 30 found 1 such place in each of the four cells, 130 in signoff's abutment array and 18 in the routed block.
      - high
      - The grid and track templates step the nsdm band up over such a diffusion, and the psdm band down over a p diffusion (Cell layout, section Frame). The rule's value is read from Magic's cifoutput, and ``make implants`` checks the cells, the abutment array and the routed block, with ``signoff/known_issues`` for its misses.
-     - ``tests/test_implants.py``. Run on the cells drawn without steps, the check gives the issue's count and place for th22_1, th22n_1 and th22d_1, and on the array and block of the commit before the fix it gave 130 and 18. It finds nothing in the 425 kit cells that hold diffusion. The fault ``implant_steps_removed`` turns the check on th22_1 to a failure. ``make implants`` after the whole run passed all 19 items.
+     - ``tests/test_implants.py``. Run on the cells drawn without steps, the check gives the issue's count and place for th22_1, th22n_1 and th22d_1. On th22_2 as drawn at commit 11fa110 it gave the issue's count and height, with x = 0.685 um where the issue gives 0.71 um. 0.685 um is the middle of the raised diffusion's top edge. On the array and block of the commit before the fix it gave 130 and 18. It finds nothing in the 425 kit cells that hold diffusion. The fault ``implant_steps_removed`` turns the check on th22_1 to a failure. ``make implants`` after the whole run passed all 19 items.
      - closed
    * - N2
      - The first drawing of the steps ran a step out to the cell's side when it stopped within the implant spacing of it. Beside the kit's tap cell, whose nsdm starts at 1.395 um, that step at 1.04 um broke nsdm.1: signoff's ``drc`` failed th22_1 and th22_2, and ``abutment`` gave 12 places.
