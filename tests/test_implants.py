@@ -64,43 +64,45 @@ def test_p_diffusion_just_past_the_enclosure_lowers_the_p_implant():
     assert step_boxes(canvas, Layers.nsdm, 1.015, 1) == []
 
 
-@pytest.mark.parametrize("left, refused", [(0.315, False), (0.31, True)])
-def test_step_keeps_half_the_spacing_from_a_side(left, refused):
+def steps_or_refusal(diffusion, refusal, steps):
     canvas = probe()
-    canvas.box(Layers.diff, left, 0.235, 1.0, 0.915)
-    if refused:
-        with pytest.raises(ValueError, match="from x = 0.185 to 1.125 um comes within 0.185 um of a side of the cell"):
+    canvas.box(Layers.diff, *diffusion)
+    if refusal:
+        with pytest.raises(ValueError, match=refusal):
             canvas.draw_implant_steps()
     else:
         canvas.draw_implant_steps()
-        assert step_boxes(canvas, Layers.nsdm, 1.015, 1) == [(0.19, 1.015, 1.125, 1.04)]
+        assert step_boxes(canvas, Layers.nsdm, 1.015, 1) == steps
 
 
-@pytest.mark.parametrize("top, refused", [(0.945, False), (0.95, True)])
-def test_deep_step_near_a_side_keeps_the_spacing_from_a_tap_cell(top, refused):
+@pytest.mark.parametrize("left, refusal", [
+    (0.315, None),
+    (0.31, "from x = 0.185 to 1.125 um comes within 0.185 um of a side of the cell"),
+])
+def test_step_keeps_half_the_spacing_from_a_side(left, refusal):
+    steps_or_refusal((left, 0.235, 1.0, 0.915), refusal, [(0.19, 1.015, 1.125, 1.04)])
+
+
+@pytest.mark.parametrize("top, refusal", [(0.945, None), (0.95, "comes within 0.2 um of a side of the cell")])
+def test_deep_step_near_a_side_keeps_the_spacing_from_a_tap_cell(top, refusal):
     # 0.2 um from the side, a step up to 1.075 um comes 0.377 um from the corner of the tap cell's nsdm at 1.395 um.
-    canvas = probe()
-    canvas.box(Layers.diff, 0.325, 0.235, 1.0, top)
-    if refused:
-        with pytest.raises(ValueError, match="comes within 0.2 um of a side of the cell"):
-            canvas.draw_implant_steps()
-    else:
-        canvas.draw_implant_steps()
-        assert step_boxes(canvas, Layers.nsdm, 1.015, 1) == [(0.2, 1.015, 1.125, 1.07)]
+    steps_or_refusal((0.325, 0.235, 1.0, top), refusal, [(0.2, 1.015, 1.125, 1.07)])
 
 
-def test_step_that_reaches_the_p_implant_is_refused():
-    canvas = probe()
-    canvas.box(Layers.diff, 0.9, 0.235, 1.4, 1.235)
-    with pytest.raises(ValueError, match="probe: the n implant step from x = 0.775 to 1.525 um reaches the other implant"):
-        canvas.draw_implant_steps()
+@pytest.mark.parametrize("top, refusal", [
+    (1.225, None),
+    (1.23, "probe: the n implant step from x = 0.775 to 1.525 um reaches the other implant"),
+])
+def test_step_that_reaches_the_p_implant_is_refused(top, refusal):
+    steps_or_refusal((0.9, 0.235, 1.4, top), refusal, [(0.775, 1.015, 1.525, 1.35)])
 
 
-def test_diffusion_too_near_the_side_of_its_band_is_refused():
-    canvas = probe()
-    canvas.box(Layers.diff, 0.1, 0.235, 0.6, 0.5)
-    with pytest.raises(ValueError, match="probe: n diffusion within nsd.5a of a side of its implant band"):
-        canvas.draw_implant_steps()
+@pytest.mark.parametrize("left, refusal", [
+    (0.125, None),
+    (0.12, "probe: n diffusion within nsd.5a of a side of its implant band"),
+])
+def test_diffusion_too_near_the_side_of_its_band_is_refused(left, refusal):
+    steps_or_refusal((left, 0.235, 0.6, 0.5), refusal, [])
 
 
 @pytest.mark.parametrize("gap, spans", [
@@ -239,6 +241,29 @@ def test_places_are_listed_by_position_whatever_the_drawing_order(tmp_path, caps
         messages.append([line for line in capsys.readouterr().out.splitlines() if "nsd.5a" in line])
     assert messages[0] == messages[1]
     assert "2 of" in messages[0][0] and messages[0][0].endswith("at (0.7, 0.9575), (1.7, 0.9825)")
+
+
+@pytest.mark.parametrize("option, passed, failed", [
+    ("--rows", "pass  sarail:abutment:rows_2.72um/psd.5a", "FAIL  sarail:abutment:rows_2.72um/nsd.5a: 1 of"),
+    ("--routed", None, "FAIL  sarail:routed:drc/KLayout: nsd.5a: 1 of"),
+])
+def test_array_and_block_items_carry_the_names_of_the_issue(tmp_path, capsys, option, passed, failed):
+    gds = write_case(tmp_path / "case.gds", [(Layers.nsdm, NSDM), (Layers.psdm, PSDM), (Layers.diff, (0.5, 0.235, 1.0, 0.95))])
+    (tmp_path / "known").write_text("")
+    assert check_main([option, str(gds), "--known", str(tmp_path / "known")]) == 1
+    out = capsys.readouterr().out
+    assert failed in out
+    if passed:
+        assert passed in out
+    else:
+        assert "at (0.75, 0.9825) in case0" in out
+
+
+def test_no_layout_to_check_is_refused(tmp_path):
+    (tmp_path / "known").write_text("")
+    with pytest.raises(SystemExit) as stop:
+        check_main(["--known", str(tmp_path / "known")])
+    assert stop.value.code == 2
 
 
 # KNOWN ISSUES

@@ -271,14 +271,18 @@ def test_deck_reader_skips_comments_and_checks_units():
         value(Rule("licon.1", KLAYOUT, "licon.1"))
 
 
-@pytest.fixture
-def magic_case():
-    path = CASES / "statements.tech"
+def read_magic_case(name):
+    path = CASES / name
     text = path.read_text()
     drc = magic_section(path, text, "drc")
     gdsii = gdsii_style(path, magic_section(path, text, "cifoutput"))
     cif_unit, drc_unit = magic_units(path, gdsii, drc)
     return path, drc, gdsii, cif_unit, drc_unit
+
+
+@pytest.fixture
+def magic_case():
+    return read_magic_case("statements.tech")
 
 
 def test_magic_reader_joins_continued_statements(magic_case):
@@ -307,11 +311,7 @@ def test_magic_reader_joins_continued_statements(magic_case):
 
 
 def test_implant_enclosure_is_the_first_distance_of_every_bloat_or_of_its_templayer():
-    path = CASES / "bloat.tech"
-    text = path.read_text()
-    drc = magic_section(path, text, "drc")
-    gdsii = gdsii_style(path, magic_section(path, text, "cifoutput"))
-    cif_unit, _ = magic_units(path, gdsii, drc)
+    path, _, gdsii, cif_unit, _ = read_magic_case("bloat.tech")
 
     def value(name):
         row = Rule("nsd.5a", BLOAT, name)

@@ -4,7 +4,7 @@ import gdsfactory as gf
 import klayout.db as db
 
 from sarail.layout.layers import Layers, activate
-from sarail.layout.template import GRID, ROW, snap
+from sarail.layout.template import ROW, snap, snap_down, snap_up
 from sarail.tech import load_rules
 
 
@@ -105,7 +105,7 @@ class Canvas:
         it clears a neighbour's step, and the whole spacing from the implant of a neighbouring tap cell.
         """
         rules, row, width = self.rules, self.row, self.width
-        unit = 1000
+        unit = round(1 / self.component.kcl.dbu)
         diffusion = db.Region(self.component.begin_shapes_rec(self.component.kcl.layer(*Layers.diff))).merged()
         tall = round((row.height + 10) * unit)
         sides = (
@@ -127,7 +127,7 @@ class Canvas:
                     raise ValueError(f"{self.topology.cell}: {side} diffusion within {rule} of a side of its implant band")
                 spans.append((box.left / unit, box.right / unit, (far / unit - edge) * sense))
             for left, right, depth in joined_spans(spans, width, space, rules[f"{implant}.2"]):
-                reach = _on_grid(edge + sense * depth, sense)
+                reach = snap_up(edge + depth) if sense > 0 else snap_down(edge - depth)
                 where = f"{self.topology.cell}: the {side} implant step from x = {left:g} to {right:g} um"
                 if (reach - other_edge) * sense > -1e-9:
                     raise ValueError(f"{where} reaches the other implant")
@@ -148,7 +148,7 @@ def joined_spans(spans, width, space, least):
                 left, right = 0.0, right - left
             if right > width:
                 left, right = left - (right - width), width
-        widened.append([_on_grid(left, -1), _on_grid(right, 1), depth])
+        widened.append([snap_down(left), snap_up(right), depth])
     joined = []
     for span in widened:
         if joined and span[0] - joined[-1][1] < space - 1e-9:
@@ -158,9 +158,3 @@ def joined_spans(spans, width, space, least):
             joined.append(span)
     return [tuple(span) for span in joined]
 
-
-def _on_grid(value, sense):
-    """The nearest grid point at or beyond value, upwards for sense 1 and downwards for sense -1."""
-    steps = round(value / GRID, 6)
-    steps = math.ceil(steps) if sense > 0 else math.floor(steps)
-    return round(steps * GRID, 3)

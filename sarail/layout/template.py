@@ -14,6 +14,10 @@ def snap_up(value):
     return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
 
 
+def snap_down(value):
+    return round(math.floor(round(value / GRID, 6)) * GRID, 3)
+
+
 @dataclass(frozen=True)
 class Row:
     """The kit's unithd row, so that wells, implants and rails merge with sky130_fd_sc_hd neighbours."""
